@@ -1,0 +1,82 @@
+* lofter_front: cascoded common-gate input stage and square-law envelope detector with its matched replica.
+* Hand-written schematic. W and L in um (the kit's scale). Wire capacitors are estimates of a compact layout
+* (dropped once the cell is drawn). Sizing reasons beside each device; the stage's zero-value time-constant
+* estimate is in cells/lofter_front.md and is recomputed from the operating point by benches/lna_ac.sp.
+*
+* ports: vdd vss rf_in ib_cg ib_det vg_det vgd det_out rep_out
+*   rf_in   source of the common-gate M1; its DC return is the match's shunt coil (off core)
+*   ib_cg   7 uA sourced by lofter_bias (constant-gm core) into the gate-bias replica stack
+*   ib_det  1 uA sourced by lofter_bias into the detector sink diode
+*   vg_det  detector gate bias from lofter_bias (replica of M3's Vgs above the output level)
+*   vgd     M3's node between R_f and R_g (test-mux force channel)
+.subckt lofter_front vdd vss rf_in ib_cg ib_det vg_det vgd det_out rep_out
+
+*** Common-gate stage: R_in = 1/(gm1 + gmb1), about 540 ohm at 70 uA (near weak inversion); no Miller
+*** capacitance since both gates sit at AC ground; the cascode M2 isolates R_L from M1's drain.
+* M1: 8 fingers of 10 um at L 0.15 (least Cgs for the gm): 0.875 uA/um, gm/Id about 21 /V at 70 uA;
+*     wider buys little gm (12 fingers gave 4% more) and adds junction capacitance at rf_in and n1.
+XM1 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=89.3 ps=108.7
+* M2: cascode, lvt for headroom at 1.62 V (its source sits at vb1, so M1 has Vds = Vgs as its replica).
+XM2 cg_out vcas n1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=10.6 ps=21.2
+* R_L: 8.5 kohm load; I R_L about 0.6 V leaves cg_out near 1.2 V at 1.8 V and 1.0 V at 1.62 V, slow
+*      (M2 keeps 0.35 V). 26 squares at w 0.69. With C_L about 66 fF, R_L C_L about 560 ps dominates, and
+*      at the carrier the load is nearly 1/(w C_L): C_L, not R_L, sets the gain there (9.5 kohm gained 5%).
+XRL vdd cg_out vss sky130_fd_pr__res_high_po w=0.69 l=17.6
+
+*** Gate bias: replica stack M1/10 under M2/10, fed by ib_cg = 7 uA, so M1 carries 70 uA with Vds = Vgs
+*** exactly as its replica (mirror ratio 10 by width, same L, same drain voltage).
+XMR1 vb1d vb1d vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMR2 ib_cg ib_cg vb1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ib_cg enters the top of the stack (node ib_cg is the upper diode).
+* RC filters keep the replica's noise and any RF off the two gates: 10 kohm with 1.8 pF and 0.8 pF
+* (18 ns and 8 ns: far below the 10 us supply ramp, far above 2.3 ns of the carrier).
+XRB1 vb1d vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
+XCB1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRB2 ib_cg vcas vss sky130_fd_pr__res_high_po w=0.35 l=10
+XCB2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+*** Detector: source followers biased in weak inversion; with the source held by C_h the average source
+*** rises by dV = U_T ln I0(a / n U_T) for a gate swing a. The replica M4 sees the same bias, the same
+*** supply coupling (C_c to vdd, which cg_out follows), and no RF.
+* C_c: 0.29 pF, over 6 times the gate side (about 46 fF with M3's Cgg, R_g's end and wiring): 0.86 divider.
+* 0.58 pF gave 3% more detector output but needs R_g under 75 kohm for the 50 ns rule below, which cost
+* more than it gained (12.8 mV at 100 kohm, 12.2 mV at 75 kohm, against 12.4 mV here, -43 dBm, tt).
+* Bottom plate (c1) on cg_out / vdd.
+XCC3 g3 cg_out sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCC4 g4 vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* R_g 100 kohm: R_g (C_c + C_gate) about 34 ns, under the 50 ns that leaves no offset from a supply slope;
+* far above |Z(C_c)| = 1.3 kohm at 434 MHz. 0.35 um wide, 290 squares.
+XRG3 g3 vgd vss sky130_fd_pr__res_high_po w=0.35 l=101
+XRG4 g4 vgr vss sky130_fd_pr__res_high_po w=0.35 l=101
+* R_f 56 kohm, identical on both sides, to vg_det.
+XRF3 vgd vg_det vss sky130_fd_pr__res_high_po w=0.35 l=56.5
+XRF4 vgr vg_det vss sky130_fd_pr__res_high_po w=0.35 l=56.5
+* Designed imbalance: I_x = 0.25 uA (ib_det / 4) through R_f puts M3's gate I_x R_f = 14 mV below M4's,
+* so det_out idles n = 1.4 times less, X = 10 mV, below rep_out. W 1 L 20: sigma(I_x) about 1%.
+XMX vgd ib_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* M3 / M4: lvt W 10 L 1 (10 um2) at 1 uA: weak inversion; lvt keeps vg_det = V_out + Vgs under
+* 1.4 V at 1.62 V, slow, cold. sigma(dVt)/n about 1.1 mV against the threshold.
+XM3 vdd g3 det_out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 vdd g4 rep_out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Sinks 1 uA each, mirrored 1:1 from the ib_det diode: W 4 L 20 (80 um2, overdrive about 0.19 V):
+* sigma(dI/I) about 0.6%, 0.2 mV at the output.
+XMSD ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 det_out ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4 rep_out ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* C_h 0.97 pF: holds the source against the carrier (36 kohm x 1 pF = 36 ns, far above 2.3 ns) while the
+* baseband pole (about 200 kHz) still sets the bandwidth.
+XCH3 det_out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCH4 rep_out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+*** Wire estimates (fF): rf_in route from the pad ring 20, n1 local 5, cg_out to the detector 6, gates 3,
+*** outputs to the baseband 5, C_c's bottom plate to substrate (144 um2 of metal 3) 6.
+Cw_rf rf_in vss 20f
+Cw_n1 n1 vss 5f
+Cw_cg cg_out vss 6f
+Cw_bp3 cg_out vss 6f
+Cw_bp4 vdd vss 6f
+Cw_g3 g3 vss 3f
+Cw_g4 g4 vss 3f
+Cw_d det_out vss 5f
+Cw_r rep_out vss 5f
+.ends lofter_front
