@@ -52,3 +52,31 @@ def figure(name, value, fmt="{:.6g}"):
     if value is None or math.isnan(value) or math.isinf(value):
         raise MeasureError(f"{name}: no finite value")
     print(f"{name} = " + fmt.format(value))
+
+
+def read_pairs(path, names):
+    """Return {name: float} from a file of 'name value' lines (written by ngspice echo); every name is needed."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}") from e
+    got = {}
+    for k, line in enumerate(text.split("\n"), 1):
+        s = line.strip()
+        if not s:
+            continue
+        parts = s.split()
+        if len(parts) != 2:
+            raise MeasureError(f"{path}:{k}: expected 'name value', got: {s[:60]}")
+        try:
+            v = float(parts[1])
+        except ValueError as e:
+            raise MeasureError(f"{path}:{k}: not a number: {parts[1][:30]}") from e
+        if math.isnan(v) or math.isinf(v):
+            raise MeasureError(f"{path}:{k}: {parts[0]} is not finite")
+        got[parts[0]] = v
+    missing = [n for n in names if n not in got]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return {n: got[n] for n in names}
