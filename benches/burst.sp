@@ -1,0 +1,38 @@
+burst: the whole receiver with its test logic, a 1011 burst at 100 kb/s and {prf_dbm} dBm, counted and read
+* Board: 50 ohm generator (rf_source.inc), the L-match and pad (board.inc). Supply: 10 us ramp from 0 through
+* 0.5 ohm with 1 nF of board decoupling. Tester (tester_burst.inc, generated): rst_n low until 12 us; write
+* frame at 20 us (cnt_en = 1, mux_en = 0); tclk 10 MHz from 19 to 76 us; read frame at 70 us. The bits are
+* sampled on wake at fixed instants, 8 us into each bit; the count is read on tso from the read frame.
+* Tester loads: atest 10 pF || 10 Mohm, wake 10 pF || 1 Mohm, tso 10 pF || 1 Mohm; the test pads' ~1 pF.
+.include ../cells/lofter_rx.spice
+.include board.inc
+.include lofter_logic.inc
+.include tester_burst.inc
+.param prf_dbm=-43 tb=25u b0=1 b1=0 b2=1 b3=1
+.include rf_source.inc
+
+vsup vsup 0 pwl(0 0 10u {vdd})
+rsup vsup vdd 0.5
+csup vdd 0 1n
+xmatch port rf_in 0 lofter_match
+xdut vdd 0 rf_in wake atest bias_ok mux_en mux_sel0 mux_sel1 lofter_rx
+xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok tso mux_en mux_sel0 mux_sel1 lofter_logic
+Ratest atest 0 10meg
+Catest atest 0 10p
+Rwake wake 0 1meg
+Cwake wake 0 10p
+Rtso tso 0 1meg
+Ctso tso 0 10p
+cpad_rst_n rst_n 0 1p
+cpad_tclk tclk 0 1p
+cpad_tcs_n tcs_n 0 1p
+cpad_tsi tsi 0 1p
+
+.save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env)
+.control
+tran 10n 72u
+let dd = v(xdut.det_out) - v(xdut.rep_out)
+linearize v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(env) dd
+wrdata burst.txt v(vdd) v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(env) dd
+.endc
+.end

@@ -1,0 +1,99 @@
+"""Figures of bench burst, from burst.txt in the run folder (written by benches/burst.sp).
+
+bit_errors     bits of the burst whose wake level, sampled 8 us into the bit, differs from the bit sent; a
+               level between 10% and 90% of the supply at the instant counts as an error (no clean decision)
+count          the wake-edge count that the read frame returns on tso
+count_error    |count - rising edges of the pattern| (1011 after silence: 2)
+det_swing_mv   the detector's differential output during the first bit, less its idle value (mV)
+The sent pattern and its timing are the deck's (.param tb, b0..b3); the envelope in the table must show the
+same bits, or the measurement refuses. Exits non-zero, printing nothing, on a missing or garbled table.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata import MeasureError, figure, read_table  # noqa: E402
+from frames import count_from_frame, decode_read_frame, value_at  # noqa: E402
+
+TABLE = "burst.txt"
+NAMES = ["vdd", "wake", "tclk", "tcs_n", "tsi", "tso", "env", "dd"]
+TB = 25e-6          # burst start (deck: .param tb)
+TBIT = 10e-6        # 100 kb/s
+BITS = [1, 0, 1, 1]  # deck: .param b0..b3
+SAMPLE_AT = 8e-6    # into each bit: after the baseband's delay, before the next bit
+RAIL_SHARE = 0.1
+
+
+def supply_level(times, vdd):
+    v = value_at(times, vdd, times[-1])
+    if v < 1.0:
+        raise MeasureError(f"vdd is {v:.3g} V at the end of the run")
+    return v
+
+
+def mean_between(times, values, t0, t1):
+    pts = [v for t, v in zip(times, values) if t0 <= t <= t1]
+    if len(pts) < 3:
+        raise MeasureError(f"fewer than three samples between {t0:g} and {t1:g} s")
+    return sum(pts) / len(pts)
+
+
+def rising_edges(bits):
+    prev, n = 0, 0
+    for b in bits:
+        n += 1 if (b and not prev) else 0
+        prev = b
+    return n
+
+
+def bit_decisions(times, wake, vdd, tb=TB, tbit=TBIT, nbits=len(BITS), at=SAMPLE_AT):
+    """Received bits: 1, 0, or None for a level between the rails at the sampling instant."""
+    got = []
+    for k in range(nbits):
+        v = value_at(times, wake, tb + k * tbit + at)
+        if v >= (1 - RAIL_SHARE) * vdd:
+            got.append(1)
+        elif v <= RAIL_SHARE * vdd:
+            got.append(0)
+        else:
+            got.append(None)
+    return got
+
+
+def check_envelope(times, env, bits=BITS, tb=TB, tbit=TBIT):
+    for k, b in enumerate(bits):
+        e = value_at(times, env, tb + (k + 0.5) * tbit)
+        if abs(e - b) > 0.01:
+            raise MeasureError(f"the envelope is {e:.3g} in bit {k}, where the deck should send {b}")
+
+
+def measure(times, c):
+    vdd = supply_level(times, c["vdd"])
+    check_envelope(times, c["env"])
+    got = bit_decisions(times, c["wake"], vdd)
+    errors = sum(1 for g, b in zip(got, BITS) if g != b)
+    word = decode_read_frame(times, c["tclk"], c["tcs_n"], c["tso"], vdd / 2, tsi=c["tsi"], start=TB)
+    count = count_from_frame(word)
+    idle = mean_between(times, c["dd"], TB - 4e-6, TB - 0.5e-6)
+    first = mean_between(times, c["dd"], TB + 5e-6, TB + 9e-6)
+    return {"bit_errors": errors, "count": count, "count_error": abs(count - rising_edges(BITS)),
+            "det_swing_mv": (first - idle) * 1e3, "bits": got, "word": word}
+
+
+def main(folder="."):
+    times, c = read_table(os.path.join(folder, TABLE), NAMES)
+    m = measure(times, c)
+    print("# received bits: " + "".join("?" if b is None else str(b) for b in m["bits"])
+          + f" (sent {''.join(map(str, BITS))}); read frame {m['word']:#06x}")
+    figure("bit_errors", m["bit_errors"], "{:d}")
+    figure("count", m["count"], "{:d}")
+    figure("count_error", m["count_error"], "{:d}")
+    figure("det_swing_mv", m["det_swing_mv"], "{:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as e:
+        print(f"post_burst: {e}", file=sys.stderr)
+        sys.exit(1)
