@@ -1,0 +1,126 @@
+"""Tests of the burst measurement (benches/post_burst.py) on synthetic waveforms with known answers."""
+import os
+import tempfile
+import unittest
+
+from posthelp import figures, run_script, write_table
+import post_burst
+from wrdata import MeasureError
+
+VDD = 1.8
+DT = 10e-9
+T_END = 72e-6
+TB, TBIT = 25e-6, 10e-6
+
+
+def pwl(t, pts):
+    """Piecewise-linear value at t through [(t, v)]."""
+    if t <= pts[0][0]:
+        return pts[0][1]
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if t0 <= t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return pts[-1][1]
+
+
+def frame_waves(times, word_out, read_at=70e-6, write_at=20e-6, write_word=0x4008):
+    """tclk, tcs_n, tsi, tso of a write frame and a read frame (tso shifts word_out MSB first)."""
+    tclk, tcs, tsi, tso = [], [], [], []
+    for t in times:
+        clk = 0.0
+        if 19e-6 <= t <= 76e-6:
+            ph = (t - 19e-6) % 100e-9
+            clk = VDD if 25e-9 <= ph < 75e-9 else 0.0
+        cs, di, do = VDD, 0.0, 0.0
+        for start, word, is_read in ((write_at, write_word, False), (read_at, 0x8000, True)):
+            # frame: tcs_n low from start to start + 1.6 us; bit k on tsi/tso during [start + k*100 ns, +100 ns)
+            if start <= t < start + 1.6e-6:
+                cs = 0.0
+                k = int((t - start) / 100e-9)
+                di = VDD * ((word >> (15 - k)) & 1)
+                if is_read:
+                    do = VDD * ((word_out >> (15 - k)) & 1)
+        tclk.append(clk)
+        tcs.append(cs)
+        tsi.append(di)
+        tso.append(do)
+    return tclk, tcs, tsi, tso
+
+
+def case(folder, wake_bits=(1, 0, 1, 1), count=2, env_bits=(1, 0, 1, 1), det=(-0.010, 0.004), garble=False,
+         wake_level=None):
+    n = int(T_END / DT) + 1
+    times = [k * DT for k in range(n)]
+    env = [float(env_bits[int((t - TB) / TBIT)]) if TB <= t < TB + 4 * TBIT else 0.0 for t in times]
+    wake = []
+    for t in times:
+        k = int((t - TB - 1e-6) / TBIT)   # wake follows each bit 1 us late
+        on = 0 <= k < 4 and wake_bits[k] and t >= TB + 1e-6
+        wake.append(VDD if on else 0.0)
+    if wake_level is not None:
+        wake = [wake_level if abs(t - (TB + 8e-6)) < 1e-6 else w for t, w in zip(times, wake)]
+    dd = [det[1] if TB + 1e-6 <= t < TB + TBIT else det[0] for t in times]
+    tclk, tcs, tsi, tso = frame_waves(times, 0xA000 | (1 << 13) | count)
+    vdd = [VDD] * n
+    write_table(os.path.join(folder, "burst.txt"), times, [vdd, wake, tclk, tcs, tsi, tso, env, dd])
+    if garble:
+        with open(os.path.join(folder, "burst.txt"), "a") as f:
+            f.write("0.1 1 0.1 nope\n")
+
+
+class PostBurst(unittest.TestCase):
+    def test_clean_burst(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d)
+            got = figures(post_burst, d)
+        self.assertEqual(got["bit_errors"], 0)
+        self.assertEqual(got["count"], 2)
+        self.assertEqual(got["count_error"], 0)
+        self.assertAlmostEqual(got["det_swing_mv"], 14.0, delta=0.01)
+
+    def test_each_wrong_bit_counts(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d, wake_bits=(1, 1, 1, 0))
+            got = figures(post_burst, d)
+        self.assertEqual(got["bit_errors"], 2)
+
+    def test_level_between_rails_is_an_error(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d, wake_level=0.9)
+            got = figures(post_burst, d)
+        self.assertEqual(got["bit_errors"], 1)
+
+    def test_count_error_both_ways(self):
+        for count, err in ((4, 2), (1, 1), (0, 2)):
+            with tempfile.TemporaryDirectory() as d:
+                case(d, count=count)
+                got = figures(post_burst, d)
+            self.assertEqual((got["count"], got["count_error"]), (count, err))
+
+    def test_swing_sign(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d, det=(0.004, -0.010))
+            got = figures(post_burst, d)
+        self.assertAlmostEqual(got["det_swing_mv"], -14.0, delta=0.01)
+
+    def test_wrong_pattern_sent_refuses(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d, env_bits=(1, 1, 1, 1))
+            with self.assertRaises(MeasureError):
+                figures(post_burst, d)
+
+    def test_garbled_table_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d, garble=True)
+            r = run_script("post_burst.py", d)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertNotIn("bit_errors =", r.stdout)
+
+    def test_missing_table_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            r = run_script("post_burst.py", d)
+        self.assertNotEqual(r.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
