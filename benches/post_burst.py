@@ -93,7 +93,7 @@ def main(folder="."):
 
 if __name__ == "__main__":
     try:
-        main()
+        main(os.environ.get("SIGNOFF_DIR", "."))
     except MeasureError as e:
         print(f"post_burst: {e}", file=sys.stderr)
         sys.exit(1)

@@ -48,7 +48,7 @@ def main(folder="."):
 
 if __name__ == "__main__":
     try:
-        main()
+        main(os.environ.get("SIGNOFF_DIR", "."))
     except MeasureError as e:
         print(f"post_s11: {e}", file=sys.stderr)
         sys.exit(1)
