@@ -3,12 +3,16 @@ burst: the whole receiver with its test logic, a 1011 burst at 100 kb/s and {prf
 * 0.5 ohm with 1 nF of board decoupling. Tester (tester_burst.inc, generated): rst_n low until 12 us; write
 * frame at 20 us (cnt_en = 1, mux_en = 0); tclk 10 MHz from 19 to 76 us; read frame at 70 us. The bits are
 * sampled on wake at fixed instants, 8 us into each bit; the count is read on tso from the read frame.
-* Tester loads: atest 10 pF || 10 Mohm, wake 10 pF || 1 Mohm, tso 10 pF || 1 Mohm; the test pads' ~1 pF.
+* Tester loads: atest 10 pF || 10 Mohm, wake 10 pF || 1 Mohm; tso into its output pad driver; the test pads' ~1 pF.
 .include ../cells/lofter_rx.spice
 .include board.inc
 .include lofter_logic.inc
 .include tester_burst.inc
-.param prf_dbm=-43 tb=25u b0=1 b1=0 b2=1 b3=1
+.param tb=25u b0=1 b1=0 b2=1 b3=1
+* Available power at the port in dBm: {prf_dbm}, set for each row (-43 typical, -40 every corner, -50 stretch).
+* EMF amplitude for the available power P into 50 ohm: V = 2 sqrt(2 R0 P) (the port voltage, matched, is half).
+.param pdbm={prf_dbm}
+.param vemf={2*sqrt(2*50*1e-3*pwr(10, pdbm/10))}
 .include rf_source.inc
 
 vsup vsup 0 pwl(0 0 10u {vdd})
@@ -21,8 +25,11 @@ Ratest atest 0 10meg
 Catest atest 0 10p
 Rwake wake 0 1meg
 Cwake wake 0 10p
-Rtso tso 0 1meg
-Ctso tso 0 10p
+* tso runs to the chip's output pad: about 50 fF of route (estimate) into the pad driver's input, stood
+* in for by a kit buffer; the tester's cable load sits beyond that driver.
+Ctso_wire tso 0 50f
+xld_tso tso 0 0 vdd vdd ld_tso sky130_fd_sc_hd__buf_1
+Cld_tso ld_tso 0 2f
 cpad_rst_n rst_n 0 1p
 cpad_tclk tclk 0 1p
 cpad_tcs_n tcs_n 0 1p

@@ -26,8 +26,11 @@ Ratest atest 0 10meg
 Catest atest 0 10p
 Rwake wake 0 1meg
 Cwake wake 0 10p
-Rtso tso 0 1meg
-Ctso tso 0 10p
+* tso runs to the chip's output pad: about 50 fF of route (estimate) into the pad driver's input, stood
+* in for by a kit buffer; the tester's cable load sits beyond that driver.
+Ctso_wire tso 0 50f
+xld_tso tso 0 0 vdd vdd ld_tso sky130_fd_sc_hd__buf_1
+Cld_tso ld_tso 0 2f
 cpad_rst_n rst_n 0 1p
 cpad_tclk tclk 0 1p
 cpad_tcs_n tcs_n 0 1p

@@ -1,8 +1,6 @@
 * The bench's OOK signal generator and the 50 ohm port (board side, off the IP): hand-written.
-* Needs .param prf_dbm (available power at the port), tb (burst start), and the bits b0..b3 (0 or 1).
-* EMF amplitude for the available power P into 50 ohm: V = 2 sqrt(2 R0 P) (the port voltage, matched, is half).
+* Needs .param vemf (the generator's EMF amplitude), tb (burst start), and the bits b0..b3 (0 or 1).
 .param fc=433.92e6 r0=50 tbit=10u tedge=20n
-.param vemf={2*sqrt(2*r0*1e-3*pwr(10, prf_dbm/10))}
 * Envelope: each bit's carrier switched with 20 ns edges (a real OOK modulator), bits from tb.
 venv env 0 pwl(0 0 {tb} 0
 + {tb+tedge} {b0} {tb+tbit} {b0} {tb+tbit+tedge} {b1} {tb+2*tbit} {b1} {tb+2*tbit+tedge} {b2}
