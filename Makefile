@@ -29,3 +29,25 @@ benches/tester_%.inc: benches/gen_tester.py
 # smoke: the logic through the bridge at typical (bench logic_smoke).
 smoke: rtl
 	$(SIGNOFF) sim signoff/lofter.toml logic_smoke --corner tt
+
+## Main job and tests --------------------------------------------------------------------------------------
+.PHONY: demo test unit
+
+# demo: the typical burst (1011 at 100 kb/s, -43 dBm, 1.8 V, 27 C) on the whole receiver with its test logic,
+# printing the recovered bits and the count read back over the test port (schematic).
+DEMO_RUN := build/signoff/lofter.sim.burst/spec/burst/tt_prf_dbm_-43
+demo: rtl
+	$(SIGNOFF) sim signoff/lofter.toml burst --corner tt --at prf_dbm=-43
+	@grep -h '^# received' $(DEMO_RUN)*/post.log || { echo "demo: no result in $(DEMO_RUN)"; exit 1; }
+
+# test: what CI runs. The measurement tests, then signoff on every configuration in signoff/ (whole), then
+# the pending list. The verdict of signoff is the result; the pending list is printed whatever it was.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: rtl
+	$(PYTHON) tests/run.py
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; done; \
+	  echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+unit:
+	$(PYTHON) tests/run.py
