@@ -11,7 +11,8 @@
 *   ib_cmp    2.0 uA sourced into lofter_cmp's diode
 *   ib_mux    1.0 uA sourced into lofter_mux's diode
 *   vg_det    detector gate bias: V_lo (0.755 V at tt, the baseband pair's input common mode) plus Vgs of a replica
-*             of the detector follower M3 (nfet_01v8_lvt W 10 L 1, bulk at vss, with its source at V_lo) at 1 uA
+*             of the detector follower M3 (nfet W 10 L 1, bulk at vss, 0.69 V with its source at V_lo) at 1 uA:
+*             1.445 V at tt, 1.41 to 1.48 V over the corners
 *   bias_ok   logic high once the core is up and an RC (7.5 us) + Schmitt delay has passed: 14.9 us after the start
 *             of a 10 us supply ramp at tt, 12.4 to 17.6 us over the corners
 * The sourced currents are the core's current mirrored (8 um of PMOS width per uA), so they move with the corner
@@ -123,11 +124,12 @@ xop bias_ok so vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24
 xon bias_ok so vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 *** vg_det: 1.1 uA branch (about 1 uA in the replica, and 0.25 uA into the detector's designed-imbalance sink
-* through R_f). The replica is lvt like the detector pair, so vg_det sits near 1.33 V and Mpv keeps about 0.25 V
-* at 1.62 V, slow, cold.
+* through R_f). At ss_cold only 0.14 V is left across Mpv (vg_det 1.48 V at 1.62 V): it runs at the edge of
+* saturation there, and the replica gets 0.61 uA against ib_det's 0.73 uA (Vgs about 5 mV low, common to
+* both detector gates).
 xpv vg_det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.55 as=2.55 pd=18.18 ps=18.18
-* replica of the detector follower M3 (lvt W 10 L 1, bulk at vss): det_out = vg_det - Vgs(M3) lands on nlo
-xnrep vg_det vg_det nlo vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* replica of the detector follower M3 (W 10 L 1, bulk at vss): det_out = vg_det - Vgs(M3) lands on nlo
+xnrep vg_det vg_det nlo vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * lower device: V_lo = 0.755 V at tt, 0.755 to 0.757 V over the corners, 0.749 to 0.757 V from 1.62 to 1.98 V:
 * in strong inversion the constant-gm current's overdrive rises as mobility falls and cancels the threshold's drift
 xnlo nlo nlo vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -17,7 +17,9 @@
 *     wider buys little gm (12 fingers gave 4% more) and adds junction capacitance at rf_in and n1.
 XM1 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=89.3 ps=108.7
 * M2: cascode, lvt for headroom at 1.62 V (its source sits at vb1, so M1 has Vds = Vgs as its replica).
-XM2 cg_out vcas n1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=10.6 ps=21.2
+*     12 um in 2 fingers around a shared drain: its drain capacitance is part of cg_out's load (20 um gave
+*     9% less detector output at -43 dBm).
+XM2 cg_out vcas n1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.6 ps=13.2
 * R_L: 8.5 kohm load; I R_L about 0.6 V leaves cg_out near 1.2 V at 1.8 V and 1.0 V at 1.62 V, slow
 *      (M2 keeps 0.35 V). 26 squares at w 0.69. With C_L about 66 fF, R_L C_L about 560 ps dominates, and
 *      at the carrier the load is nearly 1/(w C_L): C_L, not R_L, sets the gain there (9.5 kohm gained 5%).
@@ -26,7 +28,7 @@ XRL vdd cg_out vss sky130_fd_pr__res_high_po w=0.69 l=17.6
 *** Gate bias: replica stack M1/10 under M2/10, fed by ib_cg = 7 uA, so M1 carries 70 uA with Vds = Vgs
 *** exactly as its replica (mirror ratio 10 by width, same L, same drain voltage).
 XMR1 vb1d vb1d vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMR2 ib_cg ib_cg vb1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 ib_cg ib_cg vb1d vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0
 * ib_cg enters the top of the stack (node ib_cg is the upper diode).
 * RC filters keep the replica's noise and any RF off the two gates: 10 kohm with 1.8 pF and 0.8 pF
 * (18 ns and 8 ns: far below the 10 us supply ramp, far above 2.3 ns of the carrier).
@@ -35,7 +37,7 @@ XCB1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRB2 ib_cg vcas vss sky130_fd_pr__res_high_po w=0.35 l=10
 XCB2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-*** Detector: source followers biased in weak inversion; with the source held by C_h the average source
+*** Detector: source followers biased in weak inversion (bulk at vss); with the source held by C_h the average source
 *** rises by dV = U_T ln I0(a / n U_T) for a gate swing a. The replica M4 sees the same bias, the same
 *** supply coupling (C_c to vdd, which cg_out follows), and no RF.
 * C_c: 0.29 pF, over 6 times the gate side (about 46 fF with M3's Cgg, R_g's end and wiring): 0.86 divider.
@@ -54,10 +56,11 @@ XRF4 vgr vg_det vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 * Designed imbalance: I_x = 0.25 uA (ib_det / 4) through R_f puts M3's gate I_x R_f = 14 mV below M4's,
 * so det_out idles n = 1.4 times less, X = 10 mV, below rep_out. W 1 L 20: sigma(I_x) about 1%.
 XMX vgd ib_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* M3 / M4: lvt W 10 L 1 (10 um2) at 1 uA: weak inversion; lvt keeps vg_det = V_out + Vgs under
-* 1.4 V at 1.62 V, slow, cold. sigma(dVt)/n about 1.1 mV against the threshold.
-XM3 vdd g3 det_out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM4 vdd g4 rep_out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* M3 / M4: nfet_01v8 W 10 L 1 (10 um2) at 1 uA, weak inversion. The kit's mismatch gives sigma 1.35 mV of
+* source offset at this size (40 fixed-seed samples, schematic); lvt W 10 L 1 gave 1.74 mV and W 5 L 1 3.6 mV,
+* so the pair is not made smaller for its gate capacitance, which is most of cg_out's load.
+XM3 vdd g3 det_out vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 vdd g4 rep_out vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Sinks 1 uA each, mirrored 1:1 from the ib_det diode: W 4 L 20 (80 um2, overdrive about 0.19 V):
 * sigma(dI/I) about 0.6%, 0.2 mV at the output.
 XMSD ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
