@@ -7,7 +7,7 @@ idd: idle supply current of the receiver, from a transient
 .include ../cells/lofter_rx.spice
 .include board.inc
 .include lofter_logic.inc
-.include tester_quiet.inc
+.include tester_idle.inc
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 0.5
 csup vdd 0 1n
