@@ -1,7 +1,7 @@
 burst: the whole receiver with its test logic, a 1011 burst at 100 kb/s and {prf_dbm} dBm, counted and read
 * Board: 50 ohm generator (rf_source.inc), the L-match and pad (board.inc). Supply: 10 us ramp from 0 through
 * 0.5 ohm with 1 nF of board decoupling. Tester (tester_burst.inc, generated): rst_n low until 12 us; write
-* frame at 20 us (cnt_en = 1, mux_en = 0); tclk 10 MHz from 19 to 76 us; read frame at 70 us. The bits are
+* frame at 20 us (cnt_en = 1, mux_en = 0); tclk from 19 to 76 us (1 MHz while the burst is counted); read frame at 70 us. The bits are
 * sampled on wake at fixed instants, 8 us into each bit; the count is read on tso from the read frame.
 * Tester loads: atest 10 pF || 10 Mohm, wake 10 pF || 1 Mohm; tso into its output pad driver; the test pads' ~1 pF.
 .include ../cells/lofter_rx.spice

@@ -1,12 +1,12 @@
 lna_ac: common-gate stage bandwidth, .ac against its zero-value time-constant estimate
 * The whole receiver, biased by its own lofter_bias and loaded by its own detector and baseband. rf_in is
-* driven by a Norton source: a unit AC current in parallel with R_s = 600 ohm, the resistance that the
+* driven by a Norton source: a unit AC current in parallel with R_s = 500 ohm, the resistance that the
 * L-match presents at the carrier (matched to R_in). Its DC return is the match's shunt coil, here a
 * 1 mH board coil (open at RF), and the pad's 200 fF stays on rf_in as on the board.
 * Written to zvtc.txt: each node's capacitance and resistance from the operating point; to ac.txt: the
 * transimpedance v(cg_out) / i_in. post_lna_ac.py sums the time constants and finds f_-3dB.
 .include cells/lofter_rx.spice
-.param rs_match=600
+.param rs_match=500
 vdd vdd 0 {vdd}
 xdut vdd 0 rf_in wake atest bias_ok 0 0 0 lofter_rx
 Lret rf_in 0 1m
@@ -34,7 +34,7 @@ let css2 = @m.xdut.xfront.xm2.msky130_fd_pr__nfet_01v8_lvt[css]
 let cbs2 = @m.xdut.xfront.xm2.msky130_fd_pr__nfet_01v8_lvt[capbs]
 let cbd2 = @m.xdut.xfront.xm2.msky130_fd_pr__nfet_01v8_lvt[capbd]
 let cgd2 = @m.xdut.xfront.xm2.msky130_fd_pr__nfet_01v8_lvt[cgd]
-let cgg3 = @m.xdut.xfront.xm3.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cgg3 = @m.xdut.xfront.xm3.msky130_fd_pr__nfet_01v8[cgg]
 let cc = @c.xdut.xfront.xcc3.c1[capacitance]
 let vrl = v(vdd) - v(xdut.xfront.cg_out)
 echo "gm1 $&gm1" > zvtc.txt

@@ -5,7 +5,7 @@
 *
 * Ports
 *   vdd vss   supply 1.62 to 1.98 V
-*   ib_cg     7.0 uA sourced into lofter_front's gate-bias replica diode (nfet W 8 L 0.15, M1 scaled by 1/10)
+*   ib_cg     9.0 uA sourced into lofter_front's gate-bias replica diode (nfet W 10 L 0.15, M1 scaled by 1/10)
 *   ib_det    1.0 uA sourced into the detector sinks' diode (lofter_front)
 *   ib_bb     2.0 uA sourced into lofter_bb's tail diode
 *   ib_cmp    2.0 uA sourced into lofter_cmp's diode
@@ -137,7 +137,9 @@ xnlo nlo nlo vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=
 xcvg vg_det vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 *** sourced outputs, lvt W/L = 8 um per uA at L 4, gates on pb
-xpcg ib_cg pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=4 ad=16.24 as=16.24 pd=112.58 ps=112.58
+* ib_cg: 9 uA (72 um); the common-gate stage runs at 90 uA, where its input current at -43 dBm gives the
+* detector 13 mV against the 10 mV threshold (70 uA gave 11 mV)
+xpcg ib_cg pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xpdet ib_det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpbb ib_bb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpcmp ib_cmp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58

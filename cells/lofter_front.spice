@@ -5,29 +5,31 @@
 *
 * ports: vdd vss rf_in ib_cg ib_det vg_det vgd det_out rep_out
 *   rf_in   source of the common-gate M1; its DC return is the match's shunt coil (off core)
-*   ib_cg   7 uA sourced by lofter_bias (constant-gm core) into the gate-bias replica stack
+*   ib_cg   9 uA sourced by lofter_bias (constant-gm core) into the gate-bias replica stack
 *   ib_det  1 uA sourced by lofter_bias into the detector sink diode
 *   vg_det  detector gate bias from lofter_bias (replica of M3's Vgs above the output level)
 *   vgd     M3's node between R_f and R_g (test-mux force channel)
 .subckt lofter_front vdd vss rf_in ib_cg ib_det vg_det vgd det_out rep_out
 
-*** Common-gate stage: R_in = 1/(gm1 + gmb1), about 540 ohm at 70 uA (near weak inversion); no Miller
+*** Common-gate stage: R_in = 1/(gm1 + gmb1), about 490 ohm at 90 uA (near weak inversion); no Miller
 *** capacitance since both gates sit at AC ground; the cascode M2 isolates R_L from M1's drain.
-* M1: 8 fingers of 10 um at L 0.15 (least Cgs for the gm): 0.875 uA/um, gm/Id about 21 /V at 70 uA;
-*     wider buys little gm (12 fingers gave 4% more) and adds junction capacitance at rf_in and n1.
-XM1 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=89.3 ps=108.7
+* M1: 10 fingers of 10 um at L 0.15 (least Cgs for the gm): 0.9 uA/um, the bias core's unit density, so the
+*     constant-gm core holds its gm; gm/Id about 21 /V at 90 uA. Its current, not its width, sets R_in here
+*     (12 fingers at 70 uA gave only 4% more gm); 90 uA rather than 70 raised the detector output at -43 dBm
+*     from 11 to 13 mV (the input current into R_in grows as 1/sqrt(R_in)).
+XM1 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=111.2 ps=130.6
 * M2: cascode, lvt for headroom at 1.62 V (its source sits at vb1, so M1 has Vds = Vgs as its replica).
 *     12 um in 2 fingers around a shared drain: its drain capacitance is part of cg_out's load (20 um gave
 *     9% less detector output at -43 dBm).
 XM2 cg_out vcas n1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.6 ps=13.2
-* R_L: 8.5 kohm load; I R_L about 0.6 V leaves cg_out near 1.2 V at 1.8 V and 1.0 V at 1.62 V, slow
-*      (M2 keeps 0.35 V). 26 squares at w 0.69. With C_L about 66 fF, R_L C_L about 560 ps dominates, and
+* R_L: 8.5 kohm load; I R_L about 0.75 V leaves cg_out near 1.05 V at 1.8 V and 1.0 V at 1.62 V, slow
+*      (where the constant-gm current is 26% lower; M2 keeps 0.35 V). 26 squares at w 0.69. With C_L about 66 fF, R_L C_L about 560 ps dominates, and
 *      at the carrier the load is nearly 1/(w C_L): C_L, not R_L, sets the gain there (9.5 kohm gained 5%).
 XRL vdd cg_out vss sky130_fd_pr__res_high_po w=0.69 l=17.6
 
-*** Gate bias: replica stack M1/10 under M2/10, fed by ib_cg = 7 uA, so M1 carries 70 uA with Vds = Vgs
+*** Gate bias: replica stack M1/10 under M2/10, fed by ib_cg = 9 uA, so M1 carries 90 uA with Vds = Vgs
 *** exactly as its replica (mirror ratio 10 by width, same L, same drain voltage).
-XMR1 vb1d vb1d vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMR1 vb1d vb1d vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMR2 ib_cg ib_cg vb1d vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0
 * ib_cg enters the top of the stack (node ib_cg is the upper diode).
 * RC filters keep the replica's noise and any RF off the two gates: 10 kohm with 1.8 pF and 0.8 pF
