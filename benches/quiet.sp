@@ -5,13 +5,14 @@ quiet: input terminated, no false wake through start-up, then the wake threshold
 * holds atest at vgd's idle value, then from 60 us ramps it slowly (0.15 mV/us at the gate, 0.1 mV/us at the
 * detector output, against a baseband time constant under 1 us) until wake rises. threshold_mv is the change
 * of v(det_out) - v(rep_out), probed inside, from idle (50 to 54 us) to the first wake edge.
-* The tester finds vgd's idle value first: a first run to 54 us reads v(vgd) (as the tester reads it through
-* the force channel, high-impedance, before forcing); the second run forces from that value.
+* The tester finds vgd's idle value first: its measure-and-hold (bench parts: a sense that loads nothing, a
+* switch and a hold capacitor) tracks v(vgd) until 54 us and then holds it, as the tester reads vgd through
+* the force channel, high-impedance, before it forces; its force line starts from the held value.
 .include ../cells/lofter_rx.spice
 .include board.inc
 .include lofter_logic.inc
 .include tester_quiet.inc
-.param vf0=1.3 tramp=60u tend=360u slope=150
+.param tramp=60u slope=150
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 0.5
 csup vdd 0 1n
@@ -19,8 +20,13 @@ Rterm port 0 50
 xmatch port rf_in 0 lofter_match
 xdut vdd 0 rf_in wake atest bias_ok mux_en mux_sel0 mux_sel1 lofter_rx
 xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok tso mux_en mux_sel0 mux_sel1 lofter_logic
-* Tester force line: source, 1 kohm of driver and cable, 10 pF || 10 Mohm at the pad.
-vforce tfo 0 pwl(0 {vf0} {tramp} {vf0} {tend} {vf0+slope*(tend-tramp)})
+* Tester measure-and-hold, then force line: source, 1 kohm of driver and cable, 10 pF || 10 Mohm at the pad.
+Bsense sense 0 v=v(xdut.vgd)
+Shold sense hold hctl 0 tester_hold
+Chold hold 0 1n
+vhctl hctl 0 pwl(0 1 54u 1 54.01u 0)
+.model tester_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+Bforce tfo 0 v=v(hold) + slope*(time-tramp)*u(time-tramp)
 Rforce tfo atest 1k
 Ratest atest 0 10meg
 Catest atest 0 10p
@@ -38,10 +44,6 @@ cpad_tsi tsi 0 1p
 
 .save v(wake) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(xdut.vgd) v(atest) v(mux_en)
 .control
-tran 20n 54u
-meas tran vgd_idle avg v(xdut.vgd) from=50u to=54u
-alterparam vf0 = $&vgd_idle
-reset
 tran 20n 360u
 let dd = v(xdut.det_out) - v(xdut.rep_out)
 linearize v(vdd) v(wake) v(mux_en) dd v(atest)

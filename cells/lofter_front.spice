@@ -52,12 +52,18 @@ XCC4 g4 vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * far above |Z(C_c)| = 1.3 kohm at 434 MHz. 0.35 um wide, 290 squares.
 XRG3 g3 vgd vss sky130_fd_pr__res_high_po w=0.35 l=101
 XRG4 g4 vgr vss sky130_fd_pr__res_high_po w=0.35 l=101
-* R_f 56 kohm, identical on both sides, to vg_det.
-XRF3 vgd vg_det vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-XRF4 vgr vg_det vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-* Designed imbalance: I_x = 0.25 uA (ib_det / 4) through R_f puts M3's gate I_x R_f = 14 mV below M4's,
-* so det_out idles n = 1.4 times less, X = 10 mV, below rep_out. W 1 L 20: sigma(I_x) about 1%.
-XMX vgd ib_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* R_f, identical on both sides, to vg_det: R_a 56 kohm from vg_det to a tap, R_b 500 kohm from the tap to
+* vgd (vgr). vg_det is soft (about 140 kohm, a diode stack in lofter_bias): with R_f = R_a + R_b = 556 kohm
+* a force on vgd pulls vg_det, and so the replica's gate, by only a fifth of its step (56 kohm alone gave
+* four fifths: the test mux's force channel then moved det_out - rep_out by a fifth of the gate step).
+XRA3 vg_det m3 vss sky130_fd_pr__res_high_po w=0.35 l=56.5
+XRB3 m3 vgd vss sky130_fd_pr__res_high_po w=0.35 l=500
+XRA4 vg_det m4 vss sky130_fd_pr__res_high_po w=0.35 l=56.5
+XRB4 m4 vgr vss sky130_fd_pr__res_high_po w=0.35 l=500
+* Designed imbalance: I_x = 0.25 uA (ib_det / 4) sunk at M3's tap puts M3's gate I_x R_a = 14 mV below
+* M4's (no DC flows in R_b or R_g), so det_out idles n = 1.4 times less, X = 10 mV, below rep_out.
+* W 1 L 20: sigma(I_x) about 1%.
+XMX m3 ib_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * M3 / M4: nfet_01v8 W 10 L 1 (10 um2) at 1 uA, weak inversion. The kit's mismatch gives sigma 1.35 mV of
 * source offset at this size (40 fixed-seed samples, schematic); lvt W 10 L 1 gave 1.74 mV and W 5 L 1 3.6 mV,
 * so the pair is not made smaller for its gate capacitance, which is most of cg_out's load.
