@@ -52,27 +52,26 @@ XCC4 g4 vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * far above |Z(C_c)| = 1.3 kohm at 434 MHz. 0.35 um wide, 290 squares.
 XRG3 g3 vgd vss sky130_fd_pr__res_high_po w=0.35 l=101
 XRG4 g4 vgr vss sky130_fd_pr__res_high_po w=0.35 l=101
-* R_f, identical on both sides, to vg_det: R_a 56 kohm from vg_det to a tap, R_b 500 kohm from the tap to
-* vgd (vgr). vg_det is soft (about 140 kohm, a diode stack in lofter_bias): with R_f = R_a + R_b = 556 kohm
-* a force on vgd pulls vg_det, and so the replica's gate, by only a fifth of its step (56 kohm alone gave
-* four fifths: the test mux's force channel then moved det_out - rep_out by a fifth of the gate step).
+* R_f, identical on both sides, to vg_det: R_a 56 kohm and R_b 500 kohm in series (no DC current flows).
+* vg_det is soft (about 140 kohm, a diode stack in lofter_bias): with R_f = 556 kohm a force on vgd pulls
+* vg_det, and so the replica's gate, by only a fifth of its step (56 kohm alone let the test mux's force
+* channel move det_out - rep_out by a fifth of the gate step).
 XRA3 vg_det m3 vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 XRB3 m3 vgd vss sky130_fd_pr__res_high_po w=0.35 l=500
 XRA4 vg_det m4 vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 XRB4 m4 vgr vss sky130_fd_pr__res_high_po w=0.35 l=500
-* Designed imbalance: I_x = 0.25 uA (ib_det / 4) sunk at M3's tap puts M3's gate I_x R_a = 14 mV below
-* M4's (no DC flows in R_b or R_g), so det_out idles n = 1.4 times less, X = 10 mV, below rep_out.
-* W 1 L 20: sigma(I_x) about 1%.
-XMX m3 ib_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * M3 / M4: nfet_01v8 W 10 L 1 (10 um2) at 1 uA, weak inversion. The kit's mismatch gives sigma 1.35 mV of
 * source offset at this size (40 fixed-seed samples, schematic); lvt W 10 L 1 gave 1.74 mV and W 5 L 1 3.6 mV,
 * so the pair is not made smaller for its gate capacitance, which is most of cg_out's load.
 XM3 vdd g3 det_out vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM4 vdd g4 rep_out vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Sinks 1 uA each, mirrored 1:1 from the ib_det diode: W 4 L 20 (80 um2, overdrive about 0.19 V):
-* sigma(dI/I) about 0.6%, 0.2 mV at the output.
+* Sinks from the ib_det diode (W 4 L 20, 80 um2, overdrive about 0.19 V: sigma(dI/I) about 0.6%, 0.2 mV at
+* the output). Designed imbalance: M3's sink is 1.28 times M4's (W 5.1 against 4), so det_out idles
+* X = U_T ln(1.28), about 10 mV at 27 C, below rep_out. X is PTAT but does not depend on the process corner
+* or on the bias current's level; an offset I_x R through the gate network (first cut) followed the
+* constant-gm current and fell to 7.5 mV at ss_cold.
 XMSD ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 det_out ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 det_out ib_det vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=20 ad=1.48 as=1.48 pd=10.78 ps=10.78
 XMS4 rep_out ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * C_h 0.97 pF: holds the source against the carrier (36 kohm x 1 pF = 36 ns, far above 2.3 ns) while the
 * baseband pole (about 200 kHz) still sets the bandwidth.
