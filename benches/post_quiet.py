@@ -4,6 +4,8 @@ wake_edges     transitions of wake across half the supply from 0 to 50 us (start
 threshold_mv   change of v(det_out) - v(rep_out) from its idle value (mean over 50 to 54 us) to the first
                rising wake edge after the force ramp starts (60 us), in mV
 idle_mv        the idle v(det_out) - v(rep_out), in mV (the designed imbalance: about -10 mV)
+gate_threshold_mv  the change of v(atest), the forced gate node, from the ramp's start to the same wake edge,
+               in mV: the production tester's gate-referred limit (n X, with n from this run)
 Exits non-zero, printing nothing, on a missing or garbled table, or if wake never rises on the ramp.
 """
 import os
@@ -33,14 +35,18 @@ def mean_between(times, values, t0, t1):
     return sum(pts) / len(pts)
 
 
-def threshold(times, wake, dd, vth):
+def threshold(times, wake, dd, vth, atest=None):
+    """(threshold, idle, gate threshold or None), all in V."""
     idle = mean_between(times, dd, *IDLE)
     if value_at(times, wake, RAMP_START) > vth:
         raise MeasureError("wake is already high when the force ramp starts: no threshold")
     ups = [t for t in crossings(times, wake, vth, True) if t > RAMP_START]
     if not ups:
         raise MeasureError("wake never rises on the force ramp: no threshold")
-    return (value_at(times, dd, ups[0]) - idle), idle
+    gate = None
+    if atest is not None:
+        gate = value_at(times, atest, ups[0]) - value_at(times, atest, RAMP_START)
+    return (value_at(times, dd, ups[0]) - idle), idle, gate
 
 
 def main(folder="."):
@@ -51,10 +57,11 @@ def main(folder="."):
     if times[-1] < RAMP_START:
         raise MeasureError("the run ends before the threshold ramp")
     edges = wake_edges(times, c["wake"], vdd / 2)
-    thr, idle = threshold(times, c["wake"], c["dd"], vdd / 2)
+    thr, idle, gate = threshold(times, c["wake"], c["dd"], vdd / 2, c["atest"])
     figure("wake_edges", edges, "{:d}")
     figure("threshold_mv", thr * 1e3, "{:.4f}")
     figure("idle_mv", idle * 1e3, "{:.4f}")
+    figure("gate_threshold_mv", gate * 1e3, "{:.4f}")
 
 
 if __name__ == "__main__":

@@ -65,14 +65,19 @@ XRB4 m4 vgr vss sky130_fd_pr__res_high_po w=0.35 l=500
 * so the pair is not made smaller for its gate capacitance, which is most of cg_out's load.
 XM3 vdd g3 det_out vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM4 vdd g4 rep_out vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Sinks from the ib_det diode (W 4 L 20, 80 um2, overdrive about 0.19 V: sigma(dI/I) about 0.6%, 0.2 mV at
-* the output). Designed imbalance: M3's sink is 1.28 times M4's (W 5.1 against 4), so det_out idles
-* X = U_T ln(1.28), about 10 mV at 27 C, below rep_out. X is PTAT but does not depend on the process corner
-* or on the bias current's level; an offset I_x R through the gate network (first cut) followed the
-* constant-gm current and fell to 7.5 mV at ss_cold.
+* Sinks 1 uA each, mirrored 1:1 from the ib_det diode: W 4 L 20 (80 um2, overdrive about 0.19 V):
+* sigma(dI/I) about 0.6%, 0.2 mV at the output.
 XMSD ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 det_out ib_det vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=20 ad=1.48 as=1.48 pd=10.78 ps=10.78
+XMS3 det_out ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS4 rep_out ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Designed imbalance X, flat over temperature: R_e 2.3 Mohm from det_out to vss adds det_out / R_e, about
+* 0.32 uA, to M3's current alone, so det_out idles X = k ln(1 + I_e / I_sink) below rep_out (k about
+* n U_T in the followers' moderate inversion). det_out sits on vg_det's V_lo (flat over the corners), so I_e
+* holds still while the constant-gm sink current falls at cold and the slow corner: the ratio grows as U_T
+* shrinks, and X stays 9.8 to 10.8 mV over the four corners (10.15 mV at tt). A sink ratio alone (PTAT)
+* fell to 9.3 mV at ss_cold, an I_x R offset on the gate (the constant-gm current's I/gm) to 7.5 mV.
+* 0.35 um wide, 7,140 squares (a meander of about 40 x 40 um); about 45 fF of it sits on det_out.
+XRE det_out vss vss sky130_fd_pr__res_high_po w=0.35 l=2500
 * C_h 0.97 pF: holds the source against the carrier (36 kohm x 1 pF = 36 ns, far above 2.3 ns) while the
 * baseband pole (about 200 kHz) still sets the bandwidth.
 XCH3 det_out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -28,7 +28,9 @@ def case(folder, idle=-0.010, slope_mv_us=0.1, early_pulses=(), t_end=360e-6, wa
         wake.append(w)
     vdd = [VDD] * n
     mux = [VDD if t > 57e-6 else 0.0 for t in times]
-    write_table(os.path.join(folder, "quiet.txt"), times, [vdd, wake, mux, dd, [1.3] * n])
+    # the forced gate (atest) ramps 1.4 times faster than the detector difference, from 1.3 V at 60 us
+    atest = [1.3 + 1.4 * max(0.0, t - 60e-6) * 1e6 * slope_mv_us * 1e-3 for t in times]
+    write_table(os.path.join(folder, "quiet.txt"), times, [vdd, wake, mux, dd, atest])
 
 
 class PostQuiet(unittest.TestCase):
@@ -39,6 +41,7 @@ class PostQuiet(unittest.TestCase):
         self.assertEqual(got["wake_edges"], 0)
         self.assertAlmostEqual(got["threshold_mv"], 10.0, delta=0.01)
         self.assertAlmostEqual(got["idle_mv"], -10.0, delta=0.01)
+        self.assertAlmostEqual(got["gate_threshold_mv"], 14.0, delta=0.02)
 
     def test_threshold_scales(self):
         with tempfile.TemporaryDirectory() as d:

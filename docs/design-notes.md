@@ -32,7 +32,8 @@ configuration say so.
    into vg_det (about 140 kohm, a diode stack), which carried the replica's gate along: det_out - rep_out
    moved by a fifth of the gate step and the quiet bench's ramp never reached the threshold. Fix: R_f =
    R_a + R_b = 556 kohm on both sides, so vg_det moves by a fifth of the step and the force acts.
-5. **Threshold followed the bias current (attempt 1 at threshold_spread, below).**
+5. **Threshold followed the bias current and the temperature (attempts 1 and 2 at threshold_spread,
+   below)**: fixed by attempt 3, a flat current into the detector alone.
 
 ## Wake threshold against the spread row (threshold_spread, 5.25 to 19 mV over 40 samples, ss_cold and ss_hot)
 
@@ -42,8 +43,26 @@ configuration say so.
   ss_cold: 4.98 to 10.36 mV (sigma 1.12 mV): the lowest sample misses 5.25 mV.
 - **Attempt 2: offset from a sink ratio.** M3's sink is 1.28 times M4's, so X = U_T ln 1.28 at the
   followers' weak inversion: PTAT, but independent of the process corner and of the bias current's level.
-  X = 10.23 mV at tt, 9.26 at ss_cold, 11.79 at ss_hot, 11.56 at ff_hot. The 40-sample results are in the
-  results table of the README and in the pending list if a sample misses.
+  X = 10.23 mV at tt, 9.26 at ss_cold, 11.79 at ss_hot, 11.56 at ff_hot. 40 samples: ss_cold 4.87 to
+  12.84 mV (sigma 1.6 mV), ss_hot 7.43 to 15.34 mV (sigma 1.59 mV): ss_hot is met, ss_cold misses 5.25 mV
+  by its lowest sample.
+- **Attempt 3: offset from a flat current into the detector alone.** R_e (2.3 Mohm, res_high_po) from
+  det_out to vss adds det_out / R_e to M3's current; det_out sits on V_lo, which lofter_bias holds flat, so
+  I_e holds still while the constant-gm sink current falls at cold and at the slow corner, and the ratio's
+  growth there cancels U_T's fall: X = 10.15 mV at tt, 10.76 at ss_cold, 10.61 at ss_hot, 9.85 at ff_hot.
+  40 samples: ss_cold 7.47 to 14.89 mV (sigma 1.55 mV), ss_hot 7.37 to 14.35 mV (sigma 1.48 mV): met, with
+  the lowest sample 2.2 mV above 5.25 mV. The -43 dBm burst at tt still recovers 1011 (detector swing
+  16.3 mV). These are scratch runs of the configuration (`signoff sim ... quiet --samples 40`); the results
+  table of the README gives the whole run's figures.
+- **Measured sigma against the budget (R5, R6).** The architecture's budget is 1.2 mV (detector pair
+  sigma(dVt)/n 1.07 mV from the nfet pair constant 4.75 mV um, baseband 0.39, mirror 0.2, sinks 0.2,
+  comparator 0.2). Measured over 40 fixed-seed samples: 1.55 mV at ss_cold and 1.48 mV at ss_hot
+  (attempt 3; 1.6 mV for attempt 2, 1.12 mV for attempt 1 at ss_cold). The kit's model gives the detector pair alone 1.35 mV of source offset at W 10
+  L 1 (a scratch pair bench, 40 samples), not 1.07: the pair constant understates this size's mismatch. With
+  3.5 sigma from the mean to each limit (the review's rule) the mean at ss_cold would have to sit at 10.7 mV
+  with 1.55 mV of sigma: attempt 3 puts it at 10.76 mV, just on the rule; the ceiling (19 mV) is far. A
+  pair of twice the area would cut sigma by about 1.4 but load cg_out with 40 fF more and cost about a
+  third of the -43 dBm detector swing.
 
 ## Bias (lofter_bias)
 
