@@ -16,7 +16,10 @@
 * voltage: at ss_cold with a 0.7 V common mode it has 80 mV and still gives 5.4 uA (the gain drops 0.2 dB);
 * L = 4 for output resistance (common-mode rejection).
 xmb ib_bb ib_bb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt tail ib_bb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* the tail: three units like the diode, drawn as three devices (each its own mismatch draw)
+xmt1 tail ib_bb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt2 tail ib_bb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt3 tail ib_bb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Input pair: 160 um2 of gate each, sigma(dVt) = 4.75 mV um / sqrt(160 um2) = 0.38 mV for the pair (kit
 * constant). W/L = 10 at 3 uA each: moderate inversion, gm about 62 uS at tt. Explicit devices, no m=.

@@ -2,7 +2,7 @@ Lofter: cases from the second review of the plan
 ================================================
 
 The second review read the plan and the specification; it simulated nothing. Each case below was checked
-with the shortest simulation that shows it, and the ones that held for the plan are entered here, in brief.
+with the shortest simulation that shows it, and the ones that held for the plan are entered here, briefly.
 
 1. The start-up row could pass a bias core that has not started
 ----------------------------------------------------------------
