@@ -35,6 +35,10 @@ cpad_tclk tclk 0 1p
 cpad_tcs_n tcs_n 0 1p
 cpad_tsi tsi 0 1p
 
+* Tolerance: the carrier is rectified by an exponential, so the detector's DC output depends on how tightly
+* each RF time point is solved. At the kit's default reltol (1e-3) the -50 dBm run gave more detector output
+* than the -43 dBm one; 1e-4 keeps the -43 dBm figure within 3% of 1e-5's and 1e-7's (docs/design-notes.md).
+.options reltol=1e-4
 .save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env)
 .control
 tran 10n 72u

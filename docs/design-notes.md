@@ -17,14 +17,20 @@ configuration say so.
    (+3%, but the 50 ns rule on R_g (C_c + C_g) then forces R_g down to 75 kohm, which lost more), M1 12
    fingers (+4% gm), detector bulk tied to its source (no gain in ngspice: 10.8 against 11.0 mV), half the
    detector current (no gain, and X halves).
-2. **The RF transient's answer depended on the time step.** The same front-end run gave 8.9 mV of detector
-   output at the default step (10 ns maximum), 9.8 at 200 ps, 12.4 at 100 ps, 13.3 at 50 ps, 11.9 at 25 ps,
-   11.0 at 12.5 ps and 10.55 at 6 ps (trapezoidal); Gear damps the carrier and reads low. Cause: the
-   carrier is rectified by an exponential, so a few per cent of amplitude error in the resolved sine moves
-   the DC term by several per cent. Fix: margins are judged against the converged figure (about 10.3 mV for
-   the 70 uA front, 13.2 mV after the change to 90 uA, scratch runs at 12.5 ps); the burst bench keeps the
-   default step control for its run time (see speed below), and its det_swing_mv figure is printed beside the
-   bits so that a reader can see the margin it ran with.
+2. **The RF transient's answer depended on the solver's tolerance.** The same front-end run gave 8.9 mV of
+   detector output at the default step, 12.4 mV at a 100 ps step, 11.0 mV at 12.5 ps and 10.55 mV at 6 ps
+   (trapezoidal, reltol 1e-3); in the whole receiver at the default step, -50 dBm gave more detector output
+   (14.2 mV) than -43 dBm (11.7 mV). Cause: the carrier is rectified by an exponential, so the DC term is a
+   small difference of large currents, and reltol (1e-3, set for the whole configuration) bounds both the
+   Newton solve and the truncation error of every RF time point; even fixed 3 ps steps read 12% high at
+   1e-3. With reltol 1e-5, 1e-6 and 1e-7 the front end gives 11.14 mV at -43 dBm whatever the step or the
+   method (trapezoidal or Gear), and the whole receiver (no test logic, a 4 us tone) 11.24 mV at 1e-5,
+   11.23 at 3e-5 and 11.47 at 1e-4, against 2.3 to 3.9 mV at -50 dBm. Fix: burst.sp sets reltol 1e-4 (within
+   3% of the tight figures, at about twice the default's time points). The sizing comparisons in item 1 were
+   made at one fixed setting (12.5 ps, reltol 1e-3) and guided the choices by their ratios; their absolute figures read
+   high. The design's detector output at -43 dBm, typical, is 11.1 to 11.5 mV against X = 10.15 mV: a 10%
+   margin (scratch runs of the burst deck's netlist with a steady supply and the test logic left out, and of
+   the front end alone with ideal bias stand-ins; not committed).
 3. **Detector pair too mismatched in lvt.** nfet_01v8_lvt W 10 L 1 gives sigma 1.74 mV of source offset
    (40 fixed-seed samples, a scratch pair bench), W 5 L 1 3.6 mV, against 1.35 mV for nfet_01v8 W 10 L 1.
    Fix: nfet_01v8 W 10 L 1, and vg_det's replica in lofter_bias likewise.
