@@ -1,4 +1,4 @@
-"""Shared helpers of the measurement tests: run a post script's main() in a folder and collect its figures."""
+"""Shared routines of the measurement tests: run a post script's main() in a folder and collect its figures."""
 import io
 import os
 import subprocess

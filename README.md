@@ -34,11 +34,51 @@ Benches: `benches/` (plain ngspice decks, each with a post script that turns its
 
 ## Results
 
-All figures below are from the **schematic** (no block is drawn yet), from the run `make test` (that is,
-`signoff run signoff/lofter.toml`, whole) on this commit; the verdict of that run is in the last line of its
-output. Rows of the Lofter specification are named as in the locked limits file; own rows are marked.
+All figures below are from the **schematic** (no block is drawn yet), from one run of `make test` (that is,
+`signoff run signoff/lofter.toml`, whole) by `.ci/run` on a clean clone of commit 35fa431, on 2026-12-25;
+the commits after it changed documents and one comment only. The table is that run's
+`build/signoff/lofter/spec/table.md`, copied, with "on the schematic" left out of the status column. Rows
+read as the locked limits describe them; rows of the project's own are marked "own row".
 
-RESULTS_TABLE
+| row | limit | figure (worst) | unit | where | range over the run | status |
+|---|---|---|---|---|---|---|
+| 1011 burst at -43 dBm recovered, typical | at most 0 | 0 | bits | tt prf_dbm=-43 | 0 | met |
+| test counter returns the burst's rising-edge count, typical | at most 0 | 0 | edges | tt prf_dbm=-43 | 0 | met |
+| 1011 burst at -40 dBm recovered, every corner | at most 0 | 0 | bits | tt prf_dbm=-40 | 0 | met |
+| 1011 burst at -50 dBm recovered, typical (stretch) | at most 0 | 3 | bits | tt prf_dbm=-50 | 3 | missed (stretch) |
+| wake transitions within 50 us of start-up, input terminated | at most 0 | 0 | edges | ss_cold sample 1 | 0 | met |
+| wake threshold, detector-referred, typical (the value the spread is referred to) | at least 9.5, at most 10.5 | 10.154 | mV | tt | 10.154 | met |
+| wake threshold, detector-referred, slow DC ramp, 40 mismatch samples | at least 5.25, at most 19 | 7.3651 | mV | ss_hot sample 33 | 7.3651 to 15.439 | met |
+| input S11 at 433.92 MHz | at most -10 | -22.55 | dB | ss_cold | -37.95 to -22.55 | met |
+| supply current, idle, from a transient | at most 130 | 121.65 | uA | tt | 121.65 | met |
+| bias start: from the start of a 10 us supply ramp until the bias core current stays within 5% of its settled value | at most 20 | 8.9633 | us | ss_cold | 6.8002 to 8.9633 | met |
+| bias core loop gain, largest over frequency | at most -3 | -10.748 | dB | ss_cold | -11.27 to -10.748 | met |
+| model wake threshold against the transistors', input dBm, typical | at most 2 | not measured | dB |  |  | not measured |
+| model: 1000 bits at -43 dBm with noise from .noise (stretch) | at most 0 | not measured | bits |  |  | not measured (stretch) |
+| test logic self-checking bench, failures | at most 0 | not measured | checks |  |  | not measured |
+| test logic reset test in Icarus, unknown outputs | at most 0 | not measured | outputs |  |  | not measured |
+| test logic routed on sky130_fd_sc_hd, router violations | at most 0 | not measured | violations |  |  | not measured |
+| test logic worst setup slack, slow and fast corners, 5% derate | at least 0 | not measured | ns |  |  | not measured |
+| test logic worst hold slack, slow and fast corners, 5% derate | at least 0 | not measured | ns |  |  | not measured |
+| own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated | at most 0 | 0 | edges | tt | 0 | met |
+| own row: start-up branch current once the bias is up, as a share of the core current | at most 1 | 0.40463 | % | ff_hot | 2.0197e-08 to 0.40463 | met |
+| own row: common-gate stage f_-3dB from .ac against its zero-value time-constant estimate | at most 25 | 16.098 | % | ss_hot | 6.5323 to 16.098 | met |
+| own row: the bias core's settled current lies within 0.5 to 2 times its 3.5 uA design value (a core that never started cannot pass the start-up row on leakage) | at least 1.75, at most 7 | 2.5236 | uA | ss_cold | 2.5236 to 4.6655 | met |
+| own row: baseband pair gain, detector output to comparator input (architecture budget) | at least 34 | 36.252 | dB | ff_hot | 36.252 to 38.399 | met |
+| own row: baseband output pole (architecture budget) | at least 150, at most 250 | 157.53 | kHz | ss_hot | 157.53 to 235.27 | met |
+| own row: comparator hysteresis referred to the detector output (architecture budget) | at least 0.3, at most 1 | 0.49343 | mV | ss_cold | 0.49343 to 0.61186 | met |
+| own row: wake edges while the comparator's enable (bias_ok) is low | at most 0 | 0 | edges | tt | 0 | met |
+| own row: test-mux read accuracy, det_out - rep_out read as the difference of two channels on atest | at most 1 | 0.30791 | mV | ss_cold | 0.2302 to 0.30791 | met |
+| own row: force channel, vgd against the forced atest at DC | at most 0.5 | 0.086752 | mV | ss_hot | 0.035898 to 0.086752 | met |
+| own row: largest move of det_out or rep_out when the test mux switches | at most 0.1 | 0.047967 | mV | ff_hot | 0.027138 to 0.047967 | met |
+| own row: test-mux read accuracy of det_out - rep_out over 5 fixed-seed mismatch samples | at most 1 | 10.284 | mV | tt sample 4 | 1.6453 to 10.284 | missed |
+| own row: test logic through its d_cosim bridge, outputs between the rails after reset (smoke test) | at most 0 | 0 | outputs | tt | 0 | met |
+| own row: test logic through its d_cosim bridge, mux_en and mux_sel follow the written frame (smoke test, 1 = yes) | at least 1 | 1 | flag | tt | 1 | met |
+
+Printed beside the rows by the same run (schematic, tt): detector swing at -43 dBm, 16.68 mV (5.11 mV at
+-50 dBm) against the 10.15 mV threshold; threshold referred to the detector gate, 15.76 mV; idle supply
+current, 121.65 uA. The one own row missed, mux_read_mismatch, and the rows not measured stand in
+`signoff/pending`; the verdict of the run is **SIGNOFF OPEN** (not signed off).
 
 Not built yet, and so not in the table: the drawn and extracted lofter_front, the real-number model and its
 two rows, the test logic's self-checking bench, reset test and flow, the planted faults, the datasheet, and

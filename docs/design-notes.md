@@ -28,9 +28,13 @@ configuration say so.
    11.23 at 3e-5 and 11.47 at 1e-4, against 2.3 to 3.9 mV at -50 dBm. Fix: burst.sp sets reltol 1e-4 (within
    3% of the tight figures, at about twice the default's time points). The sizing comparisons in item 1 were
    made at one fixed setting (12.5 ps, reltol 1e-3) and guided the choices by their ratios; their absolute figures read
-   high. The design's detector output at -43 dBm, typical, is 11.1 to 11.5 mV against X = 10.15 mV: a 10%
-   margin (scratch runs of the burst deck's netlist with a steady supply and the test logic left out, and of
-   the front end alone with ideal bias stand-ins; not committed).
+   high. Scratch runs at reltol 1e-4 and tighter (the burst deck's netlist with a steady supply, a 4 us tone
+   and the test logic left out, and the front end alone with ideal bias stand-ins; not committed) gave 11.1
+   to 11.5 mV of detector output at -43 dBm, typical. The whole CI run of commit 35fa431 (burst.sp at reltol
+   1e-4, the whole receiver with its test logic) prints det_swing_mv 16.68 mV at -43 dBm and 5.11 mV at
+   -50 dBm, against X = 10.15 mV; its detector difference reads 16.1 to 17.4 mV at each microsecond of the
+   first bit. Why the scratch set-ups read about a third lower was not run down; the margin at -43 dBm is
+   10% on the scratch figure and 64% on the whole run's.
 3. **Detector pair too mismatched in lvt.** nfet_01v8_lvt W 10 L 1 gives sigma 1.74 mV of source offset
    (40 fixed-seed samples, a scratch pair bench), W 5 L 1 3.6 mV, against 1.35 mV for nfet_01v8 W 10 L 1.
    Fix: nfet_01v8 W 10 L 1, and vg_det's replica in lofter_bias likewise.
@@ -139,8 +143,8 @@ configuration say so.
 
 | bench | wall time | budget (architecture) |
 |---|---|---|
-| burst (tt, -43 dBm) | 8 min 30 s (216 k time points) | 5 min: missed |
-| quiet (one sample, tt) | 26 s | 40 s |
+| burst (tt, -43 dBm, reltol 1e-4) | 9 min 28 s (whole CI run, other runs beside it on 8 cores); 7 min 19 s at -50 dBm, 12 min 29 s at ss_cold -40 dBm | 5 min: missed |
+| quiet (one sample, ss_cold) | 18 s (whole CI run) | 40 s |
 | startup | 2 s | |
 | bias_loop | 1 s | |
 | s11 | 1 s | |
@@ -153,6 +157,8 @@ configuration say so.
 | logic_smoke | 4 to 6 s | |
 
 The burst run misses its 5-minute budget. Its time goes into the RF time points (about 3,600 per us of
-carrier) and into the d_cosim bridge, which costs about 45% per time point: a run without the logic took 28 s
-for 30 us against 77 s with it. tclk runs at 1 MHz while the burst is counted (10 MHz only for the frames),
-which halved the time points that the tester's edges forced. KLU did not help (77 s against 79 s).
+carrier at reltol 1e-3, and about twice as many at the 1e-4 that the rectified carrier needs, item 2 of the
+front end) and into the d_cosim bridge, which costs about 45% per time point: a run without the logic took
+28 s for 30 us against 77 s with it. tclk runs at 1 MHz while the burst is counted (10 MHz only for the
+frames), which halved the time points that the tester's edges forced. KLU did not help (77 s against 79 s). The
+whole CI run's spec stage took 750 s (12.5 min) of wall time, inside the 30 minutes that CI aims at.

@@ -2,7 +2,7 @@
 
 One line for each finding of the design review of the plan (Lofter design review, findings R1 to R10): the
 run that answers it and its status. Runs are `signoff run signoff/lofter.toml` (the whole configuration, as CI
-runs it) unless the line names another; all figures are from the schematic. "Closed" means the named run shows
+runs it; figures from its run on commit 35fa431, the one the README's results table copies) unless the line names another; all figures are from the schematic. "Closed" means the named run shows
 the failing case gone; "open" means a row or a part is still in signoff/pending.
 
 | id | finding | answered by | status |
@@ -15,5 +15,5 @@ the failing case gone; "open" means a row or a part is still in signoff/pending.
 | R6 | the locked band was absolute while the typical value was free | row threshold_typical 9.5 to 10.5 mV at tt | closed (see the results table of the README) |
 | R7 | the start-up bench could pass a start-up that never lets go | startup.sp: t_start = entry into and staying within 5% of the settled value; refuses a run where bias_ok never rose, the settled current lies outside 0.5 to 2 times the design value, or the current still moves; own rows startup_branch (start-up branch under 1%) and bias_settled_current; at every corner | closed for the bench (t_start 6.8 to 9.0 us, branch at most 0.41%); the planted start-up fault is not built yet (signoff/pending) |
 | R8 | reset left outputs unknown | rst_n clears every flop of the test logic; every bench with the logic holds rst_n low until 12 us, past the 10 us supply ramp; logic_smoke prints unknown_outputs = 0 at four corners | open: the Icarus reset test (row logic_reset) is not built yet |
-| R9 | the link omitted the C_c divider and overlap capacitance | lna_ac prints f_-3dB from .ac beside the zero-value time-constant estimate (own row cg_bandwidth_estimate, every corner); burst prints det_swing_mv at -43 dBm | closed: estimate within 1 to 11% of .ac; detector swing printed |
+| R9 | the link omitted the C_c divider and overlap capacitance | lna_ac prints f_-3dB from .ac beside the zero-value time-constant estimate (own row cg_bandwidth_estimate, every corner); burst prints det_swing_mv at -43 dBm | closed: estimate 6.5 to 16.1% above .ac (279.4 against 261.0 MHz at tt); detector swing 16.68 mV at -43 dBm, typical |
 | R10 | the -3 dB loop-gain limit is tight for a strong-inversion core | K = 16 core; row bias_loop at every corner | closed: -10.7 to -11.3 dB |
