@@ -28,20 +28,33 @@ x1 vdd vss ib_cg ib_det ib_bb ib_cmp ib_mux vg_det bias_ok na ng lofter_bias_ope
 vinj ng na dc 0 ac 0
 iinj vss na dc 0 ac 0
 
-* Loads as in benches/startup.sp (the receivers' diodes, the vg_det networks' DC load, bias_ok's gates)
-xlcg ib_cg ib_cg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xldet ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlbb ib_bb ib_bb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlcmp ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlmux ib_mux ib_mux vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrga vg_det nrg vss sky130_fd_pr__res_high_po w=0.35 l=250
-xrgb vg_det nrg vss sky130_fd_pr__res_high_po w=0.35 l=250
-xsink nrg nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsref nref nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-iref vss nref 0.1u
+* Loads: the receiver's other blocks, wired as cells/lofter_rx.spice wires them (its wire estimates too), so the
+* core sees its real loads on every output; port terminated through the board's match, test-mux controls low
+* as the test logic holds them in reset, the tester's loads on atest and wake, and bias_ok's buffer to the
+* test logic.
+.include board.inc
+Rterm port vss 50
+xmatch port rf_in vss lofter_match
+xfront vdd vss rf_in ib_cg ib_det vg_det vgd det_out rep_out lofter_front
+xbb    vdd vss ib_bb det_out rep_out bb_out bb_ref lofter_bb
+xcmp   vdd vss ib_cmp bb_out bb_ref bias_ok wake lofter_cmp
+xmux   vdd vss ib_mux vg_det vss vss vss det_out rep_out bb_out vgd atest lofter_mux
+Cw_icg ib_cg vss 10f
+Cw_idet ib_det vss 10f
+Cw_ibb ib_bb vss 10f
+Cw_icmp ib_cmp vss 10f
+Cw_imux ib_mux vss 10f
+Cw_vgdet vg_det vss 15f
+Cw_vgd vgd vss 5f
+Cw_det det_out vss 4f
+Cw_rep rep_out vss 4f
+Cw_bbo bb_out vss 4f
+Cw_bbr bb_ref vss 4f
+Ratest atest vss 10meg
+Catest atest vss 10p
+Rwake wake vss 1meg
+Cwake wake vss 10p
 xb bias_ok vss vss vdd vdd bok_buf sky130_fd_sc_hd__buf_1
-xenp en_n bias_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xenn en_n bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwok bias_ok vss 20f
 
 .control

@@ -12,7 +12,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wrdata import MeasureError, figure, read_table  # noqa: E402
+from wrdata import MeasureError, figure, mean_between, read_table  # noqa: E402
 from frames import count_from_frame, decode_read_frame, value_at  # noqa: E402
 
 TABLE = "burst.txt"
@@ -29,13 +29,6 @@ def supply_level(times, vdd):
     if v < 1.0:
         raise MeasureError(f"vdd is {v:.3g} V at the end of the run")
     return v
-
-
-def mean_between(times, values, t0, t1):
-    pts = [v for t, v in zip(times, values) if t0 <= t <= t1]
-    if len(pts) < 3:
-        raise MeasureError(f"fewer than three samples between {t0:g} and {t1:g} s")
-    return sum(pts) / len(pts)
 
 
 def rising_edges(bits):

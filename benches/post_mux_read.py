@@ -23,7 +23,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wrdata import MeasureError, figure, read_table  # noqa: E402
+from wrdata import MeasureError, figure, mean_between, read_table  # noqa: E402
 
 NAMES = ["a0", "a1", "a2", "f", "vg_det", "com", "en", "sel0", "sel1", "relay", "i_mux", "i_ib"]
 WINDOW = 10e-6   # s: a read is the mean over the last WINDOW of its selection, ending MARGIN before its end
@@ -31,13 +31,6 @@ MARGIN = 1e-6    # s: keeps the next selection's first samples out of a read
 QUIET = 5e-6     # s: the reference values before en first rises
 SETTLE = 10e-6   # s: f is left to settle this long after the force selection ends
 MIN_SELECTION = 3 * WINDOW
-
-
-def mean_between(t, v, a, b):
-    vals = [x for ti, x in zip(t, v) if a <= ti <= b]
-    if not vals:
-        raise MeasureError(f"no samples between {a:.6g} and {b:.6g} s")
-    return sum(vals) / len(vals)
 
 
 def selections(t, c, half):

@@ -12,7 +12,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wrdata import MeasureError, figure, read_table  # noqa: E402
+from wrdata import MeasureError, figure, mean_between, read_table  # noqa: E402
 from frames import crossings, value_at  # noqa: E402
 
 TABLE = "quiet.txt"
@@ -26,13 +26,6 @@ def wake_edges(times, wake, vth, t_end=WATCH_END):
     t = [x for x in times if x <= t_end]
     w = wake[:len(t)]
     return len(crossings(t, w, vth, True)) + len(crossings(t, w, vth, False))
-
-
-def mean_between(times, values, t0, t1):
-    pts = [v for t, v in zip(times, values) if t0 <= t <= t1]
-    if len(pts) < 3:
-        raise MeasureError(f"fewer than three samples between {t0:g} and {t1:g} s")
-    return sum(pts) / len(pts)
 
 
 def threshold(times, wake, dd, vth, atest=None):

@@ -80,3 +80,12 @@ def read_pairs(path, names):
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
     return {n: got[n] for n in names}
+
+
+def mean_between(times, values, t0, t1):
+    """Mean of the samples with t0 <= time <= t1, each sample weighted alike (a time average where the table is
+    evenly spaced, as linearize writes it); fewer than three samples in the window raise MeasureError."""
+    pts = [v for t, v in zip(times, values) if t0 <= t <= t1]
+    if len(pts) < 3:
+        raise MeasureError(f"fewer than three samples between {t0:g} and {t1:g} s")
+    return sum(pts) / len(pts)

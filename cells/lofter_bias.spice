@@ -123,10 +123,10 @@ xn3 vdd so nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=
 xop bias_ok so vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xon bias_ok so vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-*** vg_det: 1.1 uA branch (about 1 uA in the replica, and 0.25 uA into the detector's designed-imbalance sink
-* through R_f). At ss_cold only 0.14 V is left across Mpv (vg_det 1.48 V at 1.62 V): it runs at the edge of
-* saturation there, and the replica gets 0.61 uA against ib_det's 0.73 uA (Vgs about 5 mV low, common to
-* both detector gates).
+*** vg_det: 1.1 uA branch, all of it into the replica: the detector gate networks and the mux's T-switch draw
+* no DC current from vg_det (the designed imbalance is a current on det_out, in lofter_front). At ss_cold only
+* 0.14 V is left across Mpv (vg_det 1.48 V at 1.62 V): it runs at the edge of saturation there, and the replica
+* gets 0.61 uA against ib_det's 0.73 uA (Vgs about 5 mV low, common to both detector gates).
 xpv vg_det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.55 as=2.55 pd=18.18 ps=18.18
 * replica of the detector follower M3 (W 10 L 1, bulk at vss): det_out = vg_det - Vgs(M3) lands on nlo
 xnrep vg_det vg_det nlo vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -2,6 +2,8 @@
 * Hand-written schematic. W and L in um (the kit's scale). Wire capacitors are estimates of a compact layout
 * (dropped once the cell is drawn). Sizing reasons beside each device; the stage's zero-value time-constant
 * estimate is in cells/lofter_front.md and is recomputed from the operating point by benches/lna_ac.sp.
+* Detector-output figures in the comments below come from front-end runs at one fixed setting (12.5 ps step,
+* reltol 1e-3), which read high (design notes, front end, item 2): they compare choices by their ratio.
 *
 * ports: vdd vss rf_in ib_cg ib_det vg_det vgd det_out rep_out
 *   rf_in   source of the common-gate M1; its DC return is the match's shunt coil (off core)

@@ -138,6 +138,12 @@ configuration say so.
    ripple in the window): a tester timeline with no frame (tester_idle.inc).
 5. tso through a kit buf_1 into the tester's 10 pF took 110 ns a swing: tso is loaded as it is on the chip,
    into its output pad driver (50 fF and a kit buffer), and the tester sits beyond that driver.
+6. The start-up and loop benches loaded lofter_bias with stand-ins that had fallen behind the blocks: a W 8
+   diode on ib_cg (the front end's replica is now a two-device stack) and a 0.1 uA sink on vg_det (the DC
+   load of the first threshold attempt, gone since attempt 3). Fix: both benches load the bias with the
+   receiver's real blocks (startup.sp the whole lofter_rx, bias_loop.sp the four other blocks around
+   lofter_bias_open). Single-corner runs at tt, ss_cold, ss_hot and ff_hot moved t_start by under 0.03 us
+   and the loop gain by under 0.001 dB.
 
 ## Speed (wall time of one run at one corner, this machine, other runs beside it)
 
