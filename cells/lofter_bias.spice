@@ -13,7 +13,7 @@
 *   vg_det    detector gate bias: V_lo (0.755 V at tt, the baseband pair's input common mode) plus Vgs of a replica
 *             of the detector follower M3 (nfet W 10 L 1, bulk at vss, 0.69 V with its source at V_lo) at 1 uA:
 *             1.445 V at tt, 1.41 to 1.48 V over the corners
-*   bias_ok   logic high once the core is up and an RC (7.5 us) + Schmitt delay has passed: 14.9 us after the start
+*   bias_ok   logic high once the core is up and an RC (7.5 us) + Schmitt delay has passed: 15.0 us after the start
 *             of a 10 us supply ramp at tt, 12.4 to 17.6 us over the corners
 * The sourced currents are the core's current mirrored (8 um of PMOS width per uA), so they move with the corner
 * as a constant-gm core's current does: -26% at ss_cold, -2% at ss_hot, +36% at ff_hot. That is what holds gm,

@@ -35,8 +35,8 @@ Benches: `benches/` (plain ngspice decks, each with a post script that turns its
 ## Results
 
 All figures below are from the **schematic** (no block is drawn yet), from one run of `make test` (that is,
-`signoff run signoff/lofter.toml`, whole) by `.ci/run` on a clean clone of commit 35fa431, on 2026-12-25;
-the commits after it changed documents and one comment only. The table is that run's
+`signoff run signoff/lofter.toml`, whole) by `.ci/run` on a clean clone of commit 49f0760, on 2026-12-25;
+the commits after it changed documents only. The table is that run's
 `build/signoff/lofter/spec/table.md`, copied, with "on the schematic" left out of the status column. Rows
 read as the locked limits describe them; rows of the project's own are marked "own row".
 
@@ -51,7 +51,7 @@ read as the locked limits describe them; rows of the project's own are marked "o
 | wake threshold, detector-referred, slow DC ramp, 40 mismatch samples | at least 5.25, at most 19 | 7.3651 | mV | ss_hot sample 33 | 7.3651 to 15.439 | met |
 | input S11 at 433.92 MHz | at most -10 | -22.55 | dB | ss_cold | -37.95 to -22.55 | met |
 | supply current, idle, from a transient | at most 130 | 121.65 | uA | tt | 121.65 | met |
-| bias start: from the start of a 10 us supply ramp until the bias core current stays within 5% of its settled value | at most 20 | 8.9633 | us | ss_cold | 6.8002 to 8.9633 | met |
+| bias start: from the start of a 10 us supply ramp until the bias core current stays within 5% of its settled value | at most 20 | 8.957 | us | ss_cold | 6.7799 to 8.957 | met |
 | bias core loop gain, largest over frequency | at most -3 | -10.748 | dB | ss_cold | -11.27 to -10.748 | met |
 | model wake threshold against the transistors', input dBm, typical | at most 2 | not measured | dB |  |  | not measured |
 | model: 1000 bits at -43 dBm with noise from .noise (stretch) | at most 0 | not measured | bits |  |  | not measured (stretch) |
@@ -61,9 +61,9 @@ read as the locked limits describe them; rows of the project's own are marked "o
 | test logic worst setup slack, slow and fast corners, 5% derate | at least 0 | not measured | ns |  |  | not measured |
 | test logic worst hold slack, slow and fast corners, 5% derate | at least 0 | not measured | ns |  |  | not measured |
 | own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated | at most 0 | 0 | edges | tt | 0 | met |
-| own row: start-up branch current once the bias is up, as a share of the core current | at most 1 | 0.40463 | % | ff_hot | 2.0197e-08 to 0.40463 | met |
+| own row: start-up branch current once the bias is up, as a share of the core current | at most 1 | 0.40352 | % | ff_hot | 2.017e-08 to 0.40352 | met |
 | own row: common-gate stage f_-3dB from .ac against its zero-value time-constant estimate | at most 25 | 16.098 | % | ss_hot | 6.5323 to 16.098 | met |
-| own row: the bias core's settled current lies within 0.5 to 2 times its 3.5 uA design value (a core that never started cannot pass the start-up row on leakage) | at least 1.75, at most 7 | 2.5236 | uA | ss_cold | 2.5236 to 4.6655 | met |
+| own row: the bias core's settled current lies within 0.5 to 2 times its 3.5 uA design value (a core that never started cannot pass the start-up row on leakage) | at least 1.75, at most 7 | 2.5235 | uA | ss_cold | 2.5235 to 4.6655 | met |
 | own row: baseband pair gain, detector output to comparator input (architecture budget) | at least 34 | 36.252 | dB | ff_hot | 36.252 to 38.399 | met |
 | own row: baseband output pole (architecture budget) | at least 150, at most 250 | 157.53 | kHz | ss_hot | 157.53 to 235.27 | met |
 | own row: comparator hysteresis referred to the detector output (architecture budget) | at least 0.3, at most 1 | 0.49343 | mV | ss_cold | 0.49343 to 0.61186 | met |

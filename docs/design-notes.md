@@ -30,11 +30,12 @@ configuration say so.
    made at one fixed setting (12.5 ps, reltol 1e-3) and guided the choices by their ratios; their absolute figures read
    high. Scratch runs at reltol 1e-4 and tighter (the burst deck's netlist with a steady supply, a 4 us tone
    and the test logic left out, and the front end alone with ideal bias stand-ins; not committed) gave 11.1
-   to 11.5 mV of detector output at -43 dBm, typical. The whole CI run of commit 35fa431 (burst.sp at reltol
-   1e-4, the whole receiver with its test logic) prints det_swing_mv 16.68 mV at -43 dBm and 5.11 mV at
-   -50 dBm, against X = 10.15 mV; its detector difference reads 16.1 to 17.4 mV at each microsecond of the
-   first bit. Why the scratch set-ups read about a third lower was not run down; the margin at -43 dBm is
-   10% on the scratch figure and 64% on the whole run's.
+   to 11.5 mV of detector output at -43 dBm, typical. The whole CI runs of commits 35fa431 and 49f0760
+   (burst.sp at reltol 1e-4, the whole receiver with its test logic) both print det_swing_mv 16.68 mV at
+   -43 dBm and 5.11 mV at -50 dBm, against X = 10.15 mV; in the 35fa431 run at tt and -43 dBm the detector
+   difference reads 16.1 to 17.4 mV at each microsecond of the first bit. Why the scratch set-ups read about
+   a third lower was not run down; the margin at -43 dBm is 10% on the scratch figure and 64% on the whole
+   run's.
 3. **Detector pair too mismatched in lvt.** nfet_01v8_lvt W 10 L 1 gives sigma 1.74 mV of source offset
    (40 fixed-seed samples, a scratch pair bench), W 5 L 1 3.6 mV, against 1.35 mV for nfet_01v8 W 10 L 1.
    Fix: nfet_01v8 W 10 L 1, and vg_det's replica in lofter_bias likewise.
@@ -149,8 +150,8 @@ configuration say so.
 
 | bench | wall time | budget (architecture) |
 |---|---|---|
-| burst (tt, -43 dBm, reltol 1e-4) | 9 min 28 s (whole CI run, other runs beside it on 8 cores); 7 min 19 s at -50 dBm, 12 min 29 s at ss_cold -40 dBm | 5 min: missed |
-| quiet (one sample, ss_cold) | 18 s (whole CI run) | 40 s |
+| burst (tt, -43 dBm, reltol 1e-4) | 9 min 6 s (whole CI run of 49f0760, other runs beside it on 8 cores); 7 min 33 s at -50 dBm, 12 min 19 s at ss_cold -40 dBm | 5 min: missed |
+| quiet (one sample, ss_cold) | 15 s (whole CI run of 49f0760) | 40 s |
 | startup | 2 s | |
 | bias_loop | 1 s | |
 | s11 | 1 s | |
@@ -167,4 +168,4 @@ carrier at reltol 1e-3, and about twice as many at the 1e-4 that the rectified c
 front end) and into the d_cosim bridge, which costs about 45% per time point: a run without the logic took
 28 s for 30 us against 77 s with it. tclk runs at 1 MHz while the burst is counted (10 MHz only for the
 frames), which halved the time points that the tester's edges forced. KLU did not help (77 s against 79 s). The
-whole CI run's spec stage took 750 s (12.5 min) of wall time, inside the 30 minutes that CI aims at.
+whole CI run's spec stage took 739 s (12.3 min) of wall time (49f0760), inside the 30 minutes that CI aims at.

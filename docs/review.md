@@ -2,12 +2,12 @@
 
 One line for each finding of the design review of the plan (Lofter design review, findings R1 to R10): the
 run that answers it and its status. Runs are `signoff run signoff/lofter.toml` (the whole configuration, as CI
-runs it; figures from its run on commit 35fa431, the one the README's results table copies) unless the line names another; all figures are from the schematic. "Closed" means the named run shows
+runs it; figures from its run on commit 49f0760, the one the README's results table copies) unless the line names another; all figures are from the schematic. "Closed" means the named run shows
 the failing case gone; "open" means a row or a part is still in signoff/pending.
 
 | id | finding | answered by | status |
 |---|---|---|---|
-| R1 | supply ramp couples into the detector gate only | identical gate networks on M3 and M4 (C_c to cg_out and to vdd, equal R_a + R_b + R_g), R_g (C_c + C_g) about 34 ns, wake held low until bias_ok (14.9 us at tt, at most 17.6 us); rows no_false_wake (quiet, 40 samples at ss_cold and at ss_hot) and own row supply_step_wake (step, 50 mV up and down, every corner) | closed: 0 wake edges in every sample and at every corner |
+| R1 | supply ramp couples into the detector gate only | identical gate networks on M3 and M4 (C_c to cg_out and to vdd, equal R_a + R_b + R_g), R_g (C_c + C_g) about 34 ns, wake held low until bias_ok (15.0 us at tt, at most 17.6 us); rows no_false_wake (quiet, 40 samples at ss_cold and at ss_hot) and own row supply_step_wake (step, 50 mV up and down, every corner) | closed: 0 wake edges in every sample and at every corner |
 | R2 | comparator trip not tied to the baseband's balance point | lofter_bb exports its mirror-diode node as ref and lofter_cmp compares out against it; rows threshold_typical and threshold_spread (quiet) | closed: see the results table of the README for the whole run's figures |
 | R3 | test mux hangs the pad on high-impedance nodes | read channels through followers powered only by mux_en, force channel as a T-switch tied to vg_det when off; burst counts with mux_en = 0 (frame 0x4008); own rows mux_read, mux_force, mux_kick (mux_read bench) | closed for the burst and the force channel; own row mux_read_mismatch open (the read followers' mismatch); the listed case "burst with bb out selected" is not built yet (signoff/pending) |
 | R4 | forcing vgd measures n X, not X | quiet reports threshold_mv as the change of v(det_out) - v(rep_out), probed inside, from idle to the first wake edge; it also prints gate_threshold_mv, the gate-referred figure for the production limit | closed |
