@@ -77,8 +77,8 @@ read as the locked limits describe them; rows of the project's own are marked "o
 
 Printed beside the rows by the same run (schematic, tt): detector swing at -43 dBm, 16.68 mV (5.11 mV at
 -50 dBm) against the 10.15 mV threshold; threshold referred to the detector gate, 15.76 mV; idle supply
-current, 121.65 uA. The one own row missed, mux_read_mismatch, and the rows not measured stand in
-`signoff/pending`; the verdict of the run is **SIGNOFF OPEN** (not signed off).
+current, 121.65 uA. The one own row missed, mux_read_mismatch, the missed stretch row (burst at -50 dBm)
+and the rows not measured stand in `signoff/pending`; the verdict of the run is **SIGNOFF OPEN** (not signed off).
 
 Not built yet, and so not in the table: the drawn and extracted lofter_front, the real-number model and its
 two rows, the test logic's self-checking bench, reset test and flow, the planted faults, the datasheet, and
