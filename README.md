@@ -36,7 +36,7 @@ Benches: `benches/` (plain ngspice decks, each with a post script that turns its
 
 All figures below are from the **schematic** (no block is drawn yet), from one run of `make test` (that is,
 `signoff run signoff/lofter.toml`, whole) by `.ci/run` on a clean clone of commit 49f0760, on 2026-12-25;
-the commits after it changed documents only. The table is that run's
+the commits after it changed documents and a no-colon line of the pending list only. The table is that run's
 `build/signoff/lofter/spec/table.md`, copied, with "on the schematic" left out of the status column. Rows
 read as the locked limits describe them; rows of the project's own are marked "own row".
 
