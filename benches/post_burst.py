@@ -5,6 +5,10 @@ bit_errors     bits of the burst whose wake level, sampled 8 us into the bit, di
 count          the wake-edge count that the read frame returns on tso
 count_error    |count - rising edges of the pattern| (1011 after silence: 2)
 det_swing_mv   the detector's differential output during the first bit, less its idle value (mV)
+swing_over_x   det_swing_mv over X, the idle imbalance -(det_out - rep_out) of the same run: the burst's margin
+               (the trip adds the baseband's and comparator's offsets and half the hysteresis to X, about 0.3
+               to 0.5 mV at typical, so this reads a few percent above the swing over the trip); an idle
+               difference that is not negative (no designed imbalance) is refused
 The sent pattern and its timing are the deck's (.param tb, b0..b3); the envelope in the table must show the
 same bits, or the measurement refuses. Exits non-zero, printing nothing, on a missing or garbled table.
 """
@@ -69,8 +73,11 @@ def measure(times, c):
     count = count_from_frame(word)
     idle = mean_between(times, c["dd"], TB - 4e-6, TB - 0.5e-6)
     first = mean_between(times, c["dd"], TB + 5e-6, TB + 9e-6)
+    if idle >= 0:
+        raise MeasureError(f"the idle detector difference is {idle * 1e3:.3g} mV: no designed imbalance")
     return {"bit_errors": errors, "count": count, "count_error": abs(count - rising_edges(BITS)),
-            "det_swing_mv": (first - idle) * 1e3, "bits": got, "word": word}
+            "det_swing_mv": (first - idle) * 1e3, "swing_over_x": (first - idle) / -idle, "bits": got,
+            "word": word}
 
 
 def main(folder="."):
@@ -82,6 +89,7 @@ def main(folder="."):
     figure("count", m["count"], "{:d}")
     figure("count_error", m["count_error"], "{:d}")
     figure("det_swing_mv", m["det_swing_mv"], "{:.3f}")
+    figure("swing_over_x", m["swing_over_x"], "{:.4f}")
 
 
 if __name__ == "__main__":

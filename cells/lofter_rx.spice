@@ -12,7 +12,9 @@ xbb    vdd vss ib_bb det_out rep_out bb_out bb_ref lofter_bb
 xcmp   vdd vss ib_cmp bb_out bb_ref bias_ok wake lofter_cmp
 xmux   vdd vss ib_mux vg_det mux_en mux_sel0 mux_sel1 det_out rep_out bb_out vgd atest lofter_mux
 * Wire estimates between blocks (fF): bias lines run about 150 um each (10), the detector outputs and the
-* baseband outputs about 60 um (4), the force line to the mux 80 um (5), vg_det to three blocks (15).
+* baseband outputs about 60 um (4), the force line to the mux 80 um (5), vg_det to three blocks (15), and the
+* rf_in route from the pad ring to lofter_front (20).
+Cw_rf rf_in vss 20f
 Cw_icg ib_cg vss 10f
 Cw_idet ib_det vss 10f
 Cw_ibb ib_bb vss 10f

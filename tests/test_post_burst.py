@@ -77,6 +77,19 @@ class PostBurst(unittest.TestCase):
         self.assertEqual(got["count"], 2)
         self.assertEqual(got["count_error"], 0)
         self.assertAlmostEqual(got["det_swing_mv"], 14.0, delta=0.01)
+        self.assertAlmostEqual(got["swing_over_x"], 1.4, delta=0.001)
+
+    def test_margin_follows_x(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d, det=(-0.020, -0.006))
+            got = figures(post_burst, d)
+        self.assertAlmostEqual(got["swing_over_x"], 0.7, delta=0.001)
+
+    def test_no_imbalance_refuses(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d, det=(0.001, 0.015))
+            with self.assertRaises(MeasureError):
+                figures(post_burst, d)
 
     def test_each_wrong_bit_counts(self):
         with tempfile.TemporaryDirectory() as d:
@@ -99,9 +112,10 @@ class PostBurst(unittest.TestCase):
 
     def test_swing_sign(self):
         with tempfile.TemporaryDirectory() as d:
-            case(d, det=(0.004, -0.010))
+            case(d, det=(-0.010, -0.024))
             got = figures(post_burst, d)
         self.assertAlmostEqual(got["det_swing_mv"], -14.0, delta=0.01)
+        self.assertAlmostEqual(got["swing_over_x"], -1.4, delta=0.001)
 
     def test_wrong_pattern_sent_refuses(self):
         with tempfile.TemporaryDirectory() as d:
