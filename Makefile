@@ -51,3 +51,18 @@ test: rtl
 
 unit:
 	$(PYTHON) tests/run.py
+
+## Layout ------------------------------------------------------------------------------------------------
+# layout: the front end's layout from the kit's device generators (Magic, batch), into build/layout/
+# (lofter_front.gds and .mag with the generated device cells). Always rerun: it takes about a second.
+# layout-png: docs/lofter_front_layout.png (committed, generated from that GDS by layout/plot_layout.py).
+.PHONY: layout layout-png
+MAGIC     ?= magic
+MAGICRC   ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY ?= $(PYTHON_EXE)
+
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lofter_front.tcl </dev/null
+
+layout-png: layout
+	$(KLAYOUT_PY) layout/plot_layout.py build/layout/lofter_front.gds docs/lofter_front_layout.png

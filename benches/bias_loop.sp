@@ -34,6 +34,7 @@ iinj vss na dc 0 ac 0
 * test logic.
 .include board.inc
 Rterm port vss 50
+Cw_rf rf_in vss 20f
 xmatch port rf_in vss lofter_match
 xfront vdd vss rf_in ib_cg ib_det vg_det vgd det_out rep_out lofter_front
 xbb    vdd vss ib_bb det_out rep_out bb_out bb_ref lofter_bb
@@ -59,9 +60,10 @@ cwok bias_ok vss 20f
 
 .control
 op
-* core current (unit device Na) and start-up branch current (Ms plus Mpw) at the operating point
+* core current (unit device Na) and start-up branch current (Ms plus Mpw, whose two series devices carry one
+* current: xpw2's) at the operating point
 let icore = @m.x1.xna.msky130_fd_pr__nfet_01v8[id]
-let istart = abs(@m.x1.xms.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xpw.msky130_fd_pr__pfet_01v8[id])
+let istart = abs(@m.x1.xms.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xpw2.msky130_fd_pr__pfet_01v8[id])
 alter vinj ac = 1
 ac dec 20 1k 10g
 let tv = -v(na) / v(ng)

@@ -1,7 +1,8 @@
 """Figures of the bb_ac bench, from the tables that benches/bb_ac.sp writes in its run folder ($SIGNOFF_DIR,
 else the current folder).
 
-bb_ac.txt (.ac, complex): v(inp) v(inn) v(out) v(ref). H = (out - ref) / (inp - inn).
+bb_ac.txt (.ac, complex): v(inp) v(inn) v(out) v(ref), and the comparator's state node comp at the operating point
+  (a constant column). H = (out - ref) / (inp - inn).
   gain_db   20 log10 |H| at the lowest frequency, which must lie at least a decade below the pole.
   pole_khz  the first frequency at which |H| falls 3.01 dB below that, interpolated in log frequency.
 bb_dc.txt (.dc of det_out over +-1 mV): v(inp) v(inn) v(out) v(ref), then the ammeter currents i(vabb)
@@ -9,6 +10,11 @@ bb_dc.txt (.dc of det_out over +-1 mV): v(inp) v(inn) v(out) v(ref), then the am
   dc_offset_mv  (out - ref) at inp = inn, divided by the low-frequency gain (referred to the input), in mV.
   gain_dc_db    slope of out - ref against inp - inn at inp = inn (printed as a check on gain_db).
   bb_idd_ua, cmp_idd_ua  each block's supply current plus its bias input, at inp = inn.
+  ib_bb_ua      the bias current that lofter_bias sources into the baseband (printed as a check).
+It refuses (exit 1, no figure) when the comparator stands high at the .ac operating point (COMP_HIGH_V or more
+on comp: the pole is to be taken in its idle, low state), or when ib_bb lies outside 0.5 to 2 times its 2 uA
+design value: the bench then did not run on a started lofter_bias, and a gain or pole measured on an unbiased
+pair means nothing.
 """
 import math
 import os
@@ -17,8 +23,11 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from wrdata import MeasureError, figure, read_table  # noqa: E402
 
-AC_NAMES = ["inp", "inn", "out", "ref"]
+AC_NAMES = ["inp", "inn", "out", "ref", "comp"]
+COMP_HIGH_V = 0.8         # comp is a logic node: 0 V low, vdd (1.62 V or more) high
 DC_NAMES = ["inp", "inn", "out", "ref", "i_bb", "i_ibb", "i_cmp", "i_icmp"]
+IB_BB_DESIGN_A = 2e-6     # ib_bb at tt; the constant-gm core moves it -26% / +36% over the corners
+IB_BAND = (0.5, 2.0)
 
 
 def transfer(cols):
@@ -70,11 +79,19 @@ def balance(cols):
 
 def main(folder="."):
     freq, ac = read_table(os.path.join(folder, "bb_ac.txt"), AC_NAMES, complex_values=True)
+    if ac["comp"][0].real >= COMP_HIGH_V:
+        raise MeasureError("the comparator stands high at the .ac operating point "
+                           f"(comp = {ac['comp'][0].real:.3g} V)")
     gain_db, pole = gain_and_pole(freq, transfer(ac))
     _, dc = read_table(os.path.join(folder, "bb_dc.txt"), DC_NAMES)
     y0, slope, k = balance(dc)
     if slope <= 0:
         raise MeasureError("out - ref falls as inp - inn rises: the pair is wired the wrong way round")
+    ib_bb = dc["i_ibb"][k]
+    lo, hi = IB_BAND[0] * IB_BB_DESIGN_A, IB_BAND[1] * IB_BB_DESIGN_A
+    if not lo <= ib_bb <= hi:
+        raise MeasureError(f"ib_bb is {ib_bb * 1e6:.4g} uA, outside {lo * 1e6:g} to {hi * 1e6:g} uA: "
+                           "the baseband was not biased by a running lofter_bias")
     gain = 10 ** (gain_db / 20)
     bb_idd = (dc["i_bb"][k] + dc["i_ibb"][k]) * 1e6
     cmp_idd = (dc["i_cmp"][k] + dc["i_icmp"][k]) * 1e6
@@ -86,6 +103,7 @@ def main(folder="."):
     figure("gain_dc_db", 20 * math.log10(slope))
     figure("bb_idd_ua", bb_idd)
     figure("cmp_idd_ua", cmp_idd)
+    figure("ib_bb_ua", ib_bb * 1e6)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 """Figures of the cmp_hyst bench, from cmp_hyst.txt that benches/cmp_hyst.sp writes in its run folder
 ($SIGNOFF_DIR, else the current folder).
 
-Columns (.tran): v(bin_p) v(bin_n) (det_out, rep_out), v(out) v(ref) (the comparator's inp, inn), v(wake), v(en).
+Columns (.tran): v(bin_p) v(bin_n) (the baseband pair's inputs: det_out with the bench's stimulus, rep_out),
+v(out) v(ref) (the comparator's inp, inn), v(wake), v(en).
 The supply is taken as the highest level of en (a logic level driven to vdd); logic thresholds are half of it.
 
 A wake edge within EN_WINDOW of an edge of en is the driver's (en-driven); every other wake edge is the

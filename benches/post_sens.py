@@ -6,8 +6,8 @@ trip_mv          det_out - rep_out at that edge, less idle: the trip that the si
 swing_over_trip  swing_mv / trip_mv
 margin_db        -43 dBm less threshold_dbm
 Refuses (exits non-zero, no figure) on a missing or garbled table, a supply under 1 V at the end, wake high
-before the ramp starts, no rising edge on the ramp, the tone's level in the table not -43 dBm, or a swing or
-trip that is not positive.
+before the ramp starts, no rising edge on the ramp or one within its first 1.5 us (the ramp then started at or
+above the threshold), the tone's level in the table not -43 dBm, or a swing or trip that is not positive.
 """
 import os
 import sys
@@ -22,6 +22,7 @@ IDLE = (22e-6, 24e-6)
 TONE = (27e-6, 27.9e-6)
 TONE_DBM = -43.0
 RAMP = (32e-6, 52e-6)
+RAMP_SETTLE = 1.5e-6
 
 
 def measure(times, c):
@@ -41,6 +42,8 @@ def measure(times, c):
     if not ups:
         raise MeasureError("wake never rises on the ramp")
     t = ups[0]
+    if t < RAMP[0] + RAMP_SETTLE:
+        raise MeasureError(f"wake rises {(t - RAMP[0]) * 1e6:.2f} us into the ramp: it started at or above the threshold")
     trip = value_at(times, c["dd"], t) - idle
     if swing <= 0 or trip <= 0:
         raise MeasureError(f"swing {swing * 1e3:.3g} mV or trip {trip * 1e3:.3g} mV is not positive")

@@ -5,20 +5,34 @@ sens: sensitivity margin at typical: the detector swing at -43 dBm over the meas
 *   24 to 28 us   a steady -43 dBm tone: swing_mv = det_out - rep_out over 27 to 27.9 us, less its idle value
 *                 (22 to 24 us)
 *   28 to 32 us   off: wake falls, the baseband recovers
-*   32 to 52 us   a slow ramp from -46 to -42 dBm, 0.2 dB/us: wake's first rising edge gives the threshold in
+*   32 to 52 us   a slow ramp, 0.15 dB/us over 3 dB, centred on the level that the square law predicts for a
+*                 10 mV trip from the tone's swing (the generator's controller holds the idle and tone values
+*                 of det_out - rep_out at 23.9 and 27.9 us): wake's first rising edge gives the threshold in
 *                 input dBm (threshold_dbm) and the detector's difference there, less idle (trip_mv). The
-*                 baseband lags the detector by under 1 us, so both read high by at most 0.2 dB and 0.5 mV:
-*                 the margin printed is the smaller one.
-* swing_over_trip = swing_mv / trip_mv (the margin that the own row holds at 1.26, 1 dB); margin_db = -43 dBm less
-* the threshold in input dBm. The rectified carrier needs the converged solver: reltol 1e-5, as the burst bench.
+*                 baseband lags the detector by about its 0.9 us pole, so both read high by about 0.15 dB and
+*                 0.3 mV: the margins printed are the smaller ones.
+* swing_over_trip = swing_mv / trip_mv (the own row holds it at 1.26, 1 dB); margin_db = -43 dBm less the
+* threshold in input dBm. The rectified carrier needs the converged solver: reltol 1e-5, as the burst bench.
 .include ../cells/lofter_rx.spice
 .include board.inc
 .param fc=433.92e6 r0=50
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 0.5
 csup vdd 0 1n
-* available power in dBm: -200 stands for off
-vpdb pdb 0 pwl(0 -200 24u -200 24.02u -43 28u -43 28.02u -200 32u -200 32.02u -46 52u -42 52.02u -200)
+* available power in dBm: -200 stands for off. The tone:
+vtone ptone 0 pwl(0 -200 24u -200 24.02u -43 28u -43 28.02u -200)
+* The controller's holds (bench parts): idle and tone values of det_out - rep_out, in volts.
+Bdd dds 0 v=v(xdut.det_out) - v(xdut.rep_out)
+Shid dds hid hcid 0 gen_hold
+Chid hid 0 1n
+vhcid hcid 0 pwl(0 1 23.9u 1 23.91u 0)
+Shsw dds hsw hcsw 0 gen_hold
+Chsw hsw 0 1n
+vhcsw hcsw 0 pwl(0 1 27.9u 1 27.91u 0)
+.model gen_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+* The ramp, from 1.5 dB below the square law's level for a 10 mV trip, 0.15 dB/us, off outside 32 to 52 us.
+Bramp pramp 0 v=(time > 32u && time < 52u) ? (-44.5 - 10*log10(max(v(hsw) - v(hid), 1e-4)/10e-3) + 0.15e6*(time - 32u)) : -200
+Bpdb pdb 0 v=max(v(ptone), v(pramp))
 * EMF amplitude for the available power P into 50 ohm: V = 2 sqrt(2 R0 P), P = 1 mW 10^(dBm / 10)
 Brf rf_emf 0 v=2*sqrt(2*r0*1e-3*pwr(10, v(pdb)/10))*sin(6.283185307179586*fc*time)
 Rport rf_emf port {r0}

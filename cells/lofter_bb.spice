@@ -5,10 +5,13 @@
 * Output resistance: res_high_po R_o from out to ref in parallel with the drains. R_o carries no current at
 * balance (out = ref), so it adds no offset; a differential current i = gm (v_inp - v_inn) splits half through R_o
 * and half through the mirror, so the gain is gm R_o / 2 in parallel with ro_n || ro_p. R_o sets about three
-* quarters of the output conductance, which keeps the pole off the bias current (ib_bb moves about 20% over
-* corners; 20% on ib_bb moves the pole about 5%); ro_n || ro_p (about 4 Mohm at 3 uA) is the rest.
-* Output pole: a MIM cap on out, referred to vdd like ref (which hangs from vdd through the diode), so a supply
-* step moves out and ref alike and gives the comparator no differential step.
+* quarters of the output conductance, which keeps the pole off the bias current (ib_bb from lofter_bias moves
+* -26% to +36% over the corners; 20% on ib_bb moves the pole about 5%); ro_n || ro_p (about 4 Mohm at 3 uA) is
+* the rest.
+* Output pole: a PMOS gate capacitor on out, referred to vdd like ref (which hangs from vdd through the diode), so
+* a supply step moves out and ref alike and gives the comparator no differential step.
+* Figures: bench bb_ac (lofter_bias, lofter_front with its input terminated, lofter_cmp and the test mux around
+* the block), schematic; "crossings" are the four crossing corners of crossings/lofter-crossings.toml.
 * Current at tt: ib_bb 2 uA in its diode + a 6 uA tail (5.7 uA with the tail's 0.16 V) = 7.7 uA (budget 10 uA).
 .subckt lofter_bb vdd vss ib_bb inp inn out ref
 
@@ -36,16 +39,21 @@ xm4a out ref m4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=12 ad=4.64 as=4.64 pd=32.
 xm4b m4 ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Output resistance: res_high_po 0.35 um wide (the narrow stripe's width bias runs against the sheet corner and
-* narrows the RC spread), about 3.5 Mohm, so gm R_o / 2 || ro gives 37.6 dB at tt and 36.3 dB at ff_hot
-* (ff_hot is lowest: R_o is low there and gm falls with temperature).
-* Body on vdd (the resistor sits on an n-well tied to vdd), like the MIM cap's bottom plate.
+* narrows the RC spread), about 3.5 Mohm, so gm R_o / 2 || ro gives 37.6 dB at tt, 36.9 to 38.0 dB over the
+* corners and 36.8 to 37.7 dB at the crossings (lowest at ss_cold, where ib_bb is 26% low).
+* Body on vdd (the resistor sits on an n-well tied to vdd), like the output capacitor's.
 xro out ref vdd sky130_fd_pr__res_high_po w=0.35 l=3500
 
-* Output pole: 0.58 pF MIM (17 um square) from out to vdd, with the comparator's input and the test mux's
-* follower gate: 200 kHz at tt, 158 kHz at ss_hot and 235 kHz at ff_hot. R_o and the MIM cap move together
-* (high at ss, low at ff), so the pole spreads by 1.5 over corners against the 1.67 of the 150 to 250 kHz
-* window; the cap centres it. Top plate on out, bottom plate on vdd.
-xco out vdd sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* Output pole: a pfet_01v8_lvt gate (W 11.5 L 8, about 0.6 pF in inversion: its Vsg is the mirror's, above
+* threshold at every corner) from out to vdd, with the comparator's input and the test mux's follower gate:
+* 184 kHz at tt, 163 to 201 kHz over the corners, 158 to 233 kHz at the crossings. A 0.58 pF MIM cap (17 um
+* square) moved with the kit's cap corner in the same direction as R_o (both high at ss, both low at ff and at
+* the ss cold resistors-low crossing), so the pole spread 1.59 times over the corners (156 to 249 kHz with
+* lofter_bias's currents) and 1.83 times with the crossings (152 to 279 kHz), wider than the 1.67 of the 150
+* to 250 kHz window. The gate oxide's capacitance moves about 4% over process, against R_o at ss. Near vdd (out
+* high, wake on) the device leaves inversion and its capacitance falls: that shapes only the large-signal edge
+* above the trip, not the pole at balance. Gate on out; source, drain and n-well on vdd.
+xco vdd out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.5 l=8 ad=3.34 as=3.34 pd=23.58 ps=23.58
 
 * Wire estimates: out and ref run across the block to the resistor, the cap and the comparator.
 cwo out vss 5f

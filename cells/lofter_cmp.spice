@@ -10,7 +10,9 @@
 * hysteresis = R_s I_h, whatever the pair's gm. Each pair device has its bulk on its own source (own n-well) so
 * that no body effect scales the source difference. R_s I_h is an I R product like the baseband gain
 * (gm R_o / 2 with gm about I / n U_T), so the hysteresis referred to the detector output moves only with
-* n U_T over corners (0.49 to 0.61 mV at the four corners, against 0.3 to 1 mV).
+* n U_T over corners: 0.45 to 0.64 mV at the four corners and 0.45 to 0.65 mV at the crossings,
+* against 0.3 to 1 mV (bench cmp_hyst: lofter_bias, lofter_front with its input terminated and lofter_bb around
+* the block, schematic).
 * Static current at tt: ib_cmp 2 uA in its diode + 1 uA PMOS reference + 2 x 1 uA pair + 0.5 uA I_h, about
 * 5.4 uA with wake low; the second stage's 1 uA source adds about 1 uA while wake is high (budget 10 uA).
 .subckt lofter_cmp vdd vss ib_cmp inp inn en out

@@ -106,14 +106,15 @@ XM4 vdd g4 rep_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58
 XMSD ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 det_out ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS4 rep_out ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Designed imbalance X, flat over temperature: R_e 2.3 Mohm from det_out to vss adds det_out / R_e, about
-* 0.32 uA, to M3's current alone, so det_out idles X = k ln(1 + I_e / I_sink) below rep_out (k about
-* n U_T in the followers' moderate inversion). det_out sits on vg_det's V_lo (flat over the corners), so I_e
+* Designed imbalance X, flat over temperature: R_e 2.2 Mohm from det_out to vss adds det_out / R_e, about
+* 0.34 uA, to M3's current alone, so det_out idles X = k ln(1 + I_e / I_sink) below rep_out (k about
+* n U_T in the followers' weak inversion). det_out sits on vg_det's V_lo (flat over the corners), so I_e
 * holds still while the constant-gm sink current falls at cold and the slow corner: the ratio grows as U_T
-* shrinks, and X stays 9.8 to 10.8 mV over the four corners (10.15 mV at tt). A sink ratio alone (PTAT)
-* fell to 9.3 mV at ss_cold, an I_x R offset on the gate (the constant-gm current's I/gm) to 7.5 mV.
-* 0.35 um wide, 7,140 squares (a meander of about 40 x 40 um); about 45 fF of it sits on det_out.
-XRE det_out vss vss sky130_fd_pr__res_high_po w=0.35 l=2500
+* shrinks, and X holds over the corners. A sink ratio alone (PTAT) fell to 9.3 mV at ss_cold, an I_x R offset
+* on the gate (the constant-gm current's I/gm) to 7.5 mV. Length: with the W 20 L 0.5 pair (deeper in weak
+* inversion, smaller k) 2,500 um gave a threshold of 9.57 mV at tt on the extracted core, 0.07 mV above the
+* typical row's floor; 2,370 um gives 9.99 mV (bench quiet, tt). 0.35 um wide, about 6,800 squares.
+XRE det_out vss vss sky130_fd_pr__res_high_po w=0.35 l=2370
 * C_h 0.97 pF: holds the source against the carrier (36 kohm x 1 pF = 36 ns, far above 2.3 ns) while the
 * baseband pole (about 200 kHz) still sets the bandwidth.
 XCH3 det_out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -3,7 +3,7 @@
 *   rf_in    from the off-core L-match (its shunt coil is the common-gate stage's DC return)
 *   wake     comparator output, held low until bias_ok
 *   atest    analog test pad (test mux common node)
-*   bias_ok  bias core up and supply ramp over (to the test logic)
+*   bias_ok  bias core up, its RC delay passed and the supply above its 1.45 to 1.55 V trip (to the test logic)
 *   mux_en, mux_sel0, mux_sel1  from the test logic
 .subckt lofter_rx vdd vss rf_in wake atest bias_ok mux_en mux_sel0 mux_sel1
 xbias  vdd vss ib_cg ib_det ib_bb ib_cmp ib_mux vg_det bias_ok lofter_bias

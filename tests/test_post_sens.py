@@ -16,22 +16,23 @@ from wrdata import MeasureError  # noqa: E402
 IDLE = -10e-3
 
 
-def pdb_at(t):
-    """The deck's power profile in dBm (-200 = off)."""
+def pdb_at(t, start=-46.0):
+    """The deck's power profile in dBm (-200 = off): the tone, then a 0.15 dB/us ramp from start."""
     us = t * 1e6
     if 24 < us <= 28:
         return -43.0
     if 32 < us <= 52:
-        return -46.0 + 4.0 * (us - 32) / 20
+        return start + 0.15 * (us - 32)
     return -200.0
 
 
-def write_case(folder, swing=14e-3, trip=10.4e-3, sign=1, wake_early=False, never=False, garble=False):
+def write_case(folder, swing=14e-3, trip=10.4e-3, sign=1, wake_early=False, never=False, garble=False,
+               start=-46.0):
     """A square-law detector: dd - idle = swing 10^((P + 43) / 10); wake is high while that reaches trip."""
     with open(os.path.join(folder, "sens.txt"), "w") as f:
         for k in range(0, 5301):
             t = k * 10e-9
-            p = pdb_at(t)
+            p = pdb_at(t, start)
             rel = sign * swing * 10 ** ((p + 43) / 10)
             dd = IDLE + rel
             high = (rel >= trip and not never) or (wake_early and 31e-6 <= t <= 33e-6)
@@ -70,7 +71,7 @@ class PostSens(unittest.TestCase):
         self.assertAlmostEqual(got["swing_mv"], 7.0, delta=0.01)
         self.assertAlmostEqual(got["swing_over_trip"], 14 / 10.4, delta=0.005)
         with tempfile.TemporaryDirectory() as d:
-            write_case(d, trip=10.4e-3 * 2 / 1.2)
+            write_case(d, trip=10.4e-3 * 2 / 1.2, start=-44.0)
             got = self.run_main(d)
         self.assertAlmostEqual(got["swing_over_trip"], 14 / (10.4 * 2 / 1.2), delta=0.005)
 
@@ -83,6 +84,12 @@ class PostSens(unittest.TestCase):
     def test_wake_high_at_ramp_start_is_refused(self):
         with tempfile.TemporaryDirectory() as d:
             write_case(d, wake_early=True)
+            with self.assertRaises(MeasureError):
+                self.run_main(d)
+
+    def test_a_ramp_that_starts_above_the_threshold_is_refused(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_case(d, start=-44.0)
             with self.assertRaises(MeasureError):
                 self.run_main(d)
 

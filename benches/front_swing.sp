@@ -1,0 +1,39 @@
+front_swing: detector swing det_out - rep_out of lofter_front alone, a {prf_dbm} dBm tone through the L-match
+* The front end biased by the real lofter_bias (no ideal source in between; its schematic, included here as
+* part of the bench, since it has no layout yet), fed from the board: 50 ohm
+* generator (rf_source.inc), the L-match and pad (board.inc), and the receiver's pad-ring route to rf_in (20 fF,
+* lofter_rx's estimate). Supply: 10 us ramp through 0.5 ohm with 1 nF of board decoupling, as in burst.sp.
+* The bias settles by 20 us (bias_startup); the tone starts at 30 us and lasts past the end of the run (34 us).
+* Figure: det_swing_mv = mean of det_out - rep_out over the tone's fourth microsecond (33 to 34 us) less its
+* mean over the 2 us before the tone (28 to 30 us), in mV. Only lofter_front's ports are probed.
+* The bias block's other outputs (ib_bb, ib_cmp, ib_mux) are left open: their mirrors then carry no current,
+* and the core does not see them. det_out and rep_out carry no baseband or mux load here.
+.param tb=30u b0=1 b1=1 b2=1 b3=1
+.param pdbm={prf_dbm}
+.param vemf={2*sqrt(2*50*1e-3*pwr(10, pdbm/10))}
+.include rf_source.inc
+.include board.inc
+.include ../cells/lofter_bias.spice
+
+vsup vsup 0 pwl(0 0 10u {vdd})
+rsup vsup vdd 0.5
+csup vdd 0 1n
+xmatch port rf_in 0 lofter_match
+Cw_rf rf_in 0 20f
+xbias vdd 0 ib_cg ib_det ib_bb ib_cmp ib_mux vg_det bias_ok lofter_bias
+xfront vdd 0 rf_in ib_cg ib_det vg_det vgd det_out rep_out lofter_front
+Cbias_ok bias_ok 0 10f
+
+* A rectified carrier needs a converged solve: reltol 1e-5 gives the detector output within 1% of 1e-6 and
+* 1e-7 whatever the step (Lofter design notes, front end, item 2).
+.options reltol=1e-5
+.save v(det_out) v(rep_out) v(env)
+.control
+tran 1n 34u
+let dd = v(det_out) - v(rep_out)
+meas tran dd_idle avg dd from=28u to=30u
+meas tran dd_tone avg dd from=33u to=34u
+let det_swing_mv = (dd_tone - dd_idle) * 1e3
+echo "det_swing_mv = $&det_swing_mv"
+.endc
+.end
