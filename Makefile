@@ -34,9 +34,10 @@ smoke: rtl
 .PHONY: demo test unit
 
 # demo: the typical burst (1011 at 100 kb/s, -43 dBm, 1.8 V, 27 C) on the whole receiver with its test logic,
-# printing the recovered bits and the count read back over the test port (schematic).
+# printing the recovered bits and the count read back over the test port (lofter_front extracted from its
+# layout, the other blocks on their schematics).
 DEMO_RUN := build/signoff/lofter.sim.burst/spec/burst/tt_prf_dbm_-43
-demo: rtl
+demo: rtl layout
 	$(SIGNOFF) sim signoff/lofter.toml burst --corner tt --at prf_dbm=-43
 	@grep -h '^# received' $(DEMO_RUN)*/post.log || { echo "demo: no result in $(DEMO_RUN)"; exit 1; }
 
@@ -44,7 +45,7 @@ demo: rtl
 # the pending list. The verdict of signoff is the result; the pending list is printed whatever it was.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: rtl
+test: rtl layout
 	$(PYTHON) tests/run.py
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; done; \
 	  echo "== signoff/pending"; cat signoff/pending; exit $$status

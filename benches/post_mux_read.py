@@ -11,8 +11,10 @@ where it is read, as a mean (ending MARGIN before the selection or the relay's c
   read_error_mv      |(com at code 0 - com at code 1) - (a0 at code 0 - a1 at code 1)|
   force_error_mv     |f - com| at code 3 with the relay closed
   kick_mv            largest move of a0 or a1 from its value before en first rises (mean over the first
-                     QUIET seconds), anywhere in the run: switch-on, channel changes, switch-off
-  kick_a2_mv         the same for a2 (printed only)
+                     QUIET seconds): switch-on, channel changes, switch-off. In the receiver a0 and a1 are
+                     det_out and rep_out, which the force channel moves by design (vgd is det_out's gate, and
+                     vg_det its replica's), so code 3 and the SETTLE after it are left out
+  kick_a2_mv         the same for a2 (printed only; bb out follows det_out, so the same span is left out)
   kick_f_mv          the same for f - vg_det (what the detector sees: vgd against its replica's gate, which
                      hangs from vg_det too), outside code 3 and the SETTLE after it (printed only)
   read_a2_error_mv   |(com at code 2 - com at code 0) - (a2 - a0)|: a large difference (printed only)
@@ -88,12 +90,15 @@ def measure(t, c):
 
     c = dict(c, f_rel=[x - v for x, v in zip(c["f"], c["vg_det"])])
     ref = {n: mean_between(t, c[n], t[0], t[0] + QUIET) for n in ("a0", "a1", "a2", "f_rel")}
-    kick = max(abs(c[n][k] - ref[n]) for n in ("a0", "a1") for k in range(len(t)))
-    kick_a2 = max(abs(x - ref["a2"]) for x in c["a2"])
-    kick_f = max((abs(x - ref["f_rel"]) for ti, x in zip(t, c["f_rel"]) if not fa <= ti <= fb + SETTLE),
-                 default=None)
-    if kick_f is None:
-        raise MeasureError("no samples of f outside the force selection")
+    outside = [k for k, ti in enumerate(t) if not fa <= ti <= fb + SETTLE]
+    if not outside:
+        raise MeasureError("no samples outside the force selection")
+
+    def kick_of(name):
+        return max(abs(c[name][k] - ref[name]) for k in outside)
+
+    kick = max(kick_of("a0"), kick_of("a1"))
+    kick_a2, kick_f = kick_of("a2"), kick_of("f_rel")
 
     idd = [(i + j) for i, j in zip(c["i_mux"], c["i_ib"])]
     idd_off = mean_between(t, idd, t[0], t[0] + QUIET)

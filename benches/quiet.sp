@@ -1,18 +1,29 @@
 quiet: input terminated, no false wake through start-up, then the wake threshold by a slow DC ramp
 * The port is terminated in 50 ohm (the generator silent). Supply: 10 us ramp from 0 through 0.5 ohm with 1 nF
 * of board decoupling; rst_n held low until 12 us. wake is watched from 0 to 50 us (wake_edges).
-* Threshold: at 55 us the tester writes mux_en = 1, mux_sel = 3 (force vgd, tester_quiet.inc); its force line
-* holds atest at vgd's idle value, then from 60 us ramps it slowly (0.15 mV/us at the gate, 0.1 mV/us at the
-* detector output, against a baseband time constant under 1 us) until wake rises. threshold_mv is the change
-* of v(det_out) - v(rep_out), probed inside, from idle (50 to 54 us) to the first wake edge.
-* The tester finds vgd's idle value first: its measure-and-hold (bench parts: a sense that loads nothing, a
-* switch and a hold capacitor) tracks v(vgd) until 54 us and then holds it, as the tester reads vgd through
-* the force channel, high-impedance, before it forces; its force line starts from the held value.
+* Threshold, as the production tester finds it through atest (no inner probe in its path):
+*   from 20 us   its parametric measurement unit (PMU) holds atest at 1.30 V (force voltage, 1 kohm of driver
+*                and cable; 0 V until the supply is up), below the lowest idle vgd (1.41 V), so that meeting vgd can only pull the detector
+*                down, never wake it. With the mux off the pad sees only the tester's own load: at 50 us the
+*                PMU takes that load's conductance from its own current and voltage (open-pin calibration).
+*   55 us        it writes mux_en = 1, mux_sel = 3 (force vgd, tester_quiet.inc); the T-switch closes by 68 us.
+*   70 us        it reads vgd: force current, measure voltage. Its meter has 1 Gohm of input resistance,
+*                and the pad also carries the cable and tester load (10 pF || 10 Mohm), against vgd's source
+*                of about 0.7 Mohm (R_f and vg_det): a plain read (0 A forced) is about 95 mV low. So the PMU
+*                forces the current that its calibrated load draws at the last voltage read (G_L V), which
+*                leaves vgd's own network carrying none; three such steps, 30 us each (4.5 time constants of
+*                0.65 Mohm with 10.3 pF), shrink the error 15-fold each, and the third read is held (160 us).
+*   160 us       it forces atest at the held value (force voltage again) and from 165 us ramps it slowly
+*                (0.15 mV/us at the gate, 0.1 mV/us at the detector output, against a baseband time constant
+*                under 1 us) until wake rises.
+* threshold_mv is the change of v(det_out) - v(rep_out), probed inside, from idle (50 to 54 us) to the first
+* wake edge; gate_threshold_mv the change of atest from the ramp's start to that edge; start_error_mv the
+* held read (atest at the ramp's start) against the true idle vgd (v(vgd), probed inside, 50 to 54 us).
 .include ../cells/lofter_rx.spice
 .include board.inc
 .include lofter_logic.inc
 .include tester_quiet.inc
-.param tramp=60u slope=150
+.param tramp=165u slope=150 vpre=1.30 rsrc=1k
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 0.5
 csup vdd 0 1n
@@ -20,16 +31,38 @@ Rterm port 0 50
 xmatch port rf_in 0 lofter_match
 xdut vdd 0 rf_in wake atest bias_ok mux_en mux_sel0 mux_sel1 lofter_rx
 xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok tso mux_en mux_sel0 mux_sel1 lofter_logic
-* Tester measure-and-hold, then force line: source, 1 kohm of driver and cable, 10 pF || 10 Mohm at the pad.
-Bsense sense 0 v=v(xdut.vgd)
-Shold sense hold hctl 0 tester_hold
-Chold hold 0 1n
-vhctl hctl 0 pwl(0 1 54u 1 54.01u 0)
-.model tester_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
-Bforce tfo 0 v=v(hold) + slope*(time-tramp)*u(time-tramp)
-Rforce tfo atest 1k
+* The tester on atest: cable and load (10 pF || 10 Mohm) and the PMU. The PMU is one current into the pad:
+* in force-voltage mode (fv = 1) its set voltage through rsrc, in force-current mode (fv = 0) its set current;
+* it senses the pad through its meter (1 Gohm; bsense only copies that reading into the tester's holds).
 Ratest atest 0 10meg
 Catest atest 0 10p
+Rmeter atest 0 1g
+vfv fv 0 pwl(0 1 70u 1 70.01u 0 160u 0 160.01u 1)
+Bsense sense 0 v=v(atest)
+* Open-pin calibration at 50 us (mux off): its load's conductance, held in uS (1 V = 1 uS).
+Bgl glin 0 v=1e6*((vpre - v(sense))/rsrc)/max(v(sense), 0.1)
+Sgl glin gl hgl 0 tester_hold
+Cgl gl 0 1n
+vhgl hgl 0 pwl(0 1 50u 1 50.01u 0)
+* Reads: h0 just before the current steps, h1 and h2 after the first two, h3 (the start point) after the third.
+Sh0 sense h0 hh0 0 tester_hold
+Ch0 h0 0 1n
+vhh0 hh0 0 pwl(0 1 69.9u 1 69.91u 0)
+Sh1 sense h1 hh1 0 tester_hold
+Ch1 h1 0 1n
+vhh1 hh1 0 pwl(0 1 99.9u 1 99.91u 0)
+Sh2 sense h2 hh2 0 tester_hold
+Ch2 h2 0 1n
+vhh2 hh2 0 pwl(0 1 129.9u 1 129.91u 0)
+Sh3 sense h3 hh3 0 tester_hold
+Ch3 h3 0 1n
+vhh3 hh3 0 pwl(0 1 159.9u 1 159.91u 0)
+.model tester_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+Bpmu 0 atest i=v(fv)*(v(vset) - v(atest))/rsrc + (1 - v(fv))*v(iset)
+Biset iset 0 v=1e-6*v(gl)*(time < 100u ? v(h0) : (time < 130u ? v(h1) : v(h2)))
+Bvset vset 0 v=(time < 160u ? vpre*v(vup) : v(h3)) + slope*(time-tramp)*u(time-tramp)
+* The PMU leaves atest at 0 V until the supply is up (15 us), then sets 1.30 V over 5 us.
+vvup vup 0 pwl(0 0 15u 0 20u 1)
 Rwake wake 0 1meg
 Cwake wake 0 10p
 * tso runs to the chip's output pad: about 50 fF of route (estimate) into the pad driver's input, stood
@@ -42,11 +75,11 @@ cpad_tclk tclk 0 1p
 cpad_tcs_n tcs_n 0 1p
 cpad_tsi tsi 0 1p
 
-.save v(wake) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(xdut.vgd) v(atest) v(mux_en)
+.save v(wake) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(xdut.vgd) v(atest) v(mux_en) v(h3) v(gl)
 .control
-tran 20n 360u
+tran 20n 460u
 let dd = v(xdut.det_out) - v(xdut.rep_out)
-linearize v(vdd) v(wake) v(mux_en) dd v(atest)
-wrdata quiet.txt v(vdd) v(wake) v(mux_en) dd v(atest)
+linearize v(vdd) v(wake) v(mux_en) dd v(atest) v(xdut.vgd)
+wrdata quiet.txt v(vdd) v(wake) v(mux_en) dd v(atest) v(xdut.vgd)
 .endc
 .end

@@ -123,6 +123,16 @@ class PostMuxRead(unittest.TestCase):
         self.assertAlmostEqual(f["kick_a2_mv"], 0.3, delta=1e-4)
         self.assertAlmostEqual(f["kick_f_mv"], 0.02, delta=1e-4)
 
+    def test_force_span_left_out_of_kick(self):
+        # The force moves det_out and rep_out by design: a 2 mV move of a0 in code 3 and one of 0.5 mV on a1
+        # within SETTLE after it are no kick; 0.05 mV on a1 after that is.
+        kicks = {"a0": [(350 * US, 2e-3)], "a1": [(415 * US, 0.5e-3), (425 * US, 0.05e-3)],
+                 "a2": [(360 * US, 0.4e-3)]}
+        rc, f, err = self.run_post(text_of(*synth(kicks=kicks)))
+        self.assertEqual(rc, 0, err)
+        self.assertAlmostEqual(f["kick_mv"], 0.05, delta=1e-4)
+        self.assertAlmostEqual(f["kick_a2_mv"], 0.0, delta=1e-6)
+
     def test_f_is_read_against_vg_det(self):
         # vg_det and f moving together by 0.1 mV is no kick on f; f alone moving 0.03 mV is.
         t, cols = synth(kicks={"f": [(100 * US, 0.1e-3), (450 * US, 0.03e-3)]})
