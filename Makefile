@@ -41,13 +41,16 @@ demo: rtl layout
 	$(SIGNOFF) sim signoff/lofter.toml burst --corner tt --at prf_dbm=-43
 	@grep -h '^# received' $(DEMO_RUN)*/post.log || { echo "demo: no result in $(DEMO_RUN)"; exit 1; }
 
-# test: what CI runs. The measurement tests, then signoff on every configuration in signoff/ (whole), then
-# the pending list. The verdict of signoff is the result; the pending list is printed whatever it was.
+# test: what CI runs. The measurement tests, then signoff on every configuration in signoff/ (whole), each
+# row's margin from its results table (scripts/margins.py), then the pending list. The verdict of signoff
+# is the result; the pending list is printed whatever it was.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: rtl layout
 	$(PYTHON) tests/run.py
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; done; \
+	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== margins, $$n (scripts/margins.py)"; \
+	    $(PYTHON) scripts/margins.py build/signoff/$$n/spec/table.md || status=1; done; \
 	  echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 unit:

@@ -38,8 +38,8 @@ cpad_tsi tsi 0 1p
 * Solver: the carrier is rectified by an exponential, so the detector's DC output depends on how tightly each
 * RF time point is solved. The test logic's XSPICE devices make ngspice lower trtol from 7 to 1 unless xtrtol
 * holds it; with trtol 1 the rectified carrier read 48% high at reltol 1e-4. reltol 1e-5 with trtol held at 7
-* gives the detector figure within 1% of reltol 1e-6 on this deck, logic included, at -43 and -50 dBm
-* (convergence runs in docs/design-notes.md, front end item 2); reltol 1e-4 read 2.9% high.
+* gives the detector figure 1.1% (-43 dBm) and 0.4% (-50 dBm) above reltol 1e-6 on this deck, logic included,
+* tt (convergence runs in docs/design-notes.md, front end item 6); reltol 1e-4 read 2.9% high.
 .options reltol=1e-5 xtrtol=7
 .save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env)
 .control

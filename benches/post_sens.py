@@ -2,7 +2,9 @@
 
 swing_mv         det_out - rep_out with the steady -43 dBm tone (mean over 27 to 27.9 us) less idle (22 to 24 us)
 threshold_dbm    the generator's available power (pdb, dBm) at wake's first rising edge on the slow ramp
-trip_mv          det_out - rep_out at that edge, less idle: the trip that the signal itself meets
+trip_mv          det_out - rep_out at that edge, less idle: the trip that the signal itself meets; the mean over
+                 0.1 us either side of the edge (about 87 carrier periods), since det_out carries the carrier's
+                 residue (about +-0.5 mV at the threshold, extracted core) and one sample can sit on its crest
 swing_over_trip  swing_mv / trip_mv
 margin_db        -43 dBm less threshold_dbm
 Refuses (exits non-zero, no figure) on a missing or garbled table, a supply under 1 V at the end, wake high
@@ -23,6 +25,7 @@ TONE = (27e-6, 27.9e-6)
 TONE_DBM = -43.0
 RAMP = (32e-6, 52e-6)
 RAMP_SETTLE = 1.5e-6
+TRIP_HALF = 0.1e-6
 
 
 def measure(times, c):
@@ -44,7 +47,7 @@ def measure(times, c):
     t = ups[0]
     if t < RAMP[0] + RAMP_SETTLE:
         raise MeasureError(f"wake rises {(t - RAMP[0]) * 1e6:.2f} us into the ramp: it started at or above the threshold")
-    trip = value_at(times, c["dd"], t) - idle
+    trip = mean_between(times, c["dd"], t - TRIP_HALF, t + TRIP_HALF) - idle
     if swing <= 0 or trip <= 0:
         raise MeasureError(f"swing {swing * 1e3:.3g} mV or trip {trip * 1e3:.3g} mV is not positive")
     return {"swing": swing, "trip": trip, "dbm": value_at(times, c["pdb"], t)}

@@ -27,14 +27,15 @@ def pdb_at(t, start=-46.0):
 
 
 def write_case(folder, swing=14e-3, trip=10.4e-3, sign=1, wake_early=False, never=False, garble=False,
-               start=-46.0):
+               start=-46.0, ripple=0.0):
     """A square-law detector: dd - idle = swing 10^((P + 43) / 10); wake is high while that reaches trip."""
     with open(os.path.join(folder, "sens.txt"), "w") as f:
         for k in range(0, 5301):
             t = k * 10e-9
             p = pdb_at(t, start)
             rel = sign * swing * 10 ** ((p + 43) / 10)
-            dd = IDLE + rel
+            # the carrier's residue on det_out, sampled every 10 ns
+            dd = IDLE + rel + ripple * math.sin(2 * math.pi * 433.92e6 * t)
             high = (rel >= trip and not never) or (wake_early and 31e-6 <= t <= 33e-6)
             wake = 1.8 if high else 0.0
             f.write(f" {t:.8e} 1.8 {t:.8e} {wake} {t:.8e} {p:.6f} {t:.8e} {dd:.8e}\n")
@@ -63,6 +64,14 @@ class PostSens(unittest.TestCase):
         self.assertAlmostEqual(got["trip_mv"], 10.4, delta=0.02)
         self.assertAlmostEqual(got["swing_over_trip"], 14 / 10.4, delta=0.005)
         self.assertAlmostEqual(got["margin_db"], -10 * math.log10(10.4 / 14), delta=0.01)
+
+    def test_carrier_residue_does_not_move_the_trip(self):
+        # +-0.5 mV of carrier on det_out: one sample at the edge could read up to 0.5 mV off
+        with tempfile.TemporaryDirectory() as d:
+            write_case(d, ripple=0.5e-3)
+            got = self.run_main(d)
+        self.assertAlmostEqual(got["trip_mv"], 10.4, delta=0.05)
+        self.assertAlmostEqual(got["swing_mv"], 14.0, delta=0.05)
 
     def test_halved_swing_halves_the_ratio(self):
         with tempfile.TemporaryDirectory() as d:

@@ -1,0 +1,70 @@
+"""Tests of the row-margin table (scripts/margins.py)."""
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+here = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(here, "..", "scripts"))
+import margins  # noqa: E402
+
+HEAD = ("| row | limit | figure (worst) | unit | where | range over the run | status |\n"
+        "|---|---|---|---|---|---|---|\n")
+
+
+def table(*rows, unit="mV"):
+    return HEAD + "".join(f"| {r} | {lim} | {fig} | {unit} | tt | {fig} | x |\n" for r, lim, fig in rows)
+
+
+def margin_cell(text, row):
+    for ln in margins.with_margins(text).splitlines():
+        cells = [c.strip() for c in ln.strip("|").split("|")]
+        if cells[0] == row:
+            return cells[3]
+    raise AssertionError(row)
+
+
+class Margins(unittest.TestCase):
+    def test_upper_limit(self):
+        # 121.65 against at most 130: 8.35 left, 6.423% of the limit
+        self.assertEqual(margin_cell(table(("a", "at most 130", "121.65")), "a"), "8.35 mV (6.423% of 130)")
+
+    def test_lower_limit_and_sign(self):
+        self.assertEqual(margin_cell(table(("a", "at least 1.26", "1.3")), "a"), "0.04 mV (3.175% of 1.26)")
+        # a missed row has a negative margin
+        self.assertTrue(margin_cell(table(("a", "at least 5.25", "5.01")), "a").startswith("-0.24 mV"))
+
+    def test_window_takes_the_nearer_limit_in_both_orders(self):
+        # nearer the floor
+        self.assertEqual(margin_cell(table(("a", "at least 9.5, at most 10.5", "9.9")), "a"), "0.4 mV (4.211% of 9.5)")
+        # nearer the ceiling, limits written the other way round
+        self.assertEqual(margin_cell(table(("a", "at most 10.5, at least 9.5", "10.4")), "a"),
+                         "0.1 mV (0.9524% of 10.5)")
+
+    def test_zero_limit_and_not_measured(self):
+        text = table(("a", "at most 0", "0"), ("b", "at most 2", "not measured"))
+        self.assertEqual(margin_cell(text, "a"), "0 mV")
+        self.assertEqual(margin_cell(text, "b"), "-")
+
+    def test_negative_figure_in_db(self):
+        self.assertEqual(margin_cell(table(("a", "at most -10", "-34.6"), unit="dB"), "a"), "24.6 dB")
+        self.assertEqual(margin_cell(table(("a", "at most -3", "-1"), unit="dB"), "a"), "-2 dB")
+
+    def test_garbled_inputs_fail(self):
+        for bad in [table(("a", "below 3", "1")), table(("a", "at most 3", "1.2.3")),
+                    table(("a", "at least 2, at most 1", "1.5")), "no table here\n",
+                    HEAD + "| a | at most 1 | 0.5 |\n"]:
+            with self.assertRaises(margins.TableError):
+                margins.with_margins(bad)
+
+    def test_missing_file_fails(self):
+        script = os.path.join(here, "..", "scripts", "margins.py")
+        with tempfile.TemporaryDirectory() as d:
+            r = subprocess.run([sys.executable, script, os.path.join(d, "none.md")], capture_output=True, text=True)
+        self.assertEqual(r.returncode, 1)
+        self.assertIn("margins:", r.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()

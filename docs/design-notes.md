@@ -46,6 +46,104 @@ configuration say so.
 5. **Threshold followed the bias current and the temperature (attempts 1 and 2 at threshold_spread,
    below)**: fixed by attempt 3, a flat current into the detector alone.
 
+6. **The whole run's burst figure was a solver artefact (design review L1).** Item 2's open question: the
+   test logic's XSPICE devices make ngspice lower trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A'
+   devices" in run.log), so the whole receiver read 16.68 mV where the scratch set-ups (no logic) read 11.2.
+   Fix: burst.sp holds trtol with `.options xtrtol=7` and solves at reltol 1e-5. Convergence runs of the
+   burst deck with the logic (`signoff sim signoff/lofter.toml burst --corner tt --at prf_dbm=P` in scratch
+   copies that differ only in the options line), det_swing_mv:
+
+   | front end | setting | -43 dBm | -50 dBm |
+   |---|---|---|---|
+   | before re-balance (W 10 L 1, R_L 8.5 kohm, wire estimates) | reltol 1e-4, xtrtol 7 | 11.484 | |
+   | | reltol 1e-5, xtrtol 7 | 11.247 | |
+   | | reltol 1e-6, xtrtol 7 | 11.157 | |
+   | re-balanced (item 7), schematic without wire estimates | reltol 3e-5, xtrtol 7 | 20.159 | 4.281 |
+   | | reltol 1e-5, xtrtol 7 (chosen) | 20.163 | 4.279 |
+   | | reltol 1e-6, xtrtol 7 | 19.951 | 4.262 |
+
+   The chosen setting lies 1.1% above reltol 1e-6 at -43 dBm and 0.4% above at -50 dBm (20 min of wall time for
+   the reltol 1e-6 run at -43 dBm, other runs beside it); reltol 1e-4 lay
+   2.9% high. The -50 dBm swing is not 1/5 of the -43 dBm one: at -50 dBm the detector works in its square
+   law, at -43 dBm already above it (I0 grows faster than the square for a gate swing over 2 n U_T).
+7. **Sensitivity margin at -43 dBm about 0.4 dB (design review L2): re-balance of the front end.** Options
+   tried, each a scratch run of the whole receiver without logic (a 4 us tone at -43 dBm after start-up,
+   reltol 1e-4, tt, with the schematic's wire estimates of the time: 12 fF on cg_out, 3 fF on each gate), the
+   detector difference against the baseline's 11.47 mV; sigma is the detector pair's source offset over 40
+   fixed-seed samples at ss_cold (a scratch pair bench, 1.445 V on the gates, ideal 1 uA sinks):
+
+   | option | swing at -43 dBm | pair sigma |
+   |---|---|---|
+   | baseline: M3/M4 W 10 L 1, R_L 8.5 kohm | 11.47 mV | 1.40 mV |
+   | M2 6 um in place of 12 | 11.44 | |
+   | R_L 10 kohm | 12.10 | |
+   | M3/M4 W 5 L 2 | 8.64 | 1.39 |
+   | M3/M4 W 20 L 0.5 | 12.88 | 1.47 |
+   | M3/M4 W 30 L 0.33 | 12.57 | 1.55 |
+   | M3/M4 W 40 L 0.25 | 11.65 | 1.61 |
+   | W 22 L 0.5 with R_L 10 kohm | 12.66 | 1.40 |
+   | W 20 L 0.5 with R_L 10 kohm | 13.61 | |
+   | W 20 L 0.5 with R_L 12 kohm | 13.14 | |
+   | W 20 L 0.5, PMOS share W 6 (40 uA), R_L 16 kohm (kept) | 14.44 | |
+   | W 20 L 0.5, PMOS share W 8 (53 uA), R_L 22 kohm | 14.82 | |
+
+   R_L alone is bound by headroom: at 10 kohm M2 kept 0.07 V at ss_hot (in triode; its supply rejection
+   lost, item 8), and 12 kohm gave less. The PMOS current source MPL carries 40% of M1's current so that
+   R_L can double for the same drop. The wider, shorter pair runs deeper in weak inversion with less gate
+   capacitance (Cgg 35 against 41 fF), which is most of cg_out's load; its sigma rises 5%. C_c (item 1: +3%
+   for twice the area, with R_g then too low) and the common-gate current (the supply current, 124.5 uA at
+   tt, leaves no 5 uA for +5%) were not moved. The kept design gives 20.16 mV at -43 dBm on the schematic
+   without wire estimates (reltol 1e-5, burst bench), and on the extracted core (Layout, below) the own row
+   sensitivity_margin gives 13.17 mV over a trip of 10.37 mV: 1.2705 (`signoff sim
+   signoff/lofter.toml sens --corner tt`; wake threshold -44.14 dBm, 1.14 dB below -43 dBm). The margin
+   against 1.26 is 0.8%: the re-balance took the typical swing from 11.3 to 20.2 mV on the schematic, and
+   the drawn core's wiring takes a third of it back (Layout, items 5 and 6).
+8. **A supply step moved the detector difference by half the threshold (design review L3).** With M4's C_c
+   to vdd, a 50 mV step (bench step) moved det_out - rep_out by 5.6 mV at ss_hot and 8.3 mV at ss_cold:
+   cg_out does not follow vdd, since the common-gate current rises with the supply (1.5% for +50 mV at
+   ss_hot, DC: ib_cg's mirror and M1's drain). Attempts: (1) a 1.8 pF MIM from pb to vdd in lofter_bias, so
+   the mirrors' gates follow the step: 5.4 mV (no gain: the shift is DC, not the mirror's transient); (2) M4's
+   C_c fed from cg_out through a 100 kohm low-pass (the same node, RF filtered): 1.9 mV at ss_hot and 1.8 at
+   ss_cold, but the resistor's conductance and its distributed capacitance on cg_out cost 9% of the detector
+   output (300 kohm: 4.2 mV and still 11% lost); (3) a scaled copy of the stage's supply path, M1 and M2 at
+   1/30 on their own gates under R_C to vdd (kept): it loads nothing on cg_out. R_C was set by the step at the
+   four corners, not by the DC drop (the narrow copy carries 60% of M1's density): worst excursion 4.1 mV at
+   150 um, 2.7 at 200, 2.9 at 258, 5.2 at 400, 6.4 at 486 (with the PMOS load); 230 um kept. Own rows:
+   supply_step_excursion (at most 3.9 mV, three quarters of the spread row's 5.25 mV floor, every corner)
+   and supply_step_wake_mismatch (no wake edge over 40 samples at ss_cold and ss_hot).
+9. **The bandwidth estimate probed device names (design review L6).** lna_ac read each device's operating
+   point by name (@m.xdut.xfront.xm1...) and the named wire capacitors, which the extracted netlist renames
+   or drops, and the rf_in pad route (20 fF) sat inside lofter_front, outside the drawn core. The route
+   estimate moved to lofter_rx; lna_ac now takes each node's resistance and capacitance from its
+   driving-point admittance (six .ac runs, one AC current injected at rf_in, n1 or cg_out; for the
+   capacitance the other two nodes held at AC ground by 1 uF): no device names. Its estimate now sits 8.5 to
+   9.5% below .ac (schematic, tt and ss_hot), where the device-parameter estimate sat 6.5 to 16% above: the
+   old formula took n1's resistance as 1/(gm2 + gmb2), 586 ohm, while the cascode's input resistance with its
+   load is 1.26 kohm.
+10. **Threshold at the typical row's floor after the re-balance.** The W 20 L 0.5 pair runs deeper in weak
+   inversion, so k in X = k ln(1 + I_e / I_sink) fell: the threshold read 9.57 mV at tt (bench quiet,
+   extracted core), 0.07 mV above threshold_typical's 9.5 mV. Fix: R_e 2,370 um in place of 2,500 (0.34
+   against 0.32 uA of I_e): 9.99 mV.
+
+11. **Crossings of the front end and the whole receiver** (outside CI, `signoff sim
+   crossings/lofter-crossings.toml BENCH --corner C --samples 0`, lofter_front extracted, the other blocks
+   schematic; burst at -40 dBm, one run each, 15.8 min of wall time with seven other runs beside it; R_e 2,370 um):
+
+   | crossing | s11 (band) dB | lna_ac f_-3dB MHz (estimate error) | idle current uA | quiet threshold mV | step excursion mV | burst at -40 dBm |
+   |---|---|---|---|---|---|---|
+   | x_ss_cold_rclow | -47.07 (-27.08) | 225.3 (17.0%) | 116.43 | 10.78 | 5.02 | 1011 recovered, count 2 (det swing 25.62 mV, 2.47 X) |
+   | x_ff_hot_lowv | -30.70 (-23.14) | 203.1 (16.5%) | 160.85 | 9.81 | 1.90 | 1011 recovered, count 2 (det swing 18.51 mV, 1.99 X) |
+   | x_ff_cold_highv | -32.10 (-26.75) | 224.9 (16.4%) | 131.18 | 9.61 | 3.25 | not run |
+   | x_ss_hot_highv | -28.27 (-23.25) | 168.8 (16.5%) | 126.11 | 10.55 | 4.44 | not run |
+
+   No wake edge in any quiet or step run. The step excursion passes the own row's 3.9 mV at two crossings
+   (5.02 and 4.44 mV, against the threshold's 10.8 and 10.6 mV there). Not yet separated by a run; R_C was
+   set at the four corners (item 8), where resistors and transistors move together, so the likely cause is
+   the replica path's R_C against M1's current when they part. It stays listed in signoff/pending
+   (crossings). The idle current at x_ff_hot_lowv (160.85 uA) is the
+   constant-gm current with resistors low (I scales as 1 / (mu C_ox R^2)); the supply current row is a
+   typical-corner row (124.5 uA extracted at tt), so nothing is missed there, but the datasheet must quote it.
+
 ## Wake threshold against the spread row (threshold_spread, 5.25 to 19 mV over 40 samples, ss_cold and ss_hot)
 
 - **Attempt 1: offset I_x R_a through M3's gate network** (I_x = ib_det / 4 from the constant-gm core,
@@ -74,6 +172,28 @@ configuration say so.
   with 1.55 mV of sigma: attempt 3 puts it at 10.76 mV, just on the rule; the ceiling (19 mV) is far. A
   pair of twice the area would cut sigma by about 1.4 but load cg_out with 40 fF more and cost about a
   third of the -43 dBm detector swing.
+
+- **The 3-sigma band after the front end's re-balance (own row threshold_3sigma: the mean less and plus
+  three sigma over 40 samples inside 5.25 to 19 mV, at ss_cold and ss_hot).** The W 20 L 0.5 pair (front
+  end, item 7) has 5% more offset sigma than W 10 L 1, and the typical row (9.5 to 10.5 mV at tt) and the
+  sensitivity row (swing over trip at least 1.26 at -43 dBm, tt) pin the mean from both sides. Runs: `signoff
+  sim signoff/lofter.toml quiet --corner C --samples 40` (extracted core, the rest schematic) and `... sens
+  --corner tt` (extracted core), each attempt in a scratch copy differing only in R_e (schematic and layout
+  script):
+
+  | attempt | R_e | X at tt | ss_cold: mean, sigma, 3-sigma band | ss_hot: 3-sigma band | swing over trip, tt |
+  |---|---|---|---|---|---|
+  | 1 | 2,500 um | 9.57 mV (typical row's floor) | 9.86, 1.76, 4.59 to 15.13 mV | 4.92 to 14.96 mV | not run |
+  | 2 (kept) | 2,370 um | 9.99 mV | 10.31, 1.77, 5.01 to 15.61 mV | 5.36 to 15.45 mV | 1.2705 |
+  | 3 | 2,290 um | 10.29 mV | 10.70, 1.70, 5.61 to 15.80 mV | 6.09 to 15.52 mV | 1.2289 (missed) |
+
+  Attempt 3 meets the band at both corners but misses the sensitivity row, which the design review's L2
+  asks for; attempt 2 meets the sensitivity row by 0.8% and misses the band at ss_cold by 0.24 mV (2.86
+  sigma from the floor, not 3). The band stays missed (signoff/pending, best figure 5.01 mV). With the mean
+  held at about 10.3 mV at ss_cold, the band needs sigma under 1.68 mV: the pair gives 1.47 mV of it and the
+  rest is about 0.99 mV, most of it the bias core's current sigma (5 to 8%), which moves X through I_e /
+  I_sink (about 0.5 mV). Next: a larger bias core (its current sigma), or more detector swing so that X can
+  rise; the design review's 3.5-sigma aim (sigma at most 1.44 mV at this mean) is further still.
 
 ## Bias (lofter_bias)
 
@@ -129,14 +249,18 @@ configuration say so.
     | x_ff_cold_highv | 7.23 | 0.0024 | 12.78 | -11.06 | 1.446 | 0 |
     | x_ss_hot_highv | 7.05 | 0.052 | 16.58 | -11.09 | 1.498 | 0 |
 
+    A fifth corner, x_ff_hot_rchigh (ff, 1.98 V, 85 C, resistors and capacitors high; the design review's
+    lesser note on the start-up branch), run for startup and bias_loop only: t_start 6.57 us, startup_branch
+    0.367%, core 3.46 uA, bias_loop -11.41 dB.
+
 ## Baseband, comparator, test mux
 
 1. Mirror-load headroom: a long-L pfet_01v8 mirror needs 1.2 to 1.4 V of Vsg, leaving ref near 0.3 V at
    ss_cold: pfet_01v8_lvt, two W 16 L 12 in series a side (ref 0.61 V at ss_cold).
 2. Baseband pole spread: R C alone spreads 1.67 times over the corners, as wide as the 150 to 250 kHz
    window. A 0.35 um res_high_po from out to ref (its width bias partly cancels the sheet corner), with r_o
-   sharing the conductance: 1.49 times. At the crossings (outside CI) the pole leaves the window: ff cold
-   1.98 V 262 kHz, ss low R/C cold 278 kHz, ff high R/C hot 148 kHz (listed as open in signoff/pending).
+   sharing the conductance: 1.49 times. At the crossings (outside CI) the pole then left the window: ff cold
+   1.98 V 262 kHz, ss low R/C cold 278 kHz, ff high R/C hot 148 kHz. Re-centred in item 17.
 3. The comparator's trip points were not measurable: ngspice stepped over the wake edge; trips are read from
    the input's trend before each edge.
 4. Mux kicks of 1 to 6 mV on det_out when a follower powered up (0.5 V swing through gate-to-bulk
@@ -206,6 +330,18 @@ configuration say so.
     | x_ff_cold_highv | 0.20 | 0.022 | 0.033 | 0.12 to 0.23 |
     | x_ss_hot_highv | 0.21 | 0.070 | 0.020 | 0.13 to 0.23 |
 
+17. **Block benches on ideal bias stand-ins (design review L4).** bb_ac and cmp_hyst fed their block from a
+    fixed 2 uA mirror, mux_read from 1 uA with vg_det held at 1.1 V (real: 1.41 to 1.48 V); with lofter_bias
+    in place the pole read 250.09 kHz at ff_hot. Fix: bb_ac, cmp_hyst and mux_read hold lofter_bias, the
+    front end (input terminated through the match) and the next stage, with the receiver's wire estimates.
+    The pole then spread 1.59 times over the corners (156 to 249 kHz) and 1.83 times with the crossings (152
+    to 279 kHz): the 0.58 pF MIM moved with the kit's capacitor corner in the same direction as R_o. Fix: the
+    output capacitor is a pfet_01v8_lvt gate (W 11.5 L 8, about 0.6 pF in inversion), whose oxide moves about
+    4% over process: 184 kHz at tt, 162.7 to 201.3 kHz over the corners (row bb_pole, 150 to 250 kHz), 158 to
+    233 kHz at the four crossings; gain 36.9 to 38.0 dB over the corners, 36.8 to 37.7 dB at the crossings
+    (`signoff sim signoff/lofter.toml bb_ac --corner C`, crossings with crossings/lofter-crossings.toml;
+    schematic, lofter_front extracted).
+
 ## Test logic
 
 1. Bit counters stayed unknown after reset: they were cleared by `tcs_n | ~rst_n`, which had no edge when
@@ -235,6 +371,11 @@ configuration say so.
    receiver's real blocks (startup.sp the whole lofter_rx, bias_loop.sp the four other blocks around
    lofter_bias_open). Single-corner runs at tt, ss_cold, ss_hot and ff_hot moved t_start by under 0.03 us
    and the loop gain by under 0.001 dB.
+
+7. The sens bench read its trip from one sample of det_out - rep_out at wake's edge: det_out carries the
+   carrier's residue (about +-0.5 mV at the threshold, extracted core, sampled every 10 ns), so the trip
+   read 10.02 mV in one run and 10.90 mV in a run whose X was only 0.3 mV higher. Fix: the mean over 0.1 us
+   either side of the edge (10.37 and 10.70 mV for those two runs); a test with the residue added.
 
 ## Layout (lofter_front)
 
