@@ -1,6 +1,6 @@
 """Margin of each row in a signoff results table (spec/table.md of a `signoff run`).
 
-Reads the table that signoff writes (columns: row | limit | figure (worst) | unit | where | range | status)
+Reads the table that signoff writes (columns: Row | Limit | Worst | Unit | Where | Least | Greatest | Status)
 and prints it again with a margin column: the distance from the worst figure to the nearest limit, in the
 row's unit, positive when met, and the same as a share of that limit where the limit is above zero and
 not in dB (a margin in dB is already a ratio). A row with
@@ -82,7 +82,7 @@ def rows_of(text):
         raise TableError("no table found")
     try:
         ilim = header.index("limit")
-        ifig = next(i for i, h in enumerate(header) if h.startswith("figure"))
+        ifig = next(i for i, h in enumerate(header) if h == "worst" or h.startswith("figure"))
     except (ValueError, StopIteration):
         raise TableError(f"table without limit and figure columns: {header}")
     return header, ilim, ifig, out
@@ -91,12 +91,14 @@ def rows_of(text):
 def with_margins(text):
     header, ilim, ifig, rows = rows_of(text)
     iunit = header.index("unit") if "unit" in header else None
-    lines = ["| " + " | ".join(header[:ifig + 1] + ["margin"] + header[ifig + 1:]) + " |",
+    names = [c.strip() for c in next(ln for ln in text.splitlines() if ln.strip().startswith("|")).strip().strip("|").split("|")]
+    lines = ["| " + " | ".join(names[:ifig + 1] + ["Margin"] + names[ifig + 1:]) + " |",
              "|" + "---|" * (len(header) + 1)]
     for cells in rows:
         low, high = parse_limit(cells[ilim])
         fig = cells[ifig]
-        if fig == "not measured":
+        status = cells[header.index("status")] if "status" in header else ""
+        if fig == "not measured" or (fig in ("", "-") and "not measured" in status):
             mcell = "-"
         elif re.fullmatch(NUM, fig):
             m, lim = margin(float(fig), low, high)

@@ -9,12 +9,13 @@ here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(here, "..", "scripts"))
 import margins  # noqa: E402
 
-HEAD = ("| row | limit | figure (worst) | unit | where | range over the run | status |\n"
-        "|---|---|---|---|---|---|---|\n")
+# the header that signoff writes
+HEAD = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+        "|---|---|---|---|---|---|---|---|\n")
 
 
 def table(*rows, unit="mV"):
-    return HEAD + "".join(f"| {r} | {lim} | {fig} | {unit} | tt | {fig} | x |\n" for r, lim, fig in rows)
+    return HEAD + "".join(f"| {r} | {lim} | {fig} | {unit} | tt | {fig} | {fig} | x |\n" for r, lim, fig in rows)
 
 
 def margin_cell(text, row):
@@ -47,14 +48,30 @@ class Margins(unittest.TestCase):
         self.assertEqual(margin_cell(text, "a"), "0 mV")
         self.assertEqual(margin_cell(text, "b"), "-")
 
+    def test_blank_figure_only_when_not_measured(self):
+        blank = HEAD + "| a | at most 2 |  | dB |  |  |  | not measured |\n"
+        self.assertEqual(margin_cell(blank, "a"), "-")
+        with self.assertRaises(margins.TableError):
+            margins.with_margins(HEAD + "| a | at most 2 |  | dB | tt |  |  | met |\n")
+
     def test_negative_figure_in_db(self):
         self.assertEqual(margin_cell(table(("a", "at most -10", "-34.6"), unit="dB"), "a"), "24.6 dB")
         self.assertEqual(margin_cell(table(("a", "at most -3", "-1"), unit="dB"), "a"), "-2 dB")
 
+    def test_older_header_with_a_figure_column(self):
+        text = ("| row | limit | figure (worst) | unit | where | status |\n|---|---|---|---|---|---|\n"
+                "| a | at most 130 | 121.65 | uA | tt | met |\n")
+        self.assertEqual(margin_cell(text, "a"), "8.35 uA (6.423% of 130)")
+
+    def test_header_is_kept_with_the_margin_after_the_worst_figure(self):
+        first = margins.with_margins(table(("a", "at most 1", "0.5"))).splitlines()[0]
+        self.assertEqual(first, "| Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status |")
+
     def test_garbled_inputs_fail(self):
         for bad in [table(("a", "below 3", "1")), table(("a", "at most 3", "1.2.3")),
                     table(("a", "at least 2, at most 1", "1.5")), "no table here\n",
-                    HEAD + "| a | at most 1 | 0.5 |\n"]:
+                    HEAD + "| a | at most 1 | 0.5 |\n",
+                    "| Row | Limit | Unit |\n|---|---|---|\n| a | at most 1 | mV |\n"]:
             with self.assertRaises(margins.TableError):
                 margins.with_margins(bad)
 
