@@ -11,9 +11,13 @@ Prints
   startup_branch_pct  start-up branch current over core current at the end (mean of the last 5 us), in %
   bias_ok_us          time at which bias_ok first crosses half the settled supply, rising
 
-It refuses (exit 1, no figure) when the run cannot show a start: bias_ok never rose, the settled core current lies
-outside the band below, or the core current still moves by more than 1% over the last 5 us. Without these checks a
-core that stays off until after the run ends sits on leakage, which looks steady, and t_start would come out early.
+A core that has not started by the run's end (its settled current under half the design value: it sits on
+leakage, which looks steady) gets t_start_us = the run's length, a lower bound that fails the start-up row, and its
+core_ua; startup_branch_pct and bias_ok_us are then left out (a share of leakage means nothing, and bias_ok never
+rose). Without this a core that stays off sits on leakage and t_start would come out early.
+It refuses (exit 1, no figure) when the run cannot show a start either way: bias_ok never rose with the core
+current in its band, the settled core current lies above the band, or the core current still moves by more than
+1% over the last 5 us.
 """
 import math
 import os
@@ -69,9 +73,14 @@ def measure(path=TABLE):
     v_settled = mean_over(t, vdd, t0)
 
     lo, hi = BAND[0] * CORE_DESIGN_A, BAND[1] * CORE_DESIGN_A
-    if not lo <= settled <= hi:
+    if settled < lo:
+        print(f"# the core has not started within the run: settled core current {settled * 1e6:.4g} uA, under "
+              f"{lo * 1e6:g} uA ({BAND[0]:g} times the design value); t_start is at least the run's "
+              f"{t_end * 1e6:g} us")
+        return {"t_start_us": t_end * 1e6, "core_ua": settled * 1e6}
+    if settled > hi:
         raise MeasureError(f"settled core current {settled * 1e6:.4g} uA lies outside {lo * 1e6:g} to {hi * 1e6:g} uA "
-                           f"({BAND[0]:g} to {BAND[1]:g} times the design value): the core has not started")
+                           f"({BAND[0]:g} to {BAND[1]:g} times the design value): above the band")
     swing = max(core[k] for k in last) - min(core[k] for k in last)
     if swing > STEADY * settled:
         raise MeasureError(f"core current still moves by {100 * swing / settled:.3g}% over the last "
@@ -98,7 +107,7 @@ def measure(path=TABLE):
 def main():
     try:
         got = measure(os.path.join(os.environ.get("SIGNOFF_DIR") or ".", TABLE))
-        names = ("t_start_us", "core_ua", "startup_branch_pct", "bias_ok_us")
+        names = [n for n in ("t_start_us", "core_ua", "startup_branch_pct", "bias_ok_us") if n in got]
         bad = [n for n in names if not math.isfinite(got[n])]
         if bad:
             raise MeasureError(f"no finite value for {', '.join(bad)}")

@@ -98,10 +98,21 @@ class PostStartup(unittest.TestCase):
         self.assertAlmostEqual(f["t_start_us"], 8 + 2 * math.log(4), delta=0.02)
 
     def test_late_start_cut_off_by_the_run(self):
-        # ss_cold with a weak start-up: the core sits on leakage until 45 us; a 40 us run ends on a flat pA level
+        # ss_cold with a weak start-up: the core sits on leakage until 45 us; a 40 us run ends on a flat pA level.
+        # No early t_start: the run's length (a bound that fails the 20 us row), the leakage as core_ua, no share
         def core(t):
             return 5e-12 + 1e-13 * t / US
-        self.assert_refused(table(40 * US, core, lambda t: 0.0, lambda t: 0.0), "has not started")
+        code, f, err = self.run_post(table(40 * US, core, lambda t: 0.0, lambda t: 0.0))
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(f["t_start_us"], 40.0, delta=1e-6)
+        self.assertLess(f["core_ua"], 1e-4)
+        self.assertNotIn("startup_branch_pct", f)
+        self.assertNotIn("bias_ok_us", f)
+
+    def test_core_above_the_band_is_refused(self):
+        # a core settled at 2.5 times its design current is no start that the row can judge
+        self.assert_refused(table(80 * US, lambda t: clean_core(t, final=2.5 * I_CORE), kick, ok_at(15 * US)),
+                            "above the band")
 
     def test_late_start_seen_in_full(self):
         # the same late start in an 80 us run: it is measured, late (45 + ln 20 us), for the row to fail

@@ -95,7 +95,9 @@ configuration say so.
    tt, leaves no 5 uA for +5%) were not moved. The kept design gives 20.16 mV at -43 dBm on the schematic
    without wire estimates (reltol 1e-5, burst bench), and on the extracted core (Layout, below) the own row
    sensitivity_margin gives 13.17 mV over a trip of 10.37 mV: 1.2705 (`signoff sim
-   signoff/lofter.toml sens --corner tt`; wake threshold -44.14 dBm, 1.14 dB below -43 dBm). The margin
+   signoff/lofter.toml sens --corner tt`; wake threshold -44.14 dBm, 1.14 dB below -43 dBm). The same
+   deck at reltol 1e-6 (a scratch copy differing only in the options line): 13.19 mV over 10.37 mV, 1.2721,
+   -44.09 dBm: within 0.2%. The margin
    against 1.26 is 0.8%: the re-balance took the typical swing from 11.3 to 20.2 mV on the schematic, and
    the drawn core's wiring takes a third of it back (Layout, items 5 and 6).
 8. **A supply step moved the detector difference by half the threshold (design review L3).** With M4's C_c
@@ -376,6 +378,14 @@ configuration say so.
    carrier's residue (about +-0.5 mV at the threshold, extracted core, sampled every 10 ns), so the trip
    read 10.02 mV in one run and 10.90 mV in a run whose X was only 0.3 mV higher. Fix: the mean over 0.1 us
    either side of the edge (10.37 and 10.70 mV for those two runs); a test with the residue added.
+8. The start-up fault (startup_kick_off: the kick device's gate tied to vss) was not caught in the whole CI
+   run of 9f02e8c: at ss_cold the core stays on leakage (87 pA) and post_startup refused (exit 1, no
+   figure), which signoff counts as a run that gave no value, not as a failed row ("no item of
+   spec:bias_startup went from pass to fail"). Fix: a core under half its design current at the run's end
+   gets t_start = the run's length (80 us, a lower bound) and its core_ua, so bias_startup and
+   bias_settled_current fail by value (`signoff sim signoff/lofter.toml startup` on a patched copy: 80 us and
+   8.65e-05 uA at ss_cold); the refusals stay for a core above its band, one still moving, and one in band
+   without bias_ok.
 
 ## Layout (lofter_front)
 
@@ -456,6 +466,9 @@ um2, signoff's lofter_front.area_um2; the first placement was 304.0 x 109.6 um, 
    | tt | 36.76 mV | 19.69 mV | 25.18 mV | 68.5% |
    | ss_cold | 35.80 mV | 18.74 mV | 23.99 mV | 67.0% |
    | ff_hot | 33.32 mV | 18.29 mV | 23.28 mV | 69.9% |
+
+   The row's deck converges: at tt, reltol 1e-6 gives 24.78 mV against 25.12 mV at the bench's 1e-5 (1.4%;
+   scratch copy differing only in the options line, extracted).
 
    Most of what is left is no route. Scratch extractions of lone generator cells (not committed) give a floor
    of about 3.7 fF on g3 (the two halves' gates to their own stripes 1.4 fF and to the substrate 0.6 fF, C_c's
