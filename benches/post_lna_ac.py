@@ -4,7 +4,7 @@ Zero-value time constants ("Frequency response", chapter 4 of an analog CMOS cou
 the resistance at its node with the others open; f_-3dB is about 1 / (2 pi sum(tau)). With both gates at AC
 ground the cascoded common-gate stage has three nodes, each a capacitor to AC ground (no Miller term):
   rf_in : Css1 + Cbs1 + wires + pad,            against R_s || 1 / (gm1 + gmb1)
-  n1    : Cbd1 + Cgd1 + Css2 + Cbs2 + wire,      against 1 / (gm2 + gmb2)
+  n1    : Cbd1 + Cgd1 + Css2 + Cbs2 + wire,      against the cascode's input resistance with its load
   cg_out: the load's drains, wires, C_c in series with the detector's gate side, against R_L || the PMOS load
 Each node's R and C come from its driving-point admittance Y = I / V (benches/lna_ac.sp injects 1 A of AC
 current at one node a run), so the estimate needs no device names and runs on the extracted core:

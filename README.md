@@ -8,25 +8,30 @@ pad and a gated 12-bit counter of wake edges. It runs from 1.62 to 1.98 V over -
 Its input is a cascoded common-gate stage whose resistive 1/gm is matched to the antenna; a constant-gm
 beta-multiplier bias with start-up holds that 1/gm across corners. A weak-inversion source-follower square-law
 detector with a matched replica, a baseband differential pair, a hysteresis comparator and the test mux
-follow. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices; the test logic
-is synthesisable SystemVerilog, simulated inside ngspice through d_cosim (Icarus).
+follow. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices; the front end
+is also drawn, by a Magic Tcl script from the kit's device generators (`layout/lofter_front.tcl`), and the
+receiver is judged on its extracted netlist. The test logic is synthesisable SystemVerilog, simulated inside
+ngspice through d_cosim (Icarus).
 
 ## Block diagram
 
 ```
  50 ohm port ── series C ──┬── rf_in ─────────────────────────────── lofter_front ─────────────────────────┐
- (board)                  shunt L (Q 30)   M1 common gate ─ M2 cascode ─ R_L ─ cg_out                    │
+ (board)                  shunt L (Q 30)   M1 common gate ─ M2 cascode ─ R_L ∥ PMOS source ─ cg_out      │
                            │               cg_out ─C_c─ M3 follower (weak inv.) ─ det_out ──┐            │
-                          gnd              vdd    ─C_c─ M4 replica, no RF        ─ rep_out ─┤            │
+                          gnd              cg_rep ─C_c─ M4 replica, no RF        ─ rep_out ─┤            │
                                                                                             │            │
  lofter_bias: constant-gm core + start-up ─ ib_cg ib_det ib_bb ib_cmp ib_mux, vg_det, bias_ok│            │
                                                                                             ▼            │
                           lofter_bb: NMOS pair, PMOS mirror load ── out, ref ──► lofter_cmp (hysteresis, │
                                                                                  enable = bias_ok) ─► wake
- lofter_mux: det_out, rep_out, bb out through powered-on followers ─┐
+ lofter_mux: det_out, rep_out, bb out through one shared follower ──┐
              vgd (force) through a T-switch ────────────────────────┴─► atest pad
  lofter_test (SystemVerilog): tclk tcs_n tsi ─► tso; mux_en, mux_sel[1:0]; 12-bit gated wake-edge counter
 ```
+
+cg_rep is a 1/30 copy of the common-gate stage's supply path, so that a supply step reaches both detector
+gates alike; bias_ok also waits for the supply to reach about 1.47 V.
 
 Cells: `cells/lofter_bias.spice`, `cells/lofter_front.spice`, `cells/lofter_bb.spice`,
 `cells/lofter_cmp.spice`, `cells/lofter_mux.spice`; `cells/lofter_rx.spice` wires them. Logic: `rtl/`.
@@ -34,55 +39,90 @@ Benches: `benches/` (plain ngspice decks, each with a post script that turns its
 
 ## Results
 
-All figures below are from the **schematic** (no block is drawn yet), from one run of `make test` (that is,
-`signoff run signoff/lofter.toml`, whole) by `.ci/run` on a clean clone of commit 49f0760, on 2026-12-25;
-the commits after it changed documents and a no-colon line of the pending list only. The table is that run's
-`build/signoff/lofter/spec/table.md`, copied, with "on the schematic" left out of the status column. Rows
-read as the locked limits describe them; rows of the project's own are marked "own row".
+Figures from one run of `make test` by `.ci/run` on a clean clone of commit 31a9256, on 2026-12-25:
+`signoff run signoff/lofter.toml` (the receiver, with **lofter_front extracted** from its drawn layout,
+capacitance only, and every other block on its **schematic**) and `signoff run signoff/lofter-front.toml`
+(lofter_front alone, drawn: drc, lvs, pex and its own row on the extracted netlist). Each table is that
+run's `build/signoff/NAME/spec/table.md` with the margin column that `scripts/margins.py` adds (distance from
+the worst figure to the nearer limit, positive when met), as `make test` prints it. Rows read as the locked
+limits describe them; rows of the project's own are marked "own row". signoff's status reads "on the
+schematic" wherever any block of a run is on its schematic; in these runs lofter_front is its extracted
+netlist (the run's notes list the blocks "simulated from the SPICE netlist, with no layout extracted":
+lofter_bias, lofter_bb, lofter_cmp, lofter_mux and the kit buffers). The whole `.ci/run` took 29.9 min of
+wall time on 8 cores (1,792 s). The commits after 31a9256 change documents, comments and the wording of
+the pending list only.
 
-| row | limit | figure (worst) | unit | where | range over the run | status |
-|---|---|---|---|---|---|---|
-| 1011 burst at -43 dBm recovered, typical | at most 0 | 0 | bits | tt prf_dbm=-43 | 0 | met |
-| test counter returns the burst's rising-edge count, typical | at most 0 | 0 | edges | tt prf_dbm=-43 | 0 | met |
-| 1011 burst at -40 dBm recovered, every corner | at most 0 | 0 | bits | tt prf_dbm=-40 | 0 | met |
-| 1011 burst at -50 dBm recovered, typical (stretch) | at most 0 | 3 | bits | tt prf_dbm=-50 | 3 | missed (stretch) |
-| wake transitions within 50 us of start-up, input terminated | at most 0 | 0 | edges | ss_cold sample 1 | 0 | met |
-| wake threshold, detector-referred, typical (the value the spread is referred to) | at least 9.5, at most 10.5 | 10.154 | mV | tt | 10.154 | met |
-| wake threshold, detector-referred, slow DC ramp, 40 mismatch samples | at least 5.25, at most 19 | 7.3651 | mV | ss_hot sample 33 | 7.3651 to 15.439 | met |
-| input S11 at 433.92 MHz | at most -10 | -22.55 | dB | ss_cold | -37.95 to -22.55 | met |
-| supply current, idle, from a transient | at most 130 | 121.65 | uA | tt | 121.65 | met |
-| bias start: from the start of a 10 us supply ramp until the bias core current stays within 5% of its settled value | at most 20 | 8.957 | us | ss_cold | 6.7799 to 8.957 | met |
-| bias core loop gain, largest over frequency | at most -3 | -10.748 | dB | ss_cold | -11.27 to -10.748 | met |
-| model wake threshold against the transistors', input dBm, typical | at most 2 | not measured | dB |  |  | not measured |
-| model: 1000 bits at -43 dBm with noise from .noise (stretch) | at most 0 | not measured | bits |  |  | not measured (stretch) |
-| test logic self-checking bench, failures | at most 0 | not measured | checks |  |  | not measured |
-| test logic reset test in Icarus, unknown outputs | at most 0 | not measured | outputs |  |  | not measured |
-| test logic routed on sky130_fd_sc_hd, router violations | at most 0 | not measured | violations |  |  | not measured |
-| test logic worst setup slack, slow and fast corners, 5% derate | at least 0 | not measured | ns |  |  | not measured |
-| test logic worst hold slack, slow and fast corners, 5% derate | at least 0 | not measured | ns |  |  | not measured |
-| own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated | at most 0 | 0 | edges | tt | 0 | met |
-| own row: start-up branch current once the bias is up, as a share of the core current | at most 1 | 0.40352 | % | ff_hot | 2.017e-08 to 0.40352 | met |
-| own row: common-gate stage f_-3dB from .ac against its zero-value time-constant estimate | at most 25 | 16.098 | % | ss_hot | 6.5323 to 16.098 | met |
-| own row: the bias core's settled current lies within 0.5 to 2 times its 3.5 uA design value (a core that never started cannot pass the start-up row on leakage) | at least 1.75, at most 7 | 2.5235 | uA | ss_cold | 2.5235 to 4.6655 | met |
-| own row: baseband pair gain, detector output to comparator input (architecture budget) | at least 34 | 36.252 | dB | ff_hot | 36.252 to 38.399 | met |
-| own row: baseband output pole (architecture budget) | at least 150, at most 250 | 157.53 | kHz | ss_hot | 157.53 to 235.27 | met |
-| own row: comparator hysteresis referred to the detector output (architecture budget) | at least 0.3, at most 1 | 0.49343 | mV | ss_cold | 0.49343 to 0.61186 | met |
-| own row: wake edges while the comparator's enable (bias_ok) is low | at most 0 | 0 | edges | tt | 0 | met |
-| own row: test-mux read accuracy, det_out - rep_out read as the difference of two channels on atest | at most 1 | 0.30791 | mV | ss_cold | 0.2302 to 0.30791 | met |
-| own row: force channel, vgd against the forced atest at DC | at most 0.5 | 0.086752 | mV | ss_hot | 0.035898 to 0.086752 | met |
-| own row: largest move of det_out or rep_out when the test mux switches | at most 0.1 | 0.047967 | mV | ff_hot | 0.027138 to 0.047967 | met |
-| own row: test-mux read accuracy of det_out - rep_out over 5 fixed-seed mismatch samples | at most 1 | 10.284 | mV | tt sample 4 | 1.6453 to 10.284 | missed |
-| own row: test logic through its d_cosim bridge, outputs between the rails after reset (smoke test) | at most 0 | 0 | outputs | tt | 0 | met |
-| own row: test logic through its d_cosim bridge, mux_en and mux_sel follow the written frame (smoke test, 1 = yes) | at least 1 | 1 | flag | tt | 1 | met |
+### Receiver (signoff/lofter.toml): verdict SIGNOFF OPEN (not signed off)
 
-Printed beside the rows by the same run (schematic, tt): detector swing at -43 dBm, 16.68 mV (5.11 mV at
--50 dBm) against the 10.15 mV threshold; threshold referred to the detector gate, 15.76 mV; idle supply
-current, 121.65 uA. The one own row missed, mux_read_mismatch, the missed stretch row (burst at -50 dBm)
-and the rows not measured stand in `signoff/pending`; the verdict of the run is **SIGNOFF OPEN** (not signed off).
+| Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| 1011 burst at -43 dBm recovered, typical | at most 0 | 0 | 0 bits | bits | tt prf_dbm=-43 | 0 | 0 | met on the schematic |
+| test counter returns the burst's rising-edge count, typical | at most 0 | 0 | 0 edges | edges | tt prf_dbm=-43 | 0 | 0 | met on the schematic |
+| 1011 burst at -40 dBm recovered, every corner | at most 0 | 0 | 0 bits | bits | tt prf_dbm=-40 | 0 | 0 | met on the schematic |
+| 1011 burst at -50 dBm recovered, typical (stretch) | at most 0 | 3 | -3 bits | bits | tt prf_dbm=-50 | 3 | 3 | missed on the schematic (stretch) |
+| wake transitions within 50 us of start-up, input terminated | at most 0 | 0 | 0 edges | edges | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| wake threshold, detector-referred, typical (the value the spread is referred to) | at least 9.5, at most 10.5 | 9.9942 | 0.4942 mV (5.202% of 9.5) | mV | tt | 9.9942 | 9.9942 | met on the schematic |
+| wake threshold, detector-referred, slow DC ramp, 40 mismatch samples | at least 5.25, at most 19 | 6.4504 | 1.2 mV (22.86% of 5.25) | mV | ss_cold sample 1 | 6.4504 | 14.215 | met on the schematic |
+| input S11 at 433.92 MHz | at most -10 | -20.95 | 10.95 dB | dB | ss_cold | -34.6 | -20.95 | met on the schematic |
+| supply current, idle, from a transient | at most 130 | 124.5 | 5.5 uA (4.231% of 130) | uA | tt | 124.5 | 124.5 | met on the schematic |
+| bias start: from the start of a 10 us supply ramp until the bias core current stays within 5% of its settled value | at most 20 | 8.9429 | 11.06 us (55.29% of 20) | us | ss_cold | 6.7681 | 8.9429 | met on the schematic |
+| bias core loop gain, largest over frequency | at most -3 | -10.748 | 7.748 dB | dB | ss_cold | -11.27 | -10.748 | met on the schematic |
+| model wake threshold against the transistors', input dBm, typical | at most 2 |  | - | dB |  |  |  | not measured |
+| model: 1000 bits at -43 dBm with noise from .noise (stretch) | at most 0 |  | - | bits |  |  |  | not measured (stretch) |
+| test logic self-checking bench, failures | at most 0 |  | - | checks |  |  |  | not measured |
+| test logic reset test in Icarus, unknown outputs | at most 0 |  | - | outputs |  |  |  | not measured |
+| test logic routed on sky130_fd_sc_hd, router violations | at most 0 |  | - | violations |  |  |  | not measured |
+| test logic worst setup slack, slow and fast corners, 5% derate | at least 0 |  | - | ns |  |  |  | not measured |
+| test logic worst hold slack, slow and fast corners, 5% derate | at least 0 |  | - | ns |  |  |  | not measured |
+| own row: detector swing at -43 dBm over the trip that the signal meets on a slow carrier ramp (1.26 is 1 dB of margin), typical | at least 1.26 | 1.2705 | 0.0105 ratio (0.8333% of 1.26) | ratio | tt | 1.2705 | 1.2705 | met on the schematic |
+| own row: the test counter returns the -40 dBm burst's rising-edge count at every corner (burst_corners samples wake at one instant a bit; an extra wake edge would pass it unseen) | at most 0 | 0 | 0 edges | edges | tt prf_dbm=-40 | 0 | 0 | met on the schematic |
+| own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated | at most 0 | 0 | 0 edges | edges | tt | 0 | 0 | met on the schematic |
+| own row: wake threshold over the 40 mismatch samples at 1.62 V, slow, hot and cold: its mean less and plus three sigma inside the spread row's 5.25 to 19 mV (the low-voltage yield) | at least 5.25, at most 19 | 5.0095 | -0.2405 mV (-4.581% of 5.25) | mV | ss_cold, 3sigma of 40 samples | 5.0095 | 15.609 | missed on the schematic |
+| own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated, 40 mismatch samples at 1.62 V, slow, hot and cold (where the threshold is least) | at most 0 | 0 | 0 edges | edges | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| own row: largest move of det_out - rep_out on a 50 mV supply step, at most three quarters of the least threshold that the spread row allows (5.25 mV) | at most 3.9 | 3.3028 | 0.5972 mV (15.31% of 3.9) | mV | tt | 1.8616 | 3.3028 | met on the schematic |
+| own row: start-up branch current once the bias is up, as a share of the core current | at most 1 | 0.19997 | 0.8 % (80% of 1) | % | ff_hot | 1.5789e-08 | 0.19997 | met on the schematic |
+| own row: supply level at which bias_ok rises on a 200 us supply ramp: below the 1.62 V operating range with room for mismatch (sigma about 20 mV), and no lower than 1.40 V, so that the bias core, its sourced currents and the comparator run when wake is enabled (row ramp_wake: no wake from there up) | at least 1.4, at most 1.6 | 1.4641 | 0.0641 V (4.579% of 1.4) | V | ff_hot | 1.4641 | 1.4955 | met on the schematic |
+| own row: wake transitions on a 200 us supply ramp up, a hold, and a ramp down below the operating range, input terminated | at most 0 | 0 | 0 edges | edges | tt | 0 | 0 | met on the schematic |
+| own row: common-gate stage f_-3dB from .ac against its zero-value time-constant estimate | at most 25 | 16.766 | 8.234 % (32.94% of 25) | % | ss_cold | 16.303 | 16.766 | met on the schematic |
+| own row: the bias core's settled current lies within 0.5 to 2 times its 3.5 uA design value (a core that never started cannot pass the start-up row on leakage) | at least 1.75, at most 7 | 2.5235 | 0.7735 uA (44.2% of 1.75) | uA | ss_cold | 2.5235 | 4.6655 | met on the schematic |
+| own row: baseband pair gain, detector output to comparator input (architecture budget) | at least 34 | 36.86 | 2.86 dB | dB | ss_cold | 36.86 | 38.026 | met on the schematic |
+| own row: baseband output pole (architecture budget) | at least 150, at most 250 | 162.68 | 12.68 kHz (8.453% of 150) | kHz | ss_hot | 162.68 | 201.26 | met on the schematic |
+| own row: comparator hysteresis referred to the detector output (architecture budget) | at least 0.3, at most 1 | 0.45104 | 0.151 mV (50.35% of 0.3) | mV | ss_cold | 0.45104 | 0.64101 | met on the schematic |
+| own row: wake edges while the comparator's enable (bias_ok) is low | at most 0 | 0 | 0 edges | edges | tt | 0 | 0 | met on the schematic |
+| own row: test-mux read accuracy, det_out - rep_out read as the difference of two channels on atest | at most 1 | 0.26439 | 0.7356 mV (73.56% of 1) | mV | ss_cold | 0.19611 | 0.26439 | met on the schematic |
+| own row: force channel, vgd against the forced atest at DC | at most 0.5 | 0.11842 | 0.3816 mV (76.32% of 0.5) | mV | ff_hot | 0.018314 | 0.11842 | met on the schematic |
+| own row: largest move of det_out or rep_out when the test mux switches | at most 0.1 | 0.02723 | 0.07277 mV (72.77% of 0.1) | mV | ff_hot | 0.020356 | 0.02723 | met on the schematic |
+| own row: test-mux read accuracy of det_out - rep_out over 5 fixed-seed mismatch samples | at most 1 | 0.25822 | 0.7418 mV (74.18% of 1) | mV | tt sample 3 | 0.14088 | 0.25822 | met on the schematic |
+| own row: the production tester's start point for the threshold ramp, vgd read through atest (force channel, its PMU compensating its own calibrated load), against the true idle vgd; at most 0.1 X, X taken at its 10 mV design value | at most 1 | 0.2881 | 0.7119 mV (71.19% of 1) | mV | ss_cold | 0.165 | 0.2881 | met on the schematic |
+| own row: test logic through its d_cosim bridge, outputs between the rails after reset (smoke test) | at most 0 | 0 | 0 outputs | outputs | tt | 0 | 0 | met on the schematic |
+| own row: test logic through its d_cosim bridge, mux_en and mux_sel follow the written frame (smoke test, 1 = yes) | at least 1 | 1 | 0 flag (0% of 1) | flag | tt | 1 | 1 | met on the schematic |
 
-Not built yet, and so not in the table: the drawn and extracted lofter_front, the real-number model and its
-two rows, the test logic's self-checking bench, reset test and flow, the planted faults, the datasheet, and
-the crossing runs of the front end and the whole receiver. They stand in `signoff/pending`, which CI prints.
+Printed beside the rows by the same run (lofter_front extracted): detector swing det_out - rep_out in the
+burst 13.39 mV at -43 dBm, tt (1.40 X); at -40 dBm 25.35 (tt), 24.10 (ss_cold), 19.27 (ss_hot) and 23.51 mV
+(ff_hot); 2.78 mV at -50 dBm, tt. Bench sens at tt: swing 13.17 mV over a measured trip of 10.37 mV (1.2705)
+and the **wake threshold -44.14 dBm** of input power, 1.14 dB below the -43 dBm row. Wake threshold at tt
+9.994 mV detector-referred (15.56 mV at the detector gate); over the 40 mismatch samples: ss_cold mean
+10.31 mV, sigma 1.77 mV, 2.86 sigma above the 5.25 mV floor and 4.92 below 19 mV; ss_hot mean 10.40 mV,
+sigma 1.68 mV, 3.06 and 5.11 sigma. Supply step excursion 1.86 to 3.30 mV; bias_ok rises at 1.464 to
+1.496 V on a 200 us ramp; idle supply current 124.50 uA at tt. Common-gate stage f_-3dB 191.8 MHz at tt
+(161.2 to 214.1 MHz over the corners).
+
+### lofter_front alone, drawn (signoff/lofter-front.toml): verdict SIGNOFF PASS (drc, lvs, pex, spec, faults)
+
+| Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| own row: detector swing det_out - rep_out of the extracted lofter_front at -40 dBm through the board's L-match, biased by the lofter_bias schematic that the bench includes, at least 1.3 times the 10.4 mV trip | at least 13.5 | 23.239 | 9.739 mV (72.14% of 13.5) | mV | ff_hot prf_dbm=-40 | 23.239 | 25.124 | met |
+
+Layout of lofter_front (271.9 x 105.4 um, `make layout-png`, from the GDS that `make layout` draws):
+
+![lofter_front layout](docs/lofter_front_layout.png)
+
+Still open, each in `signoff/pending` with its reason and best figure: the own row threshold_3sigma (5.01 mV
+against 5.25 at ss_cold, after three recorded attempts); the stretch row at -50 dBm (missed, gates nothing);
+the supply-step excursion at two crossings (outside CI); and the parts of the specification not built yet:
+the real-number model and its two rows, the test logic's self-checking bench, reset test and flow, the model
+and logic faults, the datasheet, and the listed case of the burst with bb out selected. The design review's
+findings and their status: `docs/review.md`.
 
 ## Tools
 
@@ -96,17 +136,25 @@ not that the design is done.
 ```
 make demo     # the typical burst (1011, 100 kb/s, -43 dBm, 1.8 V, 27 C) on the whole receiver with its test
               # logic: prints the recovered bits and the count read back over the test port
-make test     # what CI runs (.ci/run): build the logic, run the measurement tests, signoff run on every
-              # configuration in signoff/, print signoff/pending
+make test     # what CI runs (.ci/run): build the logic and the layout, run the measurement tests, signoff run
+              # on every configuration in signoff/, print each row's margin and signoff/pending
 ```
 
+Both build what they need first (`make rtl`, `make layout`). `make layout` draws lofter_front into
+build/layout/ (Magic, batch); `make layout-png` redraws docs/lofter_front_layout.png from it. A whole
+`make test` takes about 30 minutes of wall time on 8 cores (design notes, speed).
+
 While designing, one bench at one corner: `signoff sim signoff/lofter.toml BENCH --corner tt`
-(`--samples 0` skips the mismatch samples; `--at prf_dbm=-40` sets the input level of the burst).
+(`--samples 0` skips the mismatch samples; `--at prf_dbm=-40` sets the input level of the burst;
+`--schematic` runs lofter_front on its schematic in place of its extracted layout). Crossings, outside CI:
+`signoff sim crossings/lofter-crossings.toml BENCH --corner x_ss_cold_rclow`.
 
 ## Documents
 
 - `docs/design-notes.md`: every design failure met (cause and fix), the recorded attempts at unmet limits,
   and the benches' run times.
-- `docs/review.md`: the design review's findings R1 to R10, each with the run that answers it and its status.
-- `doc/design_review.rst`: the cases of the second review of the plan that held, and what answers them.
+- `docs/review.md`: the design reviews' findings (R1 to R10, S1, L1 to L10 and the lesser notes), each with
+  the run that answers it and its status.
 - `signoff/pending`: every row not met yet, with its figure and reason, and every part not built yet.
+- `cells/lofter_front.md`: the common-gate stage's bandwidth by zero-value time constants.
+- `crossings/lofter-crossings.toml`: the crossing corners, run outside CI (results in the design notes).

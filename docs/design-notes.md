@@ -467,6 +467,8 @@ um2, signoff's lofter_front.area_um2; the first placement was 304.0 x 109.6 um, 
    | ss_cold | 35.80 mV | 18.74 mV | 23.99 mV | 67.0% |
    | ff_hot | 33.32 mV | 18.29 mV | 23.28 mV | 69.9% |
 
+   With R_e at 2,370 um (front end, item 10) the whole CI run of 31a9256 gives 25.12, 23.92 and 23.24 mV.
+
    The row's deck converges: at tt, reltol 1e-6 gives 24.78 mV against 25.12 mV at the bench's 1e-5 (1.4%;
    scratch copy differing only in the options line, extracted).
 
@@ -482,26 +484,56 @@ um2, signoff's lofter_front.area_um2; the first placement was 304.0 x 109.6 um, 
    The receiver at tt on this extracted core (`signoff sim signoff/lofter.toml s11 --corner tt`, `... idd
    --corner tt`): S11 -34.59 dB (band -25.38 dB), idle supply current 124.49 uA.
 
+7. **How each locked row moved from schematic to extracted.** Extracted: the whole CI run of 31a9256
+   (lofter_front extracted, capacitance only; the other blocks schematic). Schematic: the same benches with
+   `--schematic` (`signoff sim signoff/lofter.toml BENCH --schematic [--corner C] [--at prf_dbm=P]
+   [--samples 40]`, scratch copy of the same tree, run after it). Detector swing is det_out - rep_out.
+
+   | row | limit | schematic | extracted |
+   |---|---|---|---|
+   | burst_typical, test_count (-43 dBm, tt) | 0 bits, 0 edges | 0, 0 (swing 20.08 mV, 2.10 X) | 0, 0 (swing 13.39 mV, 1.40 X) |
+   | burst_corners (-40 dBm: tt, ss_cold, ss_hot, ff_hot) | 0 bits | 0 (swing 37.23, 36.21, 28.89, 33.88 mV) | 0 (swing 25.35, 24.10, 19.27, 23.51 mV) |
+   | no_false_wake (40 samples at ss_cold and ss_hot) | 0 edges | 0 | 0 |
+   | threshold_typical (tt) | 9.5 to 10.5 mV | 10.003 mV | 9.994 mV |
+   | threshold_spread (40 samples each, ss_cold / ss_hot) | 5.25 to 19 mV | 5.40 to 14.22 / 5.83 to 14.10 mV | 6.45 to 14.10 / 6.77 to 14.22 mV |
+   | (threshold mean, sigma: ss_cold / ss_hot) | | 10.81, 2.01 / 10.90, 1.90 mV | 10.31, 1.77 / 10.40, 1.68 mV |
+   | s11 (worst of four corners) | at most -10 dB | -22.64 dB (ss_cold) | -20.95 dB (ss_cold) |
+   | supply_current (tt) | at most 130 uA | 124.50 uA | 124.50 uA |
+   | bias_startup (worst) | at most 20 us | 8.943 us (ss_cold) | 8.943 us (ss_cold) |
+   | bias_loop (worst) | at most -3 dB | -10.748 dB | -10.748 dB |
+
+   The wiring takes a third of the detector swing (items 5 and 6). The threshold moves little: X is set by
+   DC currents, which wiring does not touch. The spread's sigma differs between the two netlists by more
+   than the means do (2.01 against 1.77 mV at ss_cold): the extracted core draws each detector half as two
+   W 10 devices (ABBA), so the fixed seed gives other draws, and a sigma from 40 samples carries about 11%
+   of standard error; whether the kit's mismatch scales alike for one W 20 device and two W 10 halves was
+   not checked. The spread row is met on both; the own row threshold_3sigma misses on both (4.80 and 5.01
+   mV at ss_cold).
+
 ## Speed (wall time of one run at one corner, this machine, other runs beside it)
+
+Whole CI run of 31a9256 on a clean clone (`.ci/run`, 8 cores, lofter_front extracted): 1,792 s (29.9 min) in
+all; lofter-front.toml about 1 min; the spec stage of lofter.toml 1,717 s. One run each, from its deck's
+start to its post script's end in that run:
 
 | bench | wall time | budget (architecture) |
 |---|---|---|
-| burst (tt, -43 dBm, reltol 1e-4) | 9 min 6 s (whole CI run of 49f0760, other runs beside it on 8 cores); 7 min 33 s at -50 dBm, 12 min 19 s at ss_cold -40 dBm | 5 min: missed |
-| quiet (one sample, ss_cold) | 15 s (whole CI run of 49f0760) | 40 s |
-| startup | 2 s | |
-| bias_loop | 1 s | |
-| s11 | 1 s | |
-| idd | 8 s | |
-| step | about 20 s | |
-| lna_ac | 2 s | |
-| bb_ac | 1 to 3 s | |
-| cmp_hyst | 8 to 11 s | |
-| mux_read | 3 to 5 s | |
-| logic_smoke | 4 to 6 s | |
+| burst, reltol 1e-5 (tt -43 dBm; tt, ss_cold, ss_hot, ff_hot -40 dBm; tt -50 dBm) | 1,171 s; 1,198, 1,453, 1,155, 1,214 s; 996 s | 5 min: missed |
+| sens (tt, reltol 1e-5) | 477 s | |
+| quiet (tt; one sample at ss_cold) | 28 s; 43 s | 40 s |
+| step | 6 s | |
+| startup | 3 s | |
+| s11, lna_ac | 1 s each | |
+
+Before the re-balance and the converged solver (whole CI run of 49f0760, schematic, reltol 1e-4): burst 9 min
+6 s at tt -43 dBm, 7 min 33 s at -50 dBm, 12 min 19 s at ss_cold -40 dBm; the spec stage 739 s. Outside CI
+(scratch runs with three to seven other runs beside them): the burst at reltol 1e-6, tt -43 dBm, schematic,
+20.3 min; at the two crossings, extracted, 15.8 min each. Alone on the machine (no other run): the burst at
+tt -43 dBm, reltol 1e-5, extracted, 957 s (16.0 min), three times the 5-minute budget.
 
 The burst run misses its 5-minute budget. Its time goes into the RF time points (about 3,600 per us of
 carrier at reltol 1e-3, and about twice as many at the 1e-4 that the rectified carrier needs, item 2 of the
-front end) and into the d_cosim bridge, which costs about 45% per time point: a run without the logic took
-28 s for 30 us against 77 s with it. tclk runs at 1 MHz while the burst is counted (10 MHz only for the
-frames), which halved the time points that the tester's edges forced. KLU did not help (77 s against 79 s). The
-whole CI run's spec stage took 739 s (12.3 min) of wall time (49f0760), inside the 30 minutes that CI aims at.
+front end; 1e-5, item 6, needs more again) and into the d_cosim bridge, which costs about 45% per time point:
+a run without the logic took 28 s for 30 us against 77 s with it (reltol 1e-4). tclk runs at 1 MHz while the
+burst is counted (10 MHz only for the frames), which halved the time points that the tester's edges forced.
+KLU did not help (77 s against 79 s). Not tried: a shorter start-up before the burst.

@@ -1,19 +1,62 @@
 # Lofter review table
 
-One line for each finding of the design review of the plan (Lofter design review, findings R1 to R10): the
-run that answers it and its status. Runs are `signoff run signoff/lofter.toml` (the whole configuration, as CI
-runs it; figures from its run on commit 49f0760, the one the README's results table copies) unless the line names another; all figures are from the schematic. "Closed" means the named run shows
-the failing case gone; "open" means a row or a part is still in signoff/pending.
+One table for the findings of the design reviews (Lofter design review: the review of the plan, R1 to R10;
+the second review of the plan, S1; the review of the receiver at typical, L1 to L10, with its lesser notes):
+the run that answers each one and its status. "Closed" means the named run shows the failing case gone;
+"open" means a row or a part is still in signoff/pending, or the named target is missed.
+
+Unless a line names another run, figures are from the whole CI run (`signoff run signoff/lofter.toml` and
+`signoff run signoff/lofter-front.toml`, by `.ci/run` on a clean clone of commit 31a9256; the README's results
+table copies its table), with lofter_front **extracted** from its drawn layout and every other block from its
+schematic. A line that names a scratch run, a crossing run or a single-bench run says which.
+
+## Review of the plan
 
 | id | finding | answered by | status |
 |---|---|---|---|
-| R1 | supply ramp couples into the detector gate only | identical gate networks on M3 and M4 (C_c to cg_out and to vdd, equal R_a + R_b + R_g), R_g (C_c + C_g) about 34 ns, wake held low until bias_ok (15.0 us at tt, at most 17.6 us); rows no_false_wake (quiet, 40 samples at ss_cold and at ss_hot) and own row supply_step_wake (step, 50 mV up and down, every corner) | closed: 0 wake edges in every sample and at every corner |
-| R2 | comparator trip not tied to the baseband's balance point | lofter_bb exports its mirror-diode node as ref and lofter_cmp compares out against it; rows threshold_typical and threshold_spread (quiet) | closed: see the results table of the README for the whole run's figures |
-| R3 | test mux hangs the pad on high-impedance nodes | read channels through followers powered only by mux_en, force channel as a T-switch tied to vg_det when off; burst counts with mux_en = 0 (frame 0x4008); own rows mux_read, mux_force, mux_kick (mux_read bench) | closed for the burst and the force channel; own row mux_read_mismatch open (the read followers' mismatch); the listed case "burst with bb out selected" is not built yet (signoff/pending) |
-| R4 | forcing vgd measures n X, not X | quiet reports threshold_mv as the change of v(det_out) - v(rep_out), probed inside, from idle to the first wake edge; it also prints gate_threshold_mv, the gate-referred figure for the production limit | closed |
-| R5 | a PTAT threshold leaves too little margin at ss_cold | three recorded attempts (docs/design-notes.md): an I_x R offset (7.54 mV at ss_cold), a sink ratio (PTAT, 9.26 mV), a flat current into the detector alone (10.76 mV at ss_cold, 10.15 at tt, flat within 6% over the four corners); row threshold_spread (quiet, 40 samples at ss_cold and ss_hot); measured sigma 1.55 and 1.48 mV against the 1.2 mV budget | closed by attempt 3 (see the results table of the README); the sigma budget itself is missed, and the review's 3.5-sigma rule holds only just at ss_cold |
-| R6 | the locked band was absolute while the typical value was free | row threshold_typical 9.5 to 10.5 mV at tt | closed (see the results table of the README) |
-| R7 | the start-up bench could pass a start-up that never lets go | startup.sp: t_start = entry into and staying within 5% of the settled value; refuses a run where bias_ok never rose, the settled current lies outside 0.5 to 2 times the design value, or the current still moves; own rows startup_branch (start-up branch under 1%) and bias_settled_current; at every corner | closed for the bench (t_start 6.8 to 9.0 us, branch at most 0.41%); the planted start-up fault is not built yet (signoff/pending) |
-| R8 | reset left outputs unknown | rst_n clears every flop of the test logic; every bench with the logic holds rst_n low until 12 us, past the 10 us supply ramp; logic_smoke prints unknown_outputs = 0 at four corners | open: the Icarus reset test (row logic_reset) is not built yet |
-| R9 | the link omitted the C_c divider and overlap capacitance | lna_ac prints f_-3dB from .ac beside the zero-value time-constant estimate (own row cg_bandwidth_estimate, every corner); burst prints det_swing_mv at -43 dBm | closed: estimate 6.5 to 16.1% above .ac (279.4 against 261.0 MHz at tt); detector swing 16.68 mV at -43 dBm, typical |
-| R10 | the -3 dB loop-gain limit is tight for a strong-inversion core | K = 16 core; row bias_loop at every corner | closed: -10.7 to -11.3 dB |
+| R1 | supply ramp couples into the detector gate only | identical gate networks on M3 and M4 (C_c to cg_out and to cg_rep, a scaled copy of the stage's supply path; equal R_a + R_b + R_g, return about 0.22 us a side), wake held low until bias_ok; rows no_false_wake (quiet, 40 samples at ss_cold and at ss_hot), supply_step_wake (every corner), own rows supply_step_wake_mismatch (40 samples at ss_cold and ss_hot) and supply_step_excursion | closed: 0 wake edges in every sample and at every corner; step excursion 1.86 to 3.30 mV over the corners (limit 3.9 mV) |
+| R2 | comparator trip not tied to the baseband's balance point | lofter_bb exports its mirror-diode node as ref and lofter_cmp compares out against it; rows threshold_typical and threshold_spread (quiet) | closed |
+| R3 | test mux hangs the pad on high-impedance nodes | read channels through one follower powered only by mux_en, force channel as a T-switch tied to vg_det when off; burst counts with mux_en = 0; own rows mux_read, mux_force, mux_kick (mux_read bench on the whole receiver) | closed for the burst and the force channel; the listed case "burst with bb out selected" is not built yet (signoff/pending) |
+| R4 | forcing vgd measures n X, not X | quiet reports threshold_mv as the change of v(det_out) - v(rep_out) from idle to the first wake edge, and gate_threshold_mv, the gate-referred figure for the production limit | closed |
+| R5 | a PTAT threshold leaves too little margin at ss_cold | a flat current into the detector alone (design notes, wake threshold, attempt 3); row threshold_spread (40 samples at ss_cold and ss_hot); own row threshold_3sigma | closed for threshold_spread (6.45 to 14.22 mV over the 80 samples, 1.20 mV above 5.25); open for the own row threshold_3sigma: 5.01 mV at ss_cold (mean 10.31, sigma 1.77 mV: 2.86 sigma above the floor), 5.36 mV at ss_hot, after three recorded attempts (design notes, wake threshold), in signoff/pending; the sigma budget of 1.2 mV is missed |
+| R6 | the locked band was absolute while the typical value was free | row threshold_typical 9.5 to 10.5 mV at tt | closed: 9.994 mV |
+| R7 | the start-up bench could pass a start-up that never lets go | startup.sp's t_start with its refusals; own rows startup_branch and bias_settled_current at every corner; the fault startup_kick_off (the kick gate tied off, a patch on a copy) | closed: the fault fails bias_startup in the CI run (80 us at ss_cold, the run's length: the core never started) |
+| R8 | reset left outputs unknown | rst_n clears every flop; logic_smoke prints unknown_outputs = 0 | open: the Icarus reset test (row logic_reset) is not built yet |
+| R9 | the link omitted the C_c divider and overlap capacitance | lna_ac prints f_-3dB from .ac beside the zero-value time-constant estimate (own row cg_bandwidth_estimate, every corner); burst prints det_swing_mv | closed: estimate error 16.30 to 16.77% (extracted core) |
+| R10 | the -3 dB loop-gain limit is tight for a strong-inversion core | K = 16 core; row bias_loop at every corner | closed: -11.27 to -10.75 dB |
+
+## Second review of the plan
+
+| id | finding | answered by | status |
+|---|---|---|---|
+| S1 | the start-up row could pass a bias core that has not started (a core that stays off settles on leakage, which is steady once the ramp is over, so t_start came out early) | startup.sp runs 80 us; post_startup.py gives a core under half its 3.5 uA design value at the run's end t_start = the run's length (a bound that fails the row), and no figure when the core settles above twice that value, still moves by more than 1% over the last 5 us, or sits in band without bias_ok (tests/test_post_startup.py); own row bias_settled_current (1.75 to 7 uA, every corner); the fault startup_kick_off | closed |
+
+## Review of the receiver at typical
+
+| id | finding | answered by | status |
+|---|---|---|---|
+| L1 | the burst's detector figure is a solver artefact (trtol lowered to 1 by the d_cosim devices) | burst.sp: `.options reltol=1e-5 xtrtol=7`; convergence runs of the burst deck with the logic at tt (design notes, front end, item 6): -43 dBm 20.163 mV against 19.951 at reltol 1e-6 (1.1%), -50 dBm 4.279 against 4.262 (0.4%), schematic, scratch copies differing only in the options line; every burst row re-run in the CI run | closed |
+| L2 | sensitivity margin at typical about 0.4 dB | front end re-balanced (design notes, front end, item 7: W 20 L 0.5 pair, PMOS share of the load, R_L 16 kohm; each option with its swing and sigma); own row sensitivity_margin (sens bench, extracted core, tt) | closed: 1.2705 (swing 13.17 mV over a trip of 10.37 mV; 0.8% above 1.26), wake threshold -44.14 dBm; threshold_spread met; the same deck at reltol 1e-6 gives 1.2721. Open: the threshold's distance to the spread row's floor is 2.86 sigma at ss_cold and 3.06 at ss_hot, short of the 3.5 sigma asked (own row threshold_3sigma, at 3 sigma, in signoff/pending) |
+| L3 | a supply step moves the detector difference by half the threshold | M4's C_c on cg_rep, a 1/30 copy of the stage's supply path (design notes, front end, item 8, three attempts); own rows supply_step_excursion (at most 3.9 mV, every corner) and supply_step_wake_mismatch (40 samples at ss_cold and ss_hot) | closed at the corners: 1.86 to 3.30 mV over the corners (limit 3.9 mV); open at two crossings (5.02 and 4.44 mV, no wake edge; signoff/pending, crossings) |
+| L4 | block benches bias their block with ideal stand-ins | bb_ac, cmp_hyst and mux_read hold lofter_bias, the front end and the next stage; baseband output capacitor a PMOS gate (design notes, baseband, item 17); rows bb_gain, bb_pole, cmp_hysteresis, mux rows at every corner; crossings outside CI | closed: pole 162.7 to 201.3 kHz over the corners, 158 to 233 kHz at the crossings |
+| L5 | the production threshold test relies on a probe no tester has | quiet.sp reads and forces vgd only through atest, 10 Mohm tester load and a 1 Gohm meter, the PMU calibrating its own load (design notes, baseband, item 15); own row tester_start_error (at most 1 mV, 0.1 X) | closed: 0.165 to 0.288 mV |
+| L6 | benches that break once lofter_front is drawn | lna_ac takes node R and C from driving-point admittances, no device names (design notes, front end, item 9); the pad route in lofter_rx; every bench runs on the extracted core in the CI run | closed: cg_bandwidth_estimate 16.30 to 16.77% on the extracted core at every corner |
+| L7 | the test mux's read channels mismatch by 7.7 mV | one follower shared by the three read channels (design notes, baseband, item 8) | closed: mux_read_mismatch 0.14 to 0.26 mV over 5 samples (limit 1 mV) |
+| L8 | the count is judged at typical only | own row test_count_corners (burst at -40 dBm, every corner) | closed: count_error 0 at every corner |
+| L9 | CI is slow and fragile under load | wall times recorded (design notes, speed); the solver is not loosened; the burst and sens benches' time-outs set to 60 and 45 min | whole CI: 29.9 min (1,792 s) on 8 cores, inside the 30 minutes, with no time-out. Open: one burst run at tt, -43 dBm, extracted core, alone on the machine took 957 s (16.0 min; `signoff sim signoff/lofter.toml burst --corner tt --at prf_dbm=-43`), three times the 5-minute aim; 17 to 24 min in the CI run with other runs beside it. The reltol 1e-5 that L1 needs costs about twice the time points of 1e-4 |
+| L10 | bias_ok rises in the middle of a slow supply ramp | a supply-level detector gates bias_ok (design notes, bias, item 10, three attempts); own rows supply_ok_level (1.40 to 1.60 V on a 200 us ramp) and ramp_wake | closed: 1.464 to 1.496 V, no wake edge |
+
+Lesser notes of that review:
+
+- startup_branch at ff with resistors high: a fifth corner of crossings/lofter-crossings.toml,
+  x_ff_hot_rchigh (ff, 1.98 V, 85 C, resistors and capacitors high), run for the bias benches only
+  (`signoff sim crossings/lofter-crossings.toml startup --corner x_ff_hot_rchigh --samples 0`, schematic):
+  0.367% (limit 1%; 0.75% before Mpw became two L 16 devices, design notes, bias, item 12), t_start 6.57 us,
+  bias_loop -11.41 dB. The four crossings give at most 0.052%.
+- Mpv in lofter_bias keeps about 0.09 V at the ss cold resistors-low crossing (design notes, bias, item 13):
+  left at the edge of saturation, vg_det about 5 mV low, common to both gates.
+- The gate networks' return: the comment in cells/lofter_front.spice now gives R_g + R_f, 0.22 us.
+- The core current's 5 to 8% sigma: it is inside the measured threshold sigma (the mismatch samples draw
+  every device); the budget's line for it is not added to the architecture's sigma budget here.
+- Stale figures in lofter_bias's comments: corrected (M1 100 um at 90 uA, ib_cg 8.8 uA).
+- Two review tables: the second review's table is folded in here (S1), and its separate file is gone.
