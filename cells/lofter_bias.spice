@@ -184,8 +184,9 @@ xnlo nlo nlo vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=
 xcvg vg_det vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 *** sourced outputs, lvt W/L = 8 um per uA at L 4, gates on pb
-* ib_cg: 8.8 uA at tt (72 um); the common-gate stage runs at 10 times it (about 90 uA), where its input
-* current at -43 dBm gives the detector 13 mV against the 10 mV threshold (70 uA gave 11 mV)
+* ib_cg: 8.8 uA at tt (72 um); the common-gate stage runs at 10 times it (about 90 uA): with the former
+* W 10 L 1 detector pair its input current at -43 dBm gave 13 mV of detector output against 11 mV at 70 uA
+* (front-end runs at reltol 1e-3, which read high; the ratio is what chose it)
 xpcg ib_cg pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xpdet ib_det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpbb ib_bb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -60,7 +60,8 @@ def fmt(x):
 
 
 def rows_of(text):
-    """Yield the cells of each data row of the first markdown table with a 'limit' and a 'figure' column."""
+    """The first markdown table: its column names as written and lower-cased, the limit and figure columns
+    indices, and the cells of each data row."""
     lines = [ln.strip() for ln in text.splitlines()]
     header = None
     out = []
@@ -71,7 +72,7 @@ def rows_of(text):
             continue
         cells = [c.strip() for c in ln.strip("|").split("|")]
         if header is None:
-            header = [c.lower() for c in cells]
+            names, header = cells, [c.lower() for c in cells]
             continue
         if all(re.fullmatch(r":?-+:?", c) for c in cells):
             continue
@@ -85,13 +86,12 @@ def rows_of(text):
         ifig = next(i for i, h in enumerate(header) if h == "worst" or h.startswith("figure"))
     except (ValueError, StopIteration):
         raise TableError(f"table without limit and figure columns: {header}")
-    return header, ilim, ifig, out
+    return names, header, ilim, ifig, out
 
 
 def with_margins(text):
-    header, ilim, ifig, rows = rows_of(text)
+    names, header, ilim, ifig, rows = rows_of(text)
     iunit = header.index("unit") if "unit" in header else None
-    names = [c.strip() for c in next(ln for ln in text.splitlines() if ln.strip().startswith("|")).strip().strip("|").split("|")]
     lines = ["| " + " | ".join(names[:ifig + 1] + ["Margin"] + names[ifig + 1:]) + " |",
              "|" + "---|" * (len(header) + 1)]
     for cells in rows:
