@@ -70,3 +70,32 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_PY) layout/plot_layout.py build/layout/lofter_front.gds docs/lofter_front_layout.png
+
+## Model, logic bench, datasheet --------------------------------------------------------------------------
+.PHONY: model logic datasheet
+
+# model: the model bench at typical (signoff bench "model"): the real-number model's parameters from block
+# runs, its wake threshold against the transistors' (threshold_error_db) and its bit errors with noise.
+model: layout
+	$(SIGNOFF) sim signoff/lofter.toml model --corner tt
+
+# logic: the test logic's self-checking bench around the receiver model and its Icarus reset test, as
+# signoff's bench "logic" runs them; logs in build/logic/.
+logic:
+	IVERILOG=$(IVERILOG) $(PYTHON) benches/logic_bench.py
+
+# datasheet: the datasheet's curves (docs/ds_*.png, committed) from a whole run's tables (DATASHEET_RUN, the
+# folder of `signoff run signoff/lofter.toml`), by scripts/datasheet_plots.py in a virtual environment of
+# its own with matplotlib.
+DATASHEET_VENV := build/venv-datasheet
+DATASHEET_RUN  ?= build/signoff/lofter
+DATASHEET_OUT  ?= docs
+MATPLOTLIB     ?= matplotlib==3.11.2
+
+$(DATASHEET_VENV)/.installed:
+	$(PYTHON) -m venv $(DATASHEET_VENV)
+	$(DATASHEET_VENV)/bin/pip install -q '$(MATPLOTLIB)'
+	touch $@
+
+datasheet: $(DATASHEET_VENV)/.installed
+	$(DATASHEET_VENV)/bin/python scripts/datasheet_plots.py $(DATASHEET_RUN) $(DATASHEET_OUT)

@@ -1,0 +1,532 @@
+"""Model bench (signoff bench "model"): the real-number model's parameters from block runs at the bench's
+corner, the model's wake threshold against the transistors', and the model's bit errors with noise.
+
+signoff runs it once for its corner (tt) with SIGNOFF_DIR, SIGNOFF_HEADER (the kit's models at the corner,
+.temp, .param vdd), SIGNOFF_NETLIST (the cells, lofter_front extracted) and SIGNOFF_TEMP set. Each deck below is
+run by ngspice in batch behind that header and netlist (one thread each); no result of another bench is read.
+
+1. Block runs, side by side:
+   benches/model_front.sp  the receiver with steady carrier levels LEVELS_DBM after an idle: X0 (det_out -
+                           rep_out with no carrier), and at each level the gate swing a at g3 (its carrier
+                           component) and the detector's output change dv. G = a / V_p, V_p = sqrt(2 R0 P). The
+                           detector law is fitted both ways, K of dv = K a^2 and the slope factor n of dv =
+                           U_T ln I0(a / (n U_T)), and the form with the lower rms error is kept.
+   benches/bb_ac.sp        the baseband with its comparator load (the bb_ac bench's deck): A and VOS, the tangent
+                           of out - ref against the pair's input at the comparator's rising trip (DC sweep over
+                           +-25 mV); FP, the .ac pole; VOUT_HI and VOUT_LO, out - ref at the sweep's ends; the
+                           output noise density of .noise, referred to the input as a white density EN_NOISE that
+                           gives the same output power through the one pole: EN = v_rms / (A sqrt(pi FP / 2)).
+                           This is an estimate: 1/f noise is folded into a white equivalent over 1 kHz to 10 MHz.
+   benches/cmp_hyst.sp     the comparator on the baseband (the cmp_hyst bench's deck): TRIP_UP and TRIP_DN,
+                           out - ref at its rising and falling wake edges (benches/post_cmp_hyst.py).
+2. The model (model/lofter_rx_model.sv, through model/lofter_rx_model_tb.sv in Icarus) with those parameters:
+   model_static_threshold_dbm  on a slow ramp (STATIC_DB_PER_US) from well below: the level at wake's first edge.
+3. benches/model_rx.sp: the receiver on a ramp of RAMP_DB_PER_US from RAMP_BELOW_DB below the model's static
+   threshold, stopped at wake's first rising edge: rx_threshold_dbm. The model on the same ramp:
+   model_threshold_dbm. threshold_error_db = |model_threshold_dbm - rx_threshold_dbm| (row model_threshold).
+4. The model with noise EN_NOISE (seed 1): NBITS bits of a fixed pattern at -43 dBm, wake sampled 8 us into
+   each bit: bit_errors (row model_ber, a stretch).
+
+Every figure comes from the model except rx_threshold_dbm (the transistors: lofter_front extracted, the rest on
+schematics) and the block parameters. It exits non-zero and prints no figure when a run fails, a table is
+missing or garbled, or a measurement cannot be made.
+
+    python3 benches/model_bench.py      (under signoff: signoff sim signoff/lofter.toml model --corner tt)
+"""
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata import MeasureError, read_table  # noqa: E402
+from post_bb_ac import gain_and_pole, transfer  # noqa: E402
+import post_cmp_hyst  # noqa: E402
+
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.normpath(os.path.join(BENCHES, ".."))
+NGSPICE = os.environ.get("NGSPICE", "ngspice")
+IVERILOG = os.environ.get("IVERILOG", "iverilog")
+VVP = os.environ.get("VVP", "vvp")
+
+R0 = 50.0
+FC = 433.92e6
+K_B, Q_E = 1.380649e-23, 1.602176634e-19
+
+# The front run: off to IDLE_END, then each level for LEVEL_T; each is read over its last READ_T.
+LEVELS_DBM = (-47.0, -44.0, -41.0)
+IDLE_END = 20e-6
+IDLE_READ = 1e-6
+LEVEL_T = 1.2e-6
+READ_T = 0.5e-6
+G_SPREAD = 0.05          # G from each level within 5% of their mean, or the front is not linear to the gate
+VDD_MIN = 1.0            # the supply at the run's end, V
+
+# The ramps: the model's static threshold, and the one the transistors and the model share.
+STATIC_DB_PER_US = 0.01
+STATIC_BELOW_DB = 3.0
+RAMP_T0 = 20e-6
+RAMP_DB_PER_US = 0.5
+RAMP_BELOW_DB = 1.5
+RAMP_SPAN_DB = 5.0       # the run ends RAMP_SPAN_DB / RAMP_DB_PER_US after the ramp starts
+
+# The bit run.
+NBITS = 1000
+P_BIT_DBM = -43.0
+SEED = 1
+
+NOISE_BAND = (1e3, 10e6)
+
+
+# -- decks ------------------------------------------------------------------------------------------------
+INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
+
+
+def compose(text, deck_dir, header, netlist, subs=None):
+    """The deck as run: its title, a one-thread setting, signoff's header and netlist, then its body with each
+    relative .include made absolute (from deck_dir) and each token of subs replaced (each must be present)."""
+    lines = text.split("\n")
+    if len(lines) < 2 or not lines[0].strip():
+        raise MeasureError("the deck has no title line")
+    body = []
+    for line in lines[1:]:
+        m = INCLUDE.match(line)
+        if m and not os.path.isabs(m.group(2)):
+            line = m.group(1) + os.path.normpath(os.path.join(deck_dir, m.group(2)))
+        body.append(line)
+    out = "\n".join(body)
+    for token, value in (subs or {}).items():
+        if token not in out:
+            raise MeasureError(f"the deck has no {token} to set")
+        out = out.replace(token, value)
+    return "\n".join([lines[0], ".control", "set num_threads=1", ".endc",
+                      f".include {header}", f".include {netlist}", out])
+
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|singular matrix|timestep too small|"
+                        r"cannot|could not|unknown (subckt|model|parameter)", re.IGNORECASE)
+
+
+def start_ngspice(folder, name, deck):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    log = open(os.path.join(folder, name + ".log"), "w")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.Popen([NGSPICE, "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
+    except OSError as e:
+        raise MeasureError(f"cannot run {NGSPICE}: {e.strerror}") from e
+    return proc, log
+
+
+def finish_ngspice(folder, name, proc, log, tables):
+    code = proc.wait()
+    log.close()
+    with open(os.path.join(folder, name + ".log")) as f:
+        text = f.read()
+    bad = [ln for ln in text.split("\n") if ERROR_LINE.search(ln)]
+    if code != 0:
+        raise MeasureError(f"{name}: ngspice exited {code} (see {name}.log)")
+    if bad:
+        raise MeasureError(f"{name}: ngspice reported: {bad[0].strip()[:160]}")
+    for t in tables:
+        if not os.path.isfile(os.path.join(folder, t)):
+            raise MeasureError(f"{name}: ngspice wrote no {t}")
+
+
+def run_decks(folder, runs):
+    """Run [(name, deck text, [tables])] side by side, one ngspice each; raise on the first failure."""
+    started = [(name, tables) + start_ngspice(folder, name, deck) for name, deck, tables in runs]
+    errors = []
+    for name, tables, proc, log in started:
+        try:
+            finish_ngspice(folder, name, proc, log, tables)
+        except MeasureError as e:
+            errors.append(str(e))
+    if errors:
+        raise MeasureError("; ".join(errors))
+
+
+# -- measurements -----------------------------------------------------------------------------------------
+def window(t, v, t0, t1):
+    """Samples of v over [t0, t1], with the ends interpolated: (times, values)."""
+    tol = 1e-4 * (t1 - t0)     # the solver's last point may fall a hair short of the stop time
+    if t0 < t[0] <= t0 + tol:
+        t0 = t[0]
+    if t1 - tol <= t[-1] < t1:
+        t1 = t[-1]
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"the window {t0:g} to {t1:g} s is not inside the table ({t[0]:g} to {t[-1]:g} s)")
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise MeasureError("time does not rise")
+
+    def at(x):
+        for k in range(1, len(t)):
+            if t[k] >= x:
+                if t[k] == t[k - 1]:
+                    return v[k]
+                return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
+        return v[-1]
+
+    ts = [t0] + [x for x in t if t0 < x < t1] + [t1]
+    vs = [at(t0)] + [y for x, y in zip(t, v) if t0 < x < t1] + [at(t1)]
+    return ts, vs
+
+
+def time_mean(t, v, t0, t1):
+    """Time-weighted mean of v over [t0, t1] (trapezoids on the solver's own, uneven time points)."""
+    ts, vs = window(t, v, t0, t1)
+    area = sum((ts[k] - ts[k - 1]) * (vs[k] + vs[k - 1]) / 2 for k in range(1, len(ts)))
+    return area / (t1 - t0)
+
+
+def tone_amplitude(t, v, f, t0, t1):
+    """Amplitude of v's component at f over [t0, t1] (a whole number of periods ending at t1), trapezoids."""
+    periods = math.floor((t1 - t0) * f)
+    if periods < 10:
+        raise MeasureError(f"fewer than 10 periods of {f:g} Hz in the window")
+    t0 = t1 - periods / f
+    ts, vs = window(t, v, t0, t1)
+    w = 2 * math.pi * f
+    acc = 0j
+    for k in range(1, len(ts)):
+        a = vs[k - 1] * cmath.exp(-1j * w * ts[k - 1])
+        b = vs[k] * cmath.exp(-1j * w * ts[k])
+        acc += (ts[k] - ts[k - 1]) * (a + b) / 2
+    return 2 * abs(acc) / (t1 - t0)
+
+
+def peak_port_voltage(p_dbm):
+    """V_p = sqrt(2 R0 P): the peak voltage of the available power P into R0."""
+    return math.sqrt(2 * R0 * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def ln_i0(x):
+    term, total, k = 1.0, 1.0, 1
+    while term > 1e-15 * total and k < 400:
+        term *= (x / 2) ** 2 / (k * k)
+        total += term
+        k += 1
+    return math.log(total)
+
+
+def fit_square(a, dv):
+    """K of dv = K a^2 by least squares, and the rms error (V)."""
+    den = sum(x ** 4 for x in a)
+    if den <= 0:
+        raise MeasureError("no gate swing to fit")
+    k = sum(x * x * y for x, y in zip(a, dv)) / den
+    return k, math.sqrt(sum((k * x * x - y) ** 2 for x, y in zip(a, dv)) / len(a))
+
+
+def fit_lni0(a, dv, ut, lo=0.8, hi=4.0):
+    """Slope factor n of dv = U_T ln I0(a / (n U_T)) by least squares (golden section on [lo, hi]), and the
+    rms error (V). A best n at either end of the interval is no fit."""
+    def err(n):
+        return math.sqrt(sum((ut * ln_i0(x / (n * ut)) - y) ** 2 for x, y in zip(a, dv)) / len(a))
+    g = (math.sqrt(5) - 1) / 2
+    x1, x2 = hi - g * (hi - lo), lo + g * (hi - lo)
+    a_, b_ = lo, hi
+    for _ in range(80):
+        if err(x1) < err(x2):
+            b_, x2 = x2, x1
+            x1 = b_ - g * (b_ - a_)
+        else:
+            a_, x1 = x1, x2
+            x2 = a_ + g * (b_ - a_)
+    n = (a_ + b_) / 2
+    if n - lo < 1e-3 or hi - n < 1e-3:
+        raise MeasureError(f"the ln I0 fit runs to the end of its range (n = {n:.4g})")
+    return n, err(n)
+
+
+def front_figures(t, cols, levels=LEVELS_DBM, idle_end=IDLE_END, level_t=LEVEL_T, read_t=READ_T):
+    """{x0, levels: [(p_dbm, a, dv)], g} from the front run's table (vdd, pdb, dd, g3)."""
+    if cols["vdd"][-1] < VDD_MIN:
+        raise MeasureError(f"the supply is {cols['vdd'][-1]:.3g} V at the run's end")
+    x0 = time_mean(t, cols["dd"], idle_end - IDLE_READ, idle_end)
+    rows = []
+    for k, p in enumerate(levels):
+        t1 = idle_end + (k + 1) * level_t
+        t0 = t1 - read_t
+        pdb = time_mean(t, cols["pdb"], t0, t1)
+        if abs(pdb - p) > 0.01:
+            raise MeasureError(f"level {k}: the table's pdb is {pdb:.4g} dBm where {p:g} was set")
+        a = tone_amplitude(t, cols["g3"], FC, t0, t1)
+        dv = time_mean(t, cols["dd"], t0, t1) - x0
+        if a <= 0 or dv <= 0:
+            raise MeasureError(f"level {p:g} dBm: gate swing {a:.3g} V, detector change {dv:.3g} V")
+        rows.append((p, a, dv))
+    gs = [a / peak_port_voltage(p) for p, a, _ in rows]
+    g = sum(gs) / len(gs)
+    if max(abs(x - g) for x in gs) > G_SPREAD * g:
+        raise MeasureError("G differs between levels by more than "
+                           f"{G_SPREAD:.0%}: " + ", ".join(f"{x:.4g}" for x in gs))
+    return {"x0": x0, "levels": rows, "g": g}
+
+
+def detector_law(rows, ut):
+    """The detector's fitted law: {det_lni0, k, n, rms} (the form with the lower rms error)."""
+    a = [r[1] for r in rows]
+    dv = [r[2] for r in rows]
+    k, rms_sq = fit_square(a, dv)
+    n, rms_ln = fit_lni0(a, dv, ut)
+    if rms_ln <= rms_sq:
+        return {"det_lni0": 1, "k": k, "n": n, "rms": rms_ln, "rms_other": rms_sq}
+    return {"det_lni0": 0, "k": k, "n": n, "rms": rms_sq, "rms_other": rms_ln}
+
+
+def crossing(x, y, level, rising=True):
+    """x at y's first crossing of level (rising or falling), interpolated."""
+    for k in range(1, len(y)):
+        if (rising and y[k - 1] < level <= y[k]) or (not rising and y[k - 1] > level >= y[k]):
+            return x[k - 1] + (x[k] - x[k - 1]) * (level - y[k - 1]) / (y[k] - y[k - 1])
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+
+
+def bb_static(cols, trip_up):
+    """{a, vos, hi, lo} from the wide DC sweep (inp, inn, out, ref): the tangent of out - ref against inp - inn
+    where out - ref meets the comparator's rising trip, and the output's limits at the sweep's ends."""
+    x = [p - n for p, n in zip(cols["inp"], cols["inn"])]
+    y = [o - r for o, r in zip(cols["out"], cols["ref"])]
+    if any(b <= a for a, b in zip(x, x[1:])):
+        raise MeasureError("the wide sweep's differential input does not rise")
+    if not (y[0] < trip_up < y[-1]):
+        raise MeasureError(f"out - ref ({y[0]:.3g} to {y[-1]:.3g} V) does not pass the trip {trip_up:.3g} V")
+    xt = crossing(x, y, trip_up)
+    k = next(i for i in range(1, len(x)) if x[i] >= xt)
+    j0, j1 = max(0, k - 2), min(len(x) - 1, k + 1)
+    slope = (y[j1] - y[j0]) / (x[j1] - x[j0])
+    if slope <= 0:
+        raise MeasureError("out - ref falls as the input rises")
+    return {"a": slope, "vos": trip_up - slope * xt, "hi": max(y), "lo": min(y)}
+
+
+def noise_rms(freq, dens, band=NOISE_BAND):
+    """rms of a noise density (V/sqrt(Hz)) over the band, trapezoids on the power density."""
+    pts = [(f, d) for f, d in zip(freq, dens) if band[0] <= f <= band[1]]
+    if len(pts) < 10:
+        raise MeasureError("fewer than 10 noise points in the band")
+    if any(d < 0 for _, d in pts):
+        raise MeasureError("a negative noise density")
+    power = sum((pts[k][0] - pts[k - 1][0]) * (pts[k][1] ** 2 + pts[k - 1][1] ** 2) / 2 for k in range(1, len(pts)))
+    return math.sqrt(power)
+
+
+def input_noise_density(v_rms, gain, fp):
+    """The white input density that gives v_rms at the output through gain and one pole fp:
+    v_rms^2 = (EN A)^2 pi fp / 2."""
+    if gain <= 0 or fp <= 0:
+        raise MeasureError("no gain or pole to refer the noise with")
+    return v_rms / (gain * math.sqrt(math.pi * fp / 2))
+
+
+def ramp_threshold(t, cols, t0):
+    """pdb (dBm) at wake's first rising edge (half the final supply) after t0, with wake low before t0."""
+    half = cols["vdd"][-1] / 2
+    if cols["vdd"][-1] < VDD_MIN:
+        raise MeasureError(f"the supply is {cols['vdd'][-1]:.3g} V at the run's end")
+    for ti, w in zip(t, cols["wake"]):
+        if 12e-6 < ti <= t0 and w > half:
+            raise MeasureError(f"wake is high at {ti * 1e6:.3g} us, before the ramp")
+    k0 = next((i for i, ti in enumerate(t) if ti > t0), None)
+    if k0 is None:
+        raise MeasureError("the table ends before the ramp")
+    te = crossing(t[k0:], cols["wake"][k0:], half)
+    ke = next(i for i in range(k0, len(t)) if t[i] >= te)
+    return cols["pdb"][ke - 1] + (cols["pdb"][ke] - cols["pdb"][ke - 1]) * (te - t[ke - 1]) / (t[ke] - t[ke - 1])
+
+
+# -- the model in Icarus ----------------------------------------------------------------------------------
+MODEL_SOURCES = ["model/lofter_rx_model_tb.sv", "model/lofter_rx_model.sv"]
+MODEL_FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+MODEL_FINISH = re.compile(r"^\S+:[0-9]+: \$finish called at [0-9]+ \([0-9]*[munpf]?s\)$")
+
+
+def parse_model_log(text):
+    """{figure: float} of one model run; the run must reach its end line, and every line must parse."""
+    got, ended = {}, False
+    for k, line in enumerate(text.split("\n"), 1):
+        if not line.strip() or MODEL_FINISH.match(line):
+            continue
+        if line.startswith("#"):
+            if line.strip() == "# lofter_rx_model_tb: end":
+                ended = True
+            elif line.strip() == "# no wake edge":
+                raise MeasureError("the model's wake did not rise on the ramp")
+            continue
+        m = MODEL_FIGURE.match(line.strip())
+        if not m:
+            raise MeasureError(f"model run, line {k}: not a figure: {line[:80]!r}")
+        if m.group(1) in got:
+            raise MeasureError(f"model run: {m.group(1)} printed twice")
+        got[m.group(1)] = float(m.group(2))
+    if not ended:
+        raise MeasureError("the model run did not reach its end")
+    return got
+
+
+def run_model(folder, name, params):
+    vvp = os.path.join(folder, name + ".vvp")
+    cmd = [IVERILOG, "-g2012", "-Wall", "-s", "lofter_rx_model_tb", "-o", vvp]
+    for key, value in params.items():
+        cmd += ["-P", f"lofter_rx_model_tb.{key}={value!r}" if isinstance(value, float)
+                else f"lofter_rx_model_tb.{key}={value}"]
+    cmd += [os.path.join(ROOT, s) for s in MODEL_SOURCES]
+    try:
+        done = subprocess.run(cmd, capture_output=True, text=True)
+        if done.returncode != 0 or (done.stdout + done.stderr).strip():
+            raise MeasureError(f"{name}: iverilog failed or warned:\n{done.stdout}{done.stderr}")
+        run = subprocess.run([VVP, "-n", vvp], capture_output=True, text=True, cwd=folder)
+    except OSError as e:
+        raise MeasureError(f"cannot run Icarus: {e.strerror}") from e
+    with open(os.path.join(folder, name + ".log"), "w") as f:
+        f.write(" ".join(cmd) + "\n" + run.stdout + run.stderr)
+    if run.returncode != 0 or run.stderr.strip():
+        raise MeasureError(f"{name}: vvp failed (exit {run.returncode}): {run.stderr.strip()[:200]}")
+    return parse_model_log(run.stdout)
+
+
+def model_params(front, law, bb, trips, ut, en_noise):
+    return {"G": front["g"], "DET_LNI0": law["det_lni0"], "K": law["k"], "N_SLOPE": law["n"], "UT": ut,
+            "X0": front["x0"], "A": bb["a"], "FP": bb["fp"], "VOS": bb["vos"], "VOUT_HI": bb["hi"],
+            "VOUT_LO": bb["lo"], "TRIP_UP": trips["trip_up"], "TRIP_DN": trips["trip_dn"],
+            "EN_NOISE": en_noise, "SEED": SEED}
+
+
+# -- the bench --------------------------------------------------------------------------------------------
+def read_deck(name):
+    path = os.path.join(BENCHES, name)
+    try:
+        with open(path) as f:
+            return f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}") from e
+
+
+def pdb_pwl(levels=LEVELS_DBM, idle_end=IDLE_END, level_t=LEVEL_T, edge=20e-9):
+    pts = [(0.0, -200.0), (idle_end, -200.0)]
+    for k, p in enumerate(levels):
+        t = idle_end + k * level_t
+        pts += [(t + edge, p), (t + level_t, p)]
+    return " ".join(f"{t:.9g} {p:g}" for t, p in pts)
+
+
+def bench(folder, header, netlist, temp_c):
+    ut = K_B * (temp_c + 273.15) / Q_E
+    stop_front = IDLE_END + len(LEVELS_DBM) * LEVEL_T
+    run_decks(folder, [
+        ("model_front", compose(read_deck("model_front.sp"), BENCHES, header, netlist,
+                                {"PDB_PWL": pdb_pwl(), "TSTOP_US": f"{stop_front * 1e6:.6g}u"}),
+         ["model_front_raw.txt"]),
+        ("bb_ac", compose(read_deck("bb_ac.sp"), BENCHES, header, netlist),
+         ["bb_ac.txt", "bb_wide.txt", "bb_noise.txt"]),
+        ("cmp_hyst", compose(read_deck("cmp_hyst.sp"), BENCHES, header, netlist), ["cmp_hyst.txt"]),
+    ])
+    t, cols = read_table(os.path.join(folder, "model_front_raw.txt"), ["vdd", "pdb", "dd", "g3"])
+    front = front_figures(t, cols)
+    law = detector_law(front["levels"], ut)
+    ct, cc = read_table(os.path.join(folder, "cmp_hyst.txt"), post_cmp_hyst.NAMES)
+    hyst = post_cmp_hyst.measure(ct, cc)
+    trips = {"trip_up": hyst["trip_up_mv"] * 1e-3, "trip_dn": hyst["trip_dn_mv"] * 1e-3}
+    freq, ac = read_table(os.path.join(folder, "bb_ac.txt"), ["inp", "inn", "out", "ref", "comp"],
+                          complex_values=True)
+    _, fp = gain_and_pole(freq, transfer(ac))
+    _, wide = read_table(os.path.join(folder, "bb_wide.txt"), ["inp", "inn", "out", "ref"])
+    bb = bb_static(wide, trips["trip_up"])
+    bb["fp"] = fp
+    nf, nd = read_table(os.path.join(folder, "bb_noise.txt"), ["onoise"])
+    v_rms = noise_rms(nf, nd["onoise"])
+    en = input_noise_density(v_rms, bb["a"], fp)
+
+    params = model_params(front, law, bb, trips, ut, 0.0)
+    with open(os.path.join(folder, "model_front.txt"), "w") as f:
+        f.write("p_dbm a_mv dv_mv dv_fit_mv\n")
+        for p, a, dv in front["levels"]:
+            fit = ut * ln_i0(a / (law["n"] * ut)) if law["det_lni0"] else law["k"] * a * a
+            f.write(f"{p:g} {a * 1e3:.5g} {dv * 1e3:.5g} {fit * 1e3:.5g}\n")
+    with open(os.path.join(folder, "model_params.txt"), "w") as f:
+        for key, value in params.items():
+            f.write(f"{key} {value!r}\n")
+
+    p_start = front["levels"][0][0] - STATIC_BELOW_DB
+    static = run_model(folder, "model_static", dict(params, MODE=0, T0_US=5.0, P0_DBM=p_start,
+                                                    SLOPE_DB_PER_US=STATIC_DB_PER_US,
+                                                    STOP_US=5.0 + 20.0 / STATIC_DB_PER_US))
+    static_dbm = static["threshold_dbm"]
+
+    p0 = static_dbm - RAMP_BELOW_DB
+    t_stop = RAMP_T0 + RAMP_SPAN_DB / RAMP_DB_PER_US * 1e-6
+    run_decks(folder, [("model_rx", compose(read_deck("model_rx.sp"), BENCHES, header, netlist, {
+        "RAMP_T0_US": f"{RAMP_T0 * 1e6:g}", "RAMP_P0_DBM": f"{p0:.4f}", "RAMP_DB_PER_US": f"{RAMP_DB_PER_US:g}",
+        "TSTOP_US": f"{t_stop * 1e6:g}u"}), ["model_rx_raw.txt"])])
+    rt, rc = read_table(os.path.join(folder, "model_rx_raw.txt"), ["vdd", "wake", "pdb", "dd"])
+    rx_dbm = ramp_threshold(rt, rc, RAMP_T0)
+    ramp = run_model(folder, "model_ramp", dict(params, MODE=0, T0_US=5.0, P0_DBM=p0,
+                                                SLOPE_DB_PER_US=RAMP_DB_PER_US,
+                                                STOP_US=5.0 + RAMP_SPAN_DB / RAMP_DB_PER_US))
+    bits = run_model(folder, "model_bits", dict(params, EN_NOISE=en, MODE=1, NBITS=NBITS, P_BIT_DBM=P_BIT_DBM))
+    if bits.get("bits") != NBITS:
+        raise MeasureError(f"the bit run sent {bits.get('bits')} bits, not {NBITS}")
+    return {"front": front, "law": law, "bb": bb, "trips": trips, "en": en, "v_rms": v_rms, "ut": ut,
+            "static_dbm": static_dbm, "rx_dbm": rx_dbm, "model_dbm": ramp["threshold_dbm"], "p0": p0,
+            "bits": bits}
+
+
+def figure_line(name, value, fmt="{:.6g}"):
+    if value is None or math.isnan(value) or math.isinf(value):
+        raise MeasureError(f"{name}: no finite value")
+    return f"{name} = " + fmt.format(value)
+
+
+def report(r):
+    """The bench's printed lines: comments, then figures (all made before any is printed)."""
+    law = r["law"]
+    lines = ["# block parameters (schematic blocks, lofter_front extracted; runs of this bench):"]
+    for p, a, dv in r["front"]["levels"]:
+        lines.append(f"#   front  {p:g} dBm: gate swing {a * 1e3:.4g} mV, detector change {dv * 1e3:.4g} mV")
+    form = "U_T ln I0(a / (n U_T))" if law["det_lni0"] else "K a^2"
+    lines.append(f"#   detector law kept: {form}; rms {law['rms'] * 1e3:.3g} mV, the other form's "
+                 f"{law['rms_other'] * 1e3:.3g} mV")
+    lines.append(f"#   baseband noise at out - ref over 1 kHz to 10 MHz: {r['v_rms'] * 1e3:.4g} mV rms (.noise); "
+                 "its white input equivalent en_nv_rthz is an estimate")
+    lines.append(f"#   ramps: {RAMP_DB_PER_US:g} dB/us from {r['p0']:.3f} dBm, transistors and model alike")
+    lines.append("# model_* and the last two figures are the model's; rx_threshold_dbm is the transistors'")
+    figs = [("g", r["front"]["g"]), ("x0_mv", r["front"]["x0"] * 1e3),
+            ("det_lni0", law["det_lni0"], "{:d}"), ("det_n_slope", law["n"]), ("det_k_per_v", law["k"]),
+            ("a_gain", r["bb"]["a"]), ("fp_khz", r["bb"]["fp"] / 1e3), ("vos_mv", r["bb"]["vos"] * 1e3),
+            ("vout_hi_mv", r["bb"]["hi"] * 1e3), ("vout_lo_mv", r["bb"]["lo"] * 1e3),
+            ("trip_up_mv", r["trips"]["trip_up"] * 1e3), ("trip_dn_mv", r["trips"]["trip_dn"] * 1e3),
+            ("en_nv_rthz", r["en"] * 1e9),
+            ("model_static_threshold_dbm", r["static_dbm"]),
+            ("model_threshold_dbm", r["model_dbm"]),
+            ("rx_threshold_dbm", r["rx_dbm"]),
+            ("threshold_error_db", abs(r["model_dbm"] - r["rx_dbm"])),
+            ("model_bits", r["bits"]["bits"], "{:.0f}"),
+            ("bit_errors", r["bits"]["bit_errors"], "{:.0f}")]
+    lines += [figure_line(*f) for f in figs]
+    return lines
+
+
+def main():
+    env = {k: os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")}
+    missing = [k for k, v in env.items() if not v]
+    if missing:
+        print("model_bench: not set: " + ", ".join(missing) + " (run it through signoff)", file=sys.stderr)
+        return 1
+    try:
+        temp = float(env["SIGNOFF_TEMP"])
+        r = bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], temp)
+        lines = report(r)
+    except (MeasureError, ValueError) as e:
+        print(f"model_bench: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

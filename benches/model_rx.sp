@@ -1,0 +1,36 @@
+model_rx: the transistors' wake threshold on a carrier ramp, for the model bench's threshold_error_db
+* Part of the model bench (benches/model_bench.py, signoff bench "model"), run at the bench's corner behind
+* signoff's header and netlist. The whole receiver (no test logic: the mux controls sit low), the board's
+* L-match and pad (board.inc), a 50 ohm generator. Supply: 10 us ramp through 0.5 ohm with 1 nF.
+* The generator's available power (pdb, dBm) is off up to RAMP_T0_US, then rises at RAMP_DB_PER_US from
+* RAMP_P0_DBM (both written by the bench, which centres the ramp on the model's threshold); the run stops
+* at wake's first rising edge after the ramp starts (flag), and the bench reads pdb there. The model is
+* driven by the same ramp, so the baseband's lag behind it (about its 0.9 us pole) is in both thresholds.
+* The rectified carrier needs the converged solver: reltol 1e-5, as the burst and sens benches.
+.include ../cells/lofter_rx.spice
+.include board.inc
+.param fc=433.92e6 r0=50 t0=RAMP_T0_US*1e-6 p0=RAMP_P0_DBM slope=RAMP_DB_PER_US*1e6
+vsup vsup 0 pwl(0 0 10u {vdd})
+rsup vsup vdd 0.5
+csup vdd 0 1n
+Bpdb pdb 0 v=(time > t0) ? (p0 + slope*(time - t0)) : -200
+* EMF amplitude for the available power P into 50 ohm: V = 2 sqrt(2 R0 P), P = 1 mW 10^(dBm / 10)
+Brf rf_emf 0 v=2*sqrt(2*r0*1e-3*pwr(10, v(pdb)/10))*sin(6.283185307179586*fc*time)
+Rport rf_emf port {r0}
+xmatch port rf_in 0 lofter_match
+xdut vdd 0 rf_in wake atest bias_ok 0 0 0 lofter_rx
+Ratest atest 0 10meg
+Catest atest 0 10p
+Rwake wake 0 1meg
+Cwake wake 0 10p
+* the stop flag: wake, counted only once the ramp has started (bench part)
+Bflag flag 0 v=(time > t0) ? v(wake) : 0
+.options reltol=1e-5
+.save v(vdd) v(wake) v(pdb) v(xdut.det_out) v(xdut.rep_out) v(flag)
+.control
+stop when v(flag) > 0.9
+tran 1n TSTOP_US
+let dd = v(xdut.det_out) - v(xdut.rep_out)
+wrdata model_rx_raw.txt v(vdd) v(wake) v(pdb) dd
+.endc
+.end

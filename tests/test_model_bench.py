@@ -1,0 +1,288 @@
+"""Tests of the model bench's measurements (benches/model_bench.py) on made-up tables with known answers."""
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import model_bench as mb  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
+
+UT = 0.025852
+
+
+def grid(t0, t1, n):
+    return [t0 + (t1 - t0) * k / (n - 1) for k in range(n)]
+
+
+class Means(unittest.TestCase):
+    def test_time_mean_weights_by_time(self):
+        # 0 over [0, 1), then 1 over (1, 4]: uneven points, a time mean of 0.75 (not the sample mean)
+        t = [0.0, 0.999, 1.0, 4.0]
+        v = [0.0, 0.0, 1.0, 1.0]
+        self.assertAlmostEqual(mb.time_mean(t, v, 0.0, 4.0), 0.75, places=3)
+
+    def test_window_outside_fails(self):
+        with self.assertRaises(MeasureError):
+            mb.time_mean([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 1.5, 3.0)
+
+    def test_tone_amplitude(self):
+        f = 433.92e6
+        t = grid(0.0, 100 / f, 20001)
+        v = [0.3 + 0.05 * math.sin(2 * math.pi * f * x + 0.4) for x in t]
+        self.assertAlmostEqual(mb.tone_amplitude(t, v, f, 0.0, t[-1]), 0.05, places=4)
+
+    def test_tone_too_short_fails(self):
+        f = 433.92e6
+        t = grid(0.0, 5 / f, 500)
+        with self.assertRaises(MeasureError):
+            mb.tone_amplitude(t, [0.0] * len(t), f, 0.0, t[-1])
+
+    def test_port_voltage(self):
+        # -43 dBm = 50.1 nW: V_p = sqrt(2 * 50 * 50.1e-9) = 2.239 mV
+        self.assertAlmostEqual(mb.peak_port_voltage(-43.0), 2.2387e-3, places=6)
+
+
+class Law(unittest.TestCase):
+    def test_ln_i0(self):
+        # I0(1) = 1.2660659, I0(3) = 4.8807926
+        self.assertAlmostEqual(mb.ln_i0(1.0), math.log(1.2660659), places=6)
+        self.assertAlmostEqual(mb.ln_i0(3.0), math.log(4.8807926), places=6)
+
+    def test_square_law_fit(self):
+        a = [0.03, 0.05, 0.08]
+        k, rms = mb.fit_square(a, [4.0 * x * x for x in a])
+        self.assertAlmostEqual(k, 4.0, places=9)
+        self.assertLess(rms, 1e-12)
+
+    def test_lni0_fit_finds_n_and_is_kept(self):
+        a = [0.035, 0.055, 0.08]
+        dv = [UT * mb.ln_i0(x / (1.4 * UT)) for x in a]
+        law = mb.detector_law([(0, x, y) for x, y in zip(a, dv)], UT)
+        self.assertEqual(law["det_lni0"], 1)
+        self.assertAlmostEqual(law["n"], 1.4, places=3)
+        self.assertLess(law["rms"], law["rms_other"])
+
+    def test_square_data_keeps_square_law(self):
+        a = [0.01, 0.02, 0.04]
+        dv = [2.5 * x * x for x in a]
+        law = mb.detector_law([(0, x, y) for x, y in zip(a, dv)], UT)
+        self.assertEqual(law["det_lni0"], 0)
+        self.assertAlmostEqual(law["k"], 2.5, places=6)
+
+    def test_lni0_fit_at_range_end_fails(self):
+        # a falling law: no n in range fits, the search runs to an end
+        with self.assertRaises(MeasureError):
+            mb.fit_lni0([0.03, 0.05, 0.08], [5e-3, 3e-3, 1e-3], UT)
+
+
+def front_table(x0=-9.6e-3, g=24.0, n=1.4, vdd=1.8, skew=None):
+    """A front run's table: idle at x0 to IDLE_END, then the levels; g3 carries G V_p at the carrier."""
+    t, cols = [], {"vdd": [], "pdb": [], "dd": [], "g3": []}
+    f = mb.FC
+    step = 1 / f / 12
+    time = 0.0
+    stop = mb.IDLE_END + len(mb.LEVELS_DBM) * mb.LEVEL_T
+    time = mb.IDLE_END - 2e-6
+    t.append(0.0)
+    for name, val in (("vdd", vdd), ("pdb", -200.0), ("dd", x0), ("g3", 0.5)):
+        cols[name].append(val)
+    while time <= stop + step:
+        k = int((time - mb.IDLE_END) // mb.LEVEL_T) if time > mb.IDLE_END else -1
+        k = min(k, len(mb.LEVELS_DBM) - 1)
+        if k < 0:
+            p, amp, dv = -200.0, 0.0, 0.0
+        else:
+            p = mb.LEVELS_DBM[k]
+            gk = g * (skew[k] if skew else 1.0)
+            amp = gk * mb.peak_port_voltage(p)
+            dv = UT * mb.ln_i0(amp / (n * UT))
+        t.append(time)
+        cols["vdd"].append(vdd)
+        cols["pdb"].append(p)
+        cols["dd"].append(x0 + dv)
+        cols["g3"].append(0.5 + amp * math.sin(2 * math.pi * f * time))
+        time += step
+    return t, cols
+
+
+class Front(unittest.TestCase):
+    def test_known_front(self):
+        t, cols = front_table()
+        r = mb.front_figures(t, cols)
+        self.assertAlmostEqual(r["x0"], -9.6e-3, places=6)
+        self.assertAlmostEqual(r["g"], 24.0, delta=0.1)
+        law = mb.detector_law(r["levels"], UT)
+        self.assertEqual(law["det_lni0"], 1)
+        self.assertAlmostEqual(law["n"], 1.4, delta=0.01)
+
+    def test_swing_not_linear_fails(self):
+        t, cols = front_table(skew=[1.0, 1.0, 1.2])
+        with self.assertRaises(MeasureError):
+            mb.front_figures(t, cols)
+
+    def test_supply_down_fails(self):
+        t, cols = front_table(vdd=0.5)
+        with self.assertRaises(MeasureError):
+            mb.front_figures(t, cols)
+
+
+class Baseband(unittest.TestCase):
+    @staticmethod
+    def sweep(gain, vos, lim=0.6, sign=1):
+        x = [k * 0.1e-3 for k in range(-250, 251)]
+        y = [sign * max(-lim, min(lim, gain * v + vos)) for v in x]
+        return {"inp": [v + 0.5 for v in x], "inn": [0.5] * len(x), "out": [0.9 + v for v in y],
+                "ref": [0.9] * len(x)}
+
+    def test_tangent_at_trip(self):
+        r = mb.bb_static(self.sweep(76.0, 3e-3), 0.0197)
+        self.assertAlmostEqual(r["a"], 76.0, delta=0.01)
+        self.assertAlmostEqual(r["vos"], 3e-3, delta=1e-5)
+        self.assertAlmostEqual(r["hi"], 0.6, places=9)
+        self.assertAlmostEqual(r["lo"], -0.6, places=9)
+
+    def test_inverted_fails(self):
+        with self.assertRaises(MeasureError):
+            mb.bb_static(self.sweep(76.0, 0.0, sign=-1), 0.02)
+
+    def test_trip_outside_fails(self):
+        with self.assertRaises(MeasureError):
+            mb.bb_static(self.sweep(76.0, 0.0), 0.7)
+
+    def test_noise(self):
+        # 10 nV/rtHz flat over 1 kHz to 10 MHz: 31.6 uV rms
+        f = [10 ** (3 + 4 * k / 400) for k in range(401)]
+        v = mb.noise_rms(f, [10e-9] * len(f))
+        self.assertAlmostEqual(v, 10e-9 * math.sqrt(10e6 - 1e3), delta=1e-8)
+        # referred back through A = 76 and one pole at 184 kHz
+        en = mb.input_noise_density(76 * 10e-9 * math.sqrt(math.pi * 184e3 / 2), 76.0, 184e3)
+        self.assertAlmostEqual(en, 10e-9, delta=1e-13)
+
+    def test_noise_negative_fails(self):
+        f = [10 ** (3 + 4 * k / 40) for k in range(41)]
+        with self.assertRaises(MeasureError):
+            mb.noise_rms(f, [1e-9] * 40 + [-1e-9])
+
+
+class Ramp(unittest.TestCase):
+    @staticmethod
+    def table(edge_us, early=False, vdd=1.8, t0=20e-6):
+        t = [k * 0.01e-6 for k in range(3001)]   # 0 to 30 us
+        pdb = [(-46.0 + 0.5 * (x - t0) * 1e6) if x > t0 else -200.0 for x in t]
+        wake = [vdd if x >= edge_us * 1e-6 else 0.0 for x in t]
+        if early:
+            wake = [vdd if 15e-6 <= x < 15.5e-6 else w for x, w in zip(t, wake)]
+        return t, {"vdd": [vdd] * len(t), "wake": wake, "pdb": pdb, "dd": [0.0] * len(t)}
+
+    def test_threshold_at_edge(self):
+        t, c = self.table(26.0)
+        self.assertAlmostEqual(mb.ramp_threshold(t, c, 20e-6), -43.0, delta=0.01)
+
+    def test_early_wake_fails(self):
+        t, c = self.table(26.0, early=True)
+        with self.assertRaises(MeasureError):
+            mb.ramp_threshold(t, c, 20e-6)
+
+    def test_no_edge_fails(self):
+        t, c = self.table(40.0)
+        with self.assertRaises(MeasureError):
+            mb.ramp_threshold(t, c, 20e-6)
+
+
+class Decks(unittest.TestCase):
+    def test_compose(self):
+        deck = "title\n.include board.inc\n.include /abs/x.inc\nvpdb pdb 0 pwl(PDB_PWL)\n.end\n"
+        out = mb.compose(deck, "/p/benches", "/h.spice", "/c.spice", {"PDB_PWL": "0 -200"})
+        lines = out.split("\n")
+        self.assertEqual(lines[0], "title")
+        self.assertIn(".include /h.spice", lines)
+        self.assertIn(".include /c.spice", lines)
+        self.assertIn(".include /p/benches/board.inc", lines)
+        self.assertIn(".include /abs/x.inc", lines)
+        self.assertIn("vpdb pdb 0 pwl(0 -200)", lines)
+        self.assertLess(lines.index(".include /h.spice"), lines.index(".include /p/benches/board.inc"))
+
+    def test_compose_missing_token_fails(self):
+        with self.assertRaises(MeasureError):
+            mb.compose("title\n.end\n", "/p", "/h", "/c", {"PDB_PWL": "0 0"})
+
+    def test_pdb_pwl(self):
+        pts = mb.pdb_pwl(levels=(-47.0, -41.0), idle_end=20e-6, level_t=1e-6).split()
+        self.assertEqual(pts[:4], ["0", "-200", "2e-05", "-200"])
+        self.assertEqual(pts[-2:], ["2.2e-05", "-41"])
+
+
+class ModelLog(unittest.TestCase):
+    def test_parse(self):
+        got = mb.parse_model_log("threshold_dbm = -44.2925\nedge_us = 8.42\n# lofter_rx_model_tb: end\n"
+                                 "model/x.sv:98: $finish called at 8425000 (1ps)\n")
+        self.assertEqual(got["threshold_dbm"], -44.2925)
+
+    def test_no_edge_fails(self):
+        with self.assertRaises(MeasureError):
+            mb.parse_model_log("# no wake edge\n# lofter_rx_model_tb: end\n")
+
+    def test_no_end_fails(self):
+        with self.assertRaises(MeasureError):
+            mb.parse_model_log("bit_errors = 0\n")
+
+    def test_garbled_fails(self):
+        with self.assertRaises(MeasureError):
+            mb.parse_model_log("bit_errors = zero\n# lofter_rx_model_tb: end\n")
+
+    def test_twice_fails(self):
+        with self.assertRaises(MeasureError):
+            mb.parse_model_log("bits = 1\nbits = 1\n# lofter_rx_model_tb: end\n")
+
+
+@unittest.skipUnless(shutil.which(mb.IVERILOG) and shutil.which(mb.VVP), "Icarus is needed")
+class ModelRuns(unittest.TestCase):
+    """The model in Icarus on known parameters: its static threshold against the closed form."""
+    PARAMS = {"G": 24.0, "DET_LNI0": 1, "K": 4.0, "N_SLOPE": 1.4, "UT": UT, "X0": -9.6e-3, "A": 76.0,
+              "FP": 184e3, "VOS": 0.0, "VOUT_HI": 0.6, "VOUT_LO": -0.7, "TRIP_UP": 0.0197, "TRIP_DN": -0.0201,
+              "EN_NOISE": 0.0, "SEED": 1}
+
+    def closed_form(self, p):
+        # the level where A (X0 + U_T ln I0(G V_p / (n U_T))) + VOS = TRIP_UP
+        target = (p["TRIP_UP"] - p["VOS"]) / p["A"] - p["X0"]
+        lo, hi = -60.0, -30.0
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            a = p["G"] * mb.peak_port_voltage(mid)
+            if p["UT"] * mb.ln_i0(a / (p["N_SLOPE"] * p["UT"])) < target:
+                lo = mid
+            else:
+                hi = mid
+        return lo
+
+    def test_static_threshold(self):
+        with tempfile.TemporaryDirectory() as d:
+            got = mb.run_model(d, "t", dict(self.PARAMS, MODE=0, T0_US=5.0, P0_DBM=-48.0,
+                                            SLOPE_DB_PER_US=0.01, STOP_US=800.0))
+        self.assertAlmostEqual(got["threshold_dbm"], self.closed_form(self.PARAMS), delta=0.03)
+
+    def test_larger_offset_raises_threshold(self):
+        p = dict(self.PARAMS, X0=-17e-3)
+        with tempfile.TemporaryDirectory() as d:
+            got = mb.run_model(d, "t", dict(p, MODE=0, T0_US=5.0, P0_DBM=-48.0, SLOPE_DB_PER_US=0.01,
+                                            STOP_US=800.0))
+        self.assertAlmostEqual(got["threshold_dbm"], self.closed_form(p), delta=0.03)
+        self.assertGreater(got["threshold_dbm"], self.closed_form(self.PARAMS) + 2.0)
+
+
+class Main(unittest.TestCase):
+    def test_unset_environment_fails(self):
+        env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+        done = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "model_bench.py")],
+                              capture_output=True, text=True, env=env)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn(" = ", done.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()

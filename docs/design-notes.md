@@ -387,6 +387,42 @@ configuration say so.
    8.65e-05 uA at ss_cold); the refusals stay for a core above its band, one still moving, and one in band
    without bias_ok.
 
+## Model (model/lofter_rx_model.sv, bench "model")
+
+1. The model's parameters come from block runs that the model bench makes at its own corner (benches/
+   model_bench.py): the front end and detector from the receiver with steady carrier levels at -47, -44 and
+   -41 dBm (benches/model_front.sp), the baseband from the bb_ac deck (gain, pole, a +-25 mV DC sweep and
+   .noise), the trips from the cmp_hyst deck. At tt (`signoff sim signoff/lofter.toml model --corner tt`,
+   2026-12-25, lofter_front extracted): G 24.45, X0 -9.569 mV, and the detector's ln I0 form with n 1.394
+   fits the three levels to 0.13 mV rms, against 0.44 mV for the square law (at a gate swing of 34 to 70 mV,
+   a / (n U_T) is 0.9 to 1.9: past the square law's reach). The bench keeps whichever form fits better.
+2. The baseband's idle output lies far below the comparator's trip (A X0 = -0.73 V, clipped at -0.69 V), so
+   a gain and offset taken at balance would place the trip only as well as the pair is linear over 0.26 mV.
+   A and VOS are the tangent of the DC transfer where out - ref meets the rising trip (A 75.97 there against
+   the .ac 75.9 at balance), which makes the static threshold exact on the DC transfer.
+3. Threshold on the same ramp (0.5 dB/us from 1.5 dB below the model's static threshold; each run stops at
+   wake's first edge): model -43.96 dBm, transistors -43.65 dBm, threshold_error_db 0.31 (row
+   model_threshold, at most 2). The model's static threshold is -44.40 dBm; on the ramp both read high by
+   the baseband's lag, the transistors 0.3 dB more: the detector's output creeps for about 1 us after a step
+   (in an exploratory front run at -43 dBm, det_out - rep_out went from -9.57 mV idle to 3.28 mV at 0.5 us,
+   3.52 mV at 1 us and 3.59 mV at 2 us), which the model, stepping a settled detector, leaves out. The sens bench's threshold (-44.14 dBm at 0.15 dB/us) lies between.
+4. Convergence (scratch run outside the configuration, the bench's own front and ramp decks at reltol 1e-6
+   against the bench's 1e-5, tt): G 24.445 against 24.450, the detector change 1.0 to 1.2% lower at each
+   level, n 1.402 against 1.394, the transistors' ramp threshold -43.60 against -43.65 dBm (0.055 dB, 1.3% in
+   power): within the 2% that the tool notes ask.
+5. Noise for the bit run (row model_ber, stretch): .noise on the bb_ac deck gives 11.6 mV rms at out - ref
+   over 1 kHz to 10 MHz (1/f dominates the low end); referred to the pair's input as a white density that
+   gives the same output power through the one pole, 284 nV/sqrt(Hz). It is an estimate: the 1/f part is
+   folded into white noise, and the detector's own noise is in it only as far as .noise about the idle
+   point sees it. With it, 1000 bits at -43 dBm: 0 errors.
+6. Icarus 13 crashed (segfault) on a ?: between two real function calls in the model: an if-else instead.
+7. Planted fault det_bias_half (the detector bias source Mpdet at W 4 in place of W 8): on a patched copy
+   (`signoff sim signoff/lofter.toml model --corner tt`, 2026-12-25) X0 goes to -15.52 mV, the model's static
+   threshold to -42.29 dBm, and own row model_wake_level (at most -43 dBm) fails by value; the model still
+   follows the transistors (-41.87 against -41.71 dBm, 0.16 dB) and its bit run loses all 502 ones.
+8. Wall time of the bench at tt: 4.1 min with the block runs side by side (front 107 s, then the ramp 127 s,
+   the model runs 10 s), other runs beside it.
+
 ## Layout (lofter_front)
 
 The front end is drawn by a Magic Tcl script from the kit's device generators (`make layout`; picture in
