@@ -72,7 +72,7 @@ layout-png: layout
 	$(KLAYOUT_PY) layout/plot_layout.py build/layout/lofter_front.gds docs/lofter_front_layout.png
 
 ## Model, logic bench, datasheet --------------------------------------------------------------------------
-.PHONY: model logic datasheet
+.PHONY: model logic flow datasheet
 
 # model: the model bench at typical (signoff bench "model"): the real-number model's parameters from block
 # runs, its wake threshold against the transistors' (threshold_error_db) and its bit errors with noise.
@@ -83,6 +83,11 @@ model: layout
 # signoff's bench "logic" runs them; logs in build/logic/.
 logic:
 	IVERILOG=$(IVERILOG) $(PYTHON) benches/logic_bench.py
+
+# flow: the test logic through the stock OpenROAD flow ($FLOW_HOME) on sky130_fd_sc_hd, slow and fast
+# corners (flow/config.mk), outputs in build/flow/; prints route_violations, setup_slack_ns, hold_slack_ns.
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # datasheet: the datasheet's curves (docs/ds_*.png, committed) from a whole run's tables (DATASHEET_RUN, the
 # folder of `signoff run signoff/lofter.toml`), by scripts/datasheet_plots.py in a virtual environment of

@@ -7,7 +7,9 @@ model_front: the front end's block run for the model: gate swing G, the detector
 * off up to 20 us (idle: det_out - rep_out with no carrier is X0), then steady levels, each held LEVEL_US. For
 * each level the bench reads, over its last 0.5 us, the mean of det_out - rep_out and the carrier's amplitude
 * at the detector's gate g3 (its 433.92 MHz Fourier component; g3 is labelled in the drawn core).
-* The rectified carrier needs the converged solver: reltol 1e-5, as the burst and sens benches.
+* The rectified carrier needs the converged solver: reltol 1e-5, as the burst and sens benches. Steps of at
+* most 10 ns (the carrier sets far shorter ones): the idle part runs in fewer points, with the same figures
+* to 4 digits as at 1 ns (design notes, model item 4).
 .include ../cells/lofter_rx.spice
 .include board.inc
 .param fc=433.92e6 r0=50
@@ -28,7 +30,7 @@ Cwake wake 0 10p
 .options reltol=1e-5
 .save v(vdd) v(pdb) v(xdut.det_out) v(xdut.rep_out) v(xdut.xfront.g3)
 .control
-tran 1n TSTOP_US
+tran 1n TSTOP_US 0 10n
 let dd = v(xdut.det_out) - v(xdut.rep_out)
 wrdata model_front_raw.txt v(vdd) v(pdb) dd v(xdut.xfront.g3)
 .endc

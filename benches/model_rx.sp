@@ -6,7 +6,9 @@ model_rx: the transistors' wake threshold on a carrier ramp, for the model bench
 * RAMP_P0_DBM (both written by the bench, which centres the ramp on the model's threshold); the run stops
 * at wake's first rising edge after the ramp starts (flag), and the bench reads pdb there. The model is
 * driven by the same ramp, so the baseband's lag behind it (about its 0.9 us pole) is in both thresholds.
-* The rectified carrier needs the converged solver: reltol 1e-5, as the burst and sens benches.
+* The rectified carrier needs the converged solver: reltol 1e-5, as the burst and sens benches. Steps of at
+* most 10 ns (the carrier sets far shorter ones): the idle part runs in fewer points, with the same figures
+* to 4 digits as at 1 ns (design notes, model item 4).
 .include ../cells/lofter_rx.spice
 .include board.inc
 .param fc=433.92e6 r0=50 t0=RAMP_T0_US*1e-6 p0=RAMP_P0_DBM slope=RAMP_DB_PER_US*1e6
@@ -29,7 +31,7 @@ Bflag flag 0 v=(time > t0) ? v(wake) : 0
 .save v(vdd) v(wake) v(pdb) v(xdut.det_out) v(xdut.rep_out) v(flag)
 .control
 stop when v(flag) > 0.9
-tran 1n TSTOP_US
+tran 1n TSTOP_US 0 10n
 let dd = v(xdut.det_out) - v(xdut.rep_out)
 wrdata model_rx_raw.txt v(vdd) v(wake) v(pdb) dd
 .endc

@@ -356,6 +356,24 @@ configuration say so.
 5. Icarus 13.0's `$isunknown` returns 1 for a concatenation of known values; a reset test must check signals
    one at a time.
 
+## Flow (flow/, bench "flow")
+
+The test logic through the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run_flow.py, flow/config.mk,
+flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed together, 5% derate.
+1. tsi was timed 50 ns too generously: its 20 ns budget counted from the rising tclk, where the tester moves
+   it on the falling tclk (and moves bit 15 with tcs_n's fall, 25 ns ahead of the first rising edge). The
+   budget now counts from the falling tclk and from tcs_n's fall; its size and the -min 0 are unchanged.
+2. wake and bias_ok were driven in the SDC by a buf_4; the receiver drives each through a kit buf_1.
+3. check_setup found wake and bias_ok with no input delay and their first synchroniser flops unconstrained:
+   a zero input delay on tclk; the 5 ns set_max_delay (-ignore_clock_latency) and the hold false path on
+   those two inputs still govern them.
+4. At 40% core utilisation the detailed router spent about 70 s clearing its last two violations (whole
+   flow 3 min 5 s); at 30%, 49 s. No limit or path changed.
+5. Result (`python3 flow/run_flow.py`, 2026-12-25, 1 min 55 s on one core): 457 cells with 67 flip-flops, 0
+   route violations, worst setup slack 3.32 ns (slow corner, tsi) and worst hold 0.12 ns (fast corner, tsi;
+   the flow repairs hold to 0.1 ns over 0.05 ns of clock uncertainty). The kit has no 1.98 V Liberty; the
+   fast corner is its 1.95 V one.
+
 ## Benches
 
 1. The post scripts could not find their tables: signoff runs them from the project's root with
@@ -409,7 +427,10 @@ configuration say so.
 4. Convergence (scratch run outside the configuration, the bench's own front and ramp decks at reltol 1e-6
    against the bench's 1e-5, tt): G 24.445 against 24.450, the detector change 1.0 to 1.2% lower at each
    level, n 1.402 against 1.394, the transistors' ramp threshold -43.60 against -43.65 dBm (0.055 dB, 1.3% in
-   power): within the 2% that the tool notes ask.
+   power): within the 2% that the tool notes ask. The same decks with the time step capped at 10 ns in place
+   of 1 ns (the idle part then runs in larger steps; the carrier sets steps of about 0.07 ns either way) gave
+   G, X0, each level's detector change and the ramp threshold to 4 digits alike (-43.651 against -43.652 dBm),
+   in 88 and 105 s against 107 and 127 s: the bench uses the 10 ns cap.
 5. Noise for the bit run (row model_ber, stretch): .noise on the bb_ac deck gives 11.6 mV rms at out - ref
    over 1 kHz to 10 MHz (1/f dominates the low end); referred to the pair's input as a white density that
    gives the same output power through the one pole, 284 nV/sqrt(Hz). It is an estimate: the 1/f part is
