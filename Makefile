@@ -91,11 +91,17 @@ flow:
 
 # datasheet: the datasheet's curves (docs/ds_*.png, committed) from a whole run's tables (DATASHEET_RUN, the
 # folder of `signoff run signoff/lofter.toml`), by scripts/datasheet_plots.py in a virtual environment of
-# its own with matplotlib.
-DATASHEET_VENV := build/venv-datasheet
-DATASHEET_RUN  ?= build/signoff/lofter
-DATASHEET_OUT  ?= docs
-MATPLOTLIB     ?= matplotlib==3.11.2
+# its own with matplotlib; then its electrical table, written between the markers of docs/datasheet.md by
+# scripts/datasheet_table.py (plain Python) from that folder and lofter_front's own (DATASHEET_FRONT_RUN).
+# DATASHEET_RUN_NAME names the run in the datasheet, e.g.
+#   make datasheet DATASHEET_RUN_NAME="whole CI run of commit abc1234 on 2026-12-25"
+DATASHEET_VENV      := build/venv-datasheet
+DATASHEET_RUN       ?= build/signoff/lofter
+DATASHEET_FRONT_RUN ?= build/signoff/lofter-front
+DATASHEET_OUT       ?= docs
+DATASHEET_DOC       ?= docs/datasheet.md
+DATASHEET_RUN_NAME  ?=
+MATPLOTLIB          ?= matplotlib==3.11.2
 
 $(DATASHEET_VENV)/.installed:
 	$(PYTHON) -m venv $(DATASHEET_VENV)
@@ -103,4 +109,7 @@ $(DATASHEET_VENV)/.installed:
 	touch $@
 
 datasheet: $(DATASHEET_VENV)/.installed
+	@test -n "$(DATASHEET_RUN_NAME)" || { echo 'datasheet: set DATASHEET_RUN_NAME="whole CI run of commit ... on ..."'; exit 1; }
 	$(DATASHEET_VENV)/bin/python scripts/datasheet_plots.py $(DATASHEET_RUN) $(DATASHEET_OUT)
+	$(PYTHON) scripts/datasheet_table.py $(DATASHEET_RUN) $(DATASHEET_FRONT_RUN) --run-name "$(DATASHEET_RUN_NAME)" \
+	  --datasheet $(DATASHEET_DOC)

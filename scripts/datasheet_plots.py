@@ -4,7 +4,8 @@
 
 BUILD is the run's folder (default build/signoff/lofter), OUT the folder for the figures (default docs).
 It writes four PNGs, 640 x 400 px, each titled with the view that its curves come from (schematic, extracted
-core, model) and the corners:
+core, model) and the corners. In the whole run of signoff/lofter.toml (a BUILD folder named "lofter")
+lofter_front is always extracted, so its "schematic" rows are titled "extracted core, other blocks schematic".
 
   ds_threshold_hist.png  wake threshold over the 40 mismatch samples at ss_cold and ss_hot (row threshold_spread,
                          from spec/values.csv), with the row's 5.25 and 19 mV limits
@@ -46,6 +47,11 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # is the receiver with lofter_front on its extracted layout (parasitics = "c") and the other blocks on their
 # schematics; "layout" is the word for the same in other kinds.
 VIEWS = {"schematic": "schematic", "configured": "extracted core", "layout": "extracted core"}
+# The whole run of signoff/lofter.toml (folder name RECEIVER_RUN) has lofter_front extracted in every row, and
+# signoff's netlist column reads "schematic" wherever any other block is on its schematic: there the view is
+# the extracted core with the other blocks on their schematics.
+RECEIVER_RUN = "lofter"
+RECEIVER_VIEWS = {"schematic": "extracted core, other blocks schematic"}
 
 SPREAD_ROW = "threshold_spread"
 SPREAD_CORNERS = ("ss_cold", "ss_hot")
@@ -298,7 +304,18 @@ def gather(build, samples=SPREAD_SAMPLES):
         errors.append(str(e))
     if errors:
         raise MeasureError("\n".join(errors))
+    if receiver_run(build):
+        for key in ("threshold", "s11", "startup", "trip"):
+            if got[key] is not None:
+                data, view = got[key]
+                got[key] = (data, RECEIVER_VIEWS.get(view, view))
     return got, notes
+
+
+def receiver_run(build):
+    """True for the whole run of signoff/lofter.toml (its folder build/signoff/lofter): lofter_front is always
+    its extracted layout there, while values.csv writes "schematic" for any row where other blocks are."""
+    return os.path.basename(os.path.normpath(build)) == RECEIVER_RUN
 
 
 # ---- drawing (matplotlib only from here on) -----------------------------------------------------------------

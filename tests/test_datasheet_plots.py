@@ -215,6 +215,17 @@ class Gather(unittest.TestCase):
         self.assertEqual(got["trip"], (9.9942, "schematic"))
         self.assertEqual(got["threshold"][0]["ss_hot"], [7.0, 12.75, 8.5])
 
+    def test_receiver_run_names_the_extracted_core(self):
+        # the whole run of signoff/lofter.toml (folder "lofter"): "schematic" rows are the extracted core's
+        with tempfile.TemporaryDirectory() as d:
+            run = os.path.join(d, "lofter")
+            os.makedirs(run)
+            got, _ = dp.gather(build_folder(run), samples=3)
+        self.assertEqual(got["s11"][1], "extracted core, other blocks schematic")
+        self.assertEqual(got["startup"][1], "extracted core, other blocks schematic")
+        self.assertEqual(got["threshold"][1], "extracted core, other blocks schematic")
+        self.assertEqual(got["trip"], (9.9942, "extracted core, other blocks schematic"))
+
     def test_absent_trip_is_a_note(self):
         with tempfile.TemporaryDirectory() as d:
             build_folder(d)

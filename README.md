@@ -11,7 +11,10 @@ detector with a matched replica, a baseband differential pair, a hysteresis comp
 follow. Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices; the front end
 is also drawn, by a Magic Tcl script from the kit's device generators (`layout/lofter_front.tcl`), and the
 receiver is judged on its extracted netlist. The test logic is synthesisable SystemVerilog, simulated inside
-ngspice through d_cosim (Icarus).
+ngspice through d_cosim (Icarus), checked by a self-checking bench and a reset test in Icarus, and taken
+through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/`). A real-number SystemVerilog model of the
+receiver (`model/lofter_rx_model.sv`) takes its parameters from block runs at the same corner and is held
+against the transistors' wake threshold. The datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -140,6 +143,11 @@ make test     # what CI runs (.ci/run): build the logic and the layout, run the 
               # on every configuration in signoff/, print each row's margin and signoff/pending
 ```
 
+Parts on their own: `make model` (the model bench at tt), `make logic` (the logic bench and reset test),
+`make flow` (the stock OpenROAD flow), `make datasheet` (the datasheet's curves and electrical table from a
+whole run's folder, build/signoff/lofter by default; it installs matplotlib in a virtual environment of its
+own).
+
 Both build what they need first (`make rtl`, `make layout`). `make layout` draws lofter_front into
 build/layout/ (Magic, batch); `make layout-png` redraws docs/lofter_front_layout.png from it. A whole
 `make test` takes about 30 minutes of wall time on 8 cores (design notes, speed).
@@ -151,6 +159,8 @@ While designing, one bench at one corner: `signoff sim signoff/lofter.toml BENCH
 
 ## Documents
 
+- `docs/datasheet.md`: the IP's datasheet (pins, operating conditions, electrical table over the corners, test
+  mode and production threshold test, the board's L-match, curves, what is not verified).
 - `docs/design-notes.md`: every design failure met (cause and fix), the recorded attempts at unmet limits,
   and the benches' run times.
 - `docs/review.md`: the design reviews' findings (R1 to R10, S1, L1 to L10 and the lesser notes), each with

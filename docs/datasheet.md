@@ -1,0 +1,351 @@
+# Lofter datasheet
+
+433.92 MHz on-off-keyed wake-up receiver IP for SKY130 (sky130A, 1.8 V devices), with a serial test port.
+
+**Status: not signed off.** Only a `SIGNOFF PASS` verdict is signed off. In the last whole run that has been
+recorded (the whole CI run of commit 31a9256, 2026-12-25, `make test` by `.ci/run` on a clean clone) the
+receiver's configuration ended `SIGNOFF OPEN` (every failure on the pending list) and lofter_front's own
+configuration ended `SIGNOFF PASS` (drc, lvs, pex, its row and its layout fault). Rows that are missed or open
+are listed under "What is not verified" below, with their best figures.
+
+Every measured figure here names its view (model, schematic or extracted) and the run that made it. The electrical
+table is generated from a whole run's result tables. Figures in the text are the ones that the table does
+not hold (figures that benches print beside their rows, block figures, single-bench runs), each with its run.
+
+## 1. What it is
+
+Lofter recovers 100 kb/s OOK bursts on a 433.92 MHz carrier from a 50 ohm antenna port and raises a wake line.
+It is built for a sensor chip that sleeps while Lofter listens, on at most 130 uA at typical.
+
+- Input: a cascoded common-gate stage whose resistive input 1/(gm + gmb), about 490 ohm at typical (schematic;
+  Lofter architecture, measured against the plan), is matched to 50 ohm by an off-core L-match (section 7). There is
+  no Miller capacitance at the input, and a constant-gm (beta-multiplier) bias with start-up holds that 1/gm over
+  process, supply and temperature.
+- Detector: a source follower in weak inversion (nfet W 20 L 0.5) with a matched replica that sets the reference.
+  With no carrier det_out sits a designed X (10 mV by design) below rep_out, an offset held flat over temperature;
+  the carrier lifts det_out by its square-law term, and wake rises when det_out - rep_out crosses zero. X, referred
+  to the detector's differential output, is the wake threshold; it is untrimmed.
+- Baseband: an NMOS differential pair with a PMOS mirror load and one output pole (rows bb_gain, bb_pole).
+- Comparator: continuous-time with hysteresis (row cmp_hysteresis, referred to the detector), enabled by
+  bias_ok.
+- Test mode: a transmission-gate test mux onto an analog test pad (three read channels through one shared
+  follower, one force channel), and a gated 12-bit counter of wake edges, both driven by a serial test port
+  in synthesisable SystemVerilog.
+
+```
+ 50 ohm port -- series C --+-- rf_in --> lofter_front: common gate M1 + cascode M2 + R_L || PMOS source
+ (board)          shunt L (Q 30)                      detector M3 / replica M4 --> det_out, rep_out
+                           |                          --> lofter_bb --> lofter_cmp (en = bias_ok) --> wake
+                          gnd         lofter_bias: constant-gm core + start-up, sourced currents, vg_det, bias_ok
+                                      lofter_mux: det_out, rep_out, bb out (read) / vgd (force) <--> atest
+                                      lofter_test: rst_n tclk tcs_n tsi --> tso, mux_en, mux_sel[1:0], counter
+```
+
+Circuits: hand-written transistor-level SPICE on the kit's devices (lofter_bias, lofter_front, lofter_bb,
+lofter_cmp, lofter_mux, wired by lofter_rx). lofter_front is also drawn (Magic Tcl from the kit's device
+generators, 271.9 x 105.4 um) and the receiver is judged on its extracted netlist. Test logic: lofter_test
+(SystemVerilog). Behavioural model: real-number SystemVerilog (section 9).
+
+## 2. Pins and levels
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | one supply for the analog blocks and the test logic |
+| vss | ground | 0 V | |
+| rf_in | RF input | DC 0 V | source of the common-gate M1; its DC return (the stage's 90 uA at typical) is the match's shunt coil to ground, so the coil must be DC-coupled to vss; about 490 ohm resistive at the carrier (typical, schematic) |
+| wake | digital output | 0 / vdd | high while the detected carrier is above the threshold; held low while bias_ok is low; benches load it with 10 pF in parallel with 1 Mohm |
+| bias_ok | digital output | 0 / vdd | high once the bias core is up, an RC and Schmitt delay has passed and vdd is above the supply detector's trip (section 3); read by the test logic, which returns it in every frame |
+| atest | analog I/O | 0 to vdd | test mux common node: released (every switch off) while mux_en is low; a read channel drives it through a PMOS follower (1.1 to 1.7 V); the force channel connects it to vgd, which idles at vg_det (1.375 to 1.475 V over the corners, lofter_bias's schematic figures); benches load it with the tester's 10 pF in parallel with 10 Mohm |
+| rst_n | digital input | 0 / vdd | asynchronous reset of the test logic, low active; clears every flop, so every output is 0 during and after reset; hold it low through the supply ramp, release it with tclk and tcs_n still |
+| tclk | digital input | 0 / vdd | test clock, at most 10 MHz, low and stopped outside test |
+| tcs_n | digital input | 0 / vdd | frame select, low active; moves only while tclk is low, a quarter tclk period or more from its edges |
+| tsi | digital input | 0 / vdd | serial data in, sampled on the rising tclk, MSB first |
+| tso | digital output | 0 / vdd | serial data out, changes on the falling tclk; 0 between frames and in reset; drives the chip's output pad driver (benches: 50 fF of route and a kit buffer) |
+
+mux_en and mux_sel[1:0] run from lofter_test to lofter_mux inside the IP.
+
+## 3. Operating conditions
+
+| Parameter | Min | Typ | Max | Unit | Notes |
+|---|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V | |
+| Temperature | -20 | 27 | 85 | C | |
+| Carrier | | 433.92 | | MHz | OOK, 20 ns envelope edges in the benches |
+| Data rate | | 100 | | kb/s | 10 us bits; benches send 1011 after silence |
+| Input power, available at the 50 ohm port | -40 | | | dBm | every corner; -43 dBm at typical (1.8 V, 27 C) |
+| Source | | 50 | | ohm | through the L-match of section 7 |
+| Supply ramp at power-up | | | | | verified at 10 us (start-up and false-wake rows) and 200 us (bias_ok level rows); other ramps not run |
+| Test clock tclk | | | 10 | MHz | stopped outside test |
+
+Corners of every row (the specification's locked limits; Lofter architecture, corners): tt (typical process, 1.8
+V, 27 C), ss_cold (slow, 1.62 V, -20 C, resistors and capacitors high), ss_hot (slow, 1.62 V, 85 C, high), ff_hot
+(fast, 1.98 V, 85 C, low). Mismatch: 40 fixed-seed samples at ss_cold and ss_hot where the threshold and false
+wakes are judged, 5 at tt for the test mux. The crossings (slow and cold with passives low; fast and hot at 1.62
+V; fast and cold at 1.98 V; slow and hot at 1.98 V) were run once, outside CI (section 11).
+
+Power-up: bias_ok rises once the core is up and its delay has passed (on a 10 us ramp: 14.9 us from the ramp's
+start at tt to 17.7 us at ss_cold, lofter_front extracted; Lofter design notes, bias, item 10) and vdd is above
+the supply detector's trip, which lies at 1.464 to 1.496 V over the corners on a 200 us ramp (row supply_ok_level;
+whole CI run of 31a9256, lofter_front extracted), with 59 to 71 mV of hysteresis (Lofter design notes, bias, item
+10). wake stays low until bias_ok rises. A burst is best sent after bias_ok is high; the benches send their first
+frame at 20 us.
+
+## 4. Electrical characteristics
+
+How to read the table: min and max are taken over every corner and mismatch sample at which the row is judged
+(its condition column), typ is the value at tt, 1.8 V, 27 C, and the status is signoff's for the row. The
+view column says what was simulated: "extracted core" is the receiver with lofter_front on its extracted
+netlist (capacitance only) and every other block on its schematic, with the schematic's estimated wire
+loads; "model" is the real-number model; "logic simulation" is Icarus; "stock flow" is the kit's OpenROAD
+flow. signoff's own status words read "on the schematic" for every row of the receiver's configuration,
+because some of its blocks have no layout; the table leaves those words out and says it in the view column.
+
+<!-- electrical table: generated by scripts/datasheet_table.py; do not edit -->
+Not generated yet. This section is written from the final whole run by `make datasheet` (which runs
+`python3 scripts/datasheet_table.py build/signoff/lofter build/signoff/lofter-front --run-name "whole CI run
+of commit ... on ..." --datasheet docs/datasheet.md`); until then the Lofter README's results (the whole CI
+run of commit 31a9256) hold the latest figures of every row.
+<!-- end of electrical table -->
+
+Figures printed beside the rows, not held in the table (whole CI run of commit 31a9256, extracted core):
+
+| Figure | Value | Bench |
+|---|---|---|
+| Wake threshold in input power, slow carrier ramp (0.15 dB/us), tt | -44.14 dBm | sens |
+| Detector swing det_out - rep_out at -43 dBm, tt | 13.39 mV (13.17 mV in bench sens, over a 10.37 mV trip) | burst, sens |
+| Detector swing at -40 dBm: tt, ss_cold, ss_hot, ff_hot | 25.35, 24.10, 19.27, 23.51 mV | burst |
+| Detector swing at -50 dBm, tt | 2.78 mV | burst |
+| Wake threshold at tt, gate-referred (the production test's figure) | 15.56 mV | quiet |
+| Wake threshold over 40 samples: ss_cold mean, sigma | 10.31 mV, 1.77 mV | quiet |
+| Wake threshold over 40 samples: ss_hot mean, sigma | 10.40 mV, 1.68 mV | quiet |
+| Common-gate stage f_-3dB (.ac), tt (range over the corners) | 191.8 MHz (161.2 to 214.1 MHz) | lna_ac |
+
+Supply current: the idle current row is judged at typical only. At the crossing fast, hot, 1.62 V the receiver
+draws 160.85 uA (crossing run outside CI, extracted core; Lofter design notes, front end, item 11): the
+constant-gm current rises as 1 / (mu C_ox R^2) with resistors low. The idle current counts the receiver's analog
+blocks with the test mux off; the test logic's standard cells (leakage only with tclk stopped) are not counted.
+With mux_en high the mux adds about 2 uA by design (its 1 uA reference, 1 uA follower and 25 nA enable branch;
+lofter_mux).
+
+## 5. Test mode
+
+The test port takes 16-bit frames, MSB first, while tcs_n is low: tsi is sampled on the rising tclk and tso
+changes on the falling tclk.
+
+Frame in:
+
+| Bits | Field | Values |
+|---|---|---|
+| [15:14] | command | 01 write, 10 read, others do nothing |
+| [13:4] | ignored | |
+| [3] | cnt_en | 1 counts wake's rising edges |
+| [2] | mux_en | 1 powers the test mux and connects atest |
+| [1:0] | mux_sel | 0 det_out, 1 rep_out, 2 baseband out, 3 force vgd |
+
+A write takes effect when tcs_n rises after exactly 16 rising tclk edges; a shorter or longer frame writes
+nothing. A read writes nothing: it is the frame in which the tester reads tso.
+
+Frame out, captured when tcs_n falls and shifted out in every frame: `{bias_ok, wake, cnt_en, 0,
+count[11:0]}`. bias_ok and wake pass two-flop synchronisers in the tclk domain. Bit 15 is on tso from tcs_n's
+fall; bit 15-k follows the k-th falling tclk; tso is 0 after the 16th.
+
+Counter: each rising edge of the synchronised wake adds one while cnt_en is high; the count clears at the first
+rising tclk that sees cnt_en high after it was low, saturates at 4095 and never wraps, and holds while cnt_en
+is low, so it can be read after counting stops. wake must stay high and low for at least one tclk period each
+to be counted. tclk must run while a burst is counted (the benches run it at 1 MHz then).
+
+Channels (mux_sel with mux_en = 1):
+
+| Code | Channel | Use | Figures (rows of the table) |
+|---|---|---|---|
+| 0 | det_out | read, through the shared follower | mux_read, mux_read_mismatch: the difference det_out - rep_out read as two channels |
+| 1 | rep_out | read, through the shared follower | as above |
+| 2 | baseband out | read (printed only: 14 mV off at ss_cold, schematic; Lofter design notes, baseband, item 13) | not a row |
+| 3 | vgd (detector gate node) | force, through a T-switch whose middle is tied to vg_det when off | mux_force; mux_kick for the channels' switching |
+
+Every read passes the same follower at the same current, so its offset cancels in a difference of two
+channels; the absolute level of one channel carries the follower's Vsg. After mux_en rises the follower powers
+up over 25 to 60 us and each switch turns on over about 11 us (det_out's and rep_out's input switches 25 to
+40 us). The mux_read bench reads 140 us after mux_en rises and 70 us after each change of mux_sel; the quiet
+bench forces 15 us after its write frame. Counting frames write mux_en = 0 (the production condition): the
+mux's 10 pF pad load then stays off the baseband. The counted burst with bb out selected has not been run
+(section 11).
+
+Frames used by the benches: `0x4008` (count, mux off) and `0x8000` (read) around a burst; `0x4007` (mux on,
+force vgd) for the production threshold test.
+
+## 6. Production threshold test
+
+The wake threshold is specified referred to the detector's differential output (X, det_out - rep_out from idle
+to the wake edge). A tester cannot reach det_out - rep_out; it forces the detector's gate node vgd through
+atest, and a step on vgd moves det_out - rep_out by less than the step (Lofter design review of the plan, R4).
+The test therefore measures the gate-referred threshold, the ramp of atest from the idle vgd to the first wake
+edge, and holds it to the specification's band scaled by the gate-to-detector ratio that the bench measures.
+
+Procedure (bench quiet, as a tester runs it, no inner probe in its path): input terminated in 50 ohm; the PMU
+holds atest at 1.30 V (force voltage), below the lowest idle vgd; with the mux off it calibrates its own load
+(open pin); frame `0x4007` closes the force channel; the PMU reads vgd in force-current mode, forcing the current
+that its calibrated load draws at the last voltage read (three steps of 30 us), and holds the third read; it
+then forces that value and ramps atest up by 0.15 mV/us until wake rises. The start point's error against the
+true idle vgd is the own row tester_start_error (at most 1 mV, 0.1 X). Lofter design notes, baseband, item 15.
+
+Bench figures (`signoff sim signoff/lofter.toml quiet --corner C --samples 0`, single-bench runs on 2026-12-25
+on the circuits of commit 31a9256, lofter_front extracted, the other blocks schematic; at tt they repeat the
+whole CI run of 31a9256: 9.994 and 15.56 mV):
+
+| Corner | threshold_mv (detector-referred) | gate_threshold_mv (atest ramp) | ratio gate / detector |
+|---|---|---|---|
+| tt | 9.994 | 15.564 | 1.557 |
+| ss_cold | 10.513 | 16.154 | 1.537 |
+| ss_hot | 10.611 | 16.496 | 1.555 |
+| ff_hot | 9.781 | 15.231 | 1.557 |
+
+The ratio is larger than the detector's slope factor alone (1.394 from the model bench's fit, section 9): the
+forced step also lifts vg_det, and with it the replica's gate, by about a fifth (R_f against vg_det's source
+resistance; Lofter design notes, front end, item 4). It includes the tester's own start error.
+
+**Production limit, gate-referred:** 8.18 mV to 29.2 mV of atest ramp from the held idle vgd to the first wake
+edge, at 1.8 V and room temperature. It is the specification's detector-referred band, 5.25 to 19 mV (Lofter
+specification, section 2: 0.5 to 2 times its typical value, locked as 5.25 to 19 mV with the typical value held to
+9.5 to 10.5 mV; Lofter design review of the plan, R6), times the ratio taken at its least favourable end over the
+four corners: 5.25 mV x 1.557 (tt) and 19 mV x 1.537 (ss_cold). Typical reading: 15.56 mV. The ratio was measured
+on the nominal circuit at each corner; its spread over mismatch was not run.
+
+## 7. Board: the L-match
+
+The match lies off the core, on the board (the benches' lofter_match): from the 50 ohm port a series
+capacitor to the pad, and a shunt coil from the pad to ground, which is also the common-gate stage's DC return.
+
+| Part | Value | Notes |
+|---|---|---|
+| Series C, port to pad | 2.63 pF | |
+| Shunt L, pad to ground | 50.2 nH | Q 30 at 433.92 MHz: 4.56 ohm in series; carries the stage's DC current (90 uA at typical) |
+| Pad (ESD diodes and bond wire) | 200 fF | an estimate, not a designed pad |
+
+It was designed at typical from the input admittance of lofter_front with its pad, Y = 2.03 mS + j 0.95 mS at
+433.92 MHz (schematic). The 20 fF route from the pad ring to lofter_front is an estimate inside the IP
+(lofter_rx). S11 at the carrier over the corners is the row s11 of the table; the curve over 380 to 490 MHz is
+ds_s11.png (section 8).
+
+## 8. Curves
+
+Drawn by `make datasheet` (scripts/datasheet_plots.py) from the same whole run's folder as the table; each
+figure's title names its view and corners.
+
+- Wake threshold over mismatch, 40 samples at ss_cold and ss_hot, with the 5.25 and 19 mV limits:
+  ![wake threshold over mismatch](ds_threshold_hist.png)
+- Input S11 over 380 to 490 MHz at each corner, with 433.92 MHz and the -10 dB limit:
+  ![input S11](ds_s11.png)
+- Bias start-up on a 10 us supply ramp at each corner: core current, bias_ok and vdd, with each start time:
+  ![bias start-up](ds_startup.png)
+- Detector swing against input power at tt, the transistors' points and the model's fit, with the typical
+  wake threshold: ![detector swing](ds_detector.png)
+
+Layout of lofter_front (271.9 x 105.4 um, `make layout-png`): the RF island (M1, M2, the PMOS source, R_L,
+C_c and R_g of each side) and the detector pair as an ABBA common-centroid row with dummies, the large MIM
+capacitors above:
+
+![lofter_front layout](lofter_front_layout.png)
+
+## 9. Behavioural model
+
+A real-number SystemVerilog model of the receiver, port to wake: a = G sqrt(2 R0 P) at the detector gate; the
+detector in its weak-inversion form dV = U_T ln I0(a / (n U_T)) above an idle X0; a one-pole baseband of gain
+A clipped at its rails; the comparator's trips with hysteresis; white Gaussian noise at the baseband input.
+Its parameters come from block runs at the same corner inside the model bench; the bench compares the model
+with the transistors on one figure, the wake threshold on a carrier ramp.
+
+Model bench at tt (`signoff sim signoff/lofter.toml model --corner tt`, 2026-12-25; block runs on the extracted
+core):
+
+| Parameter or figure | Value |
+|---|---|
+| G, detector gate swing over the port's peak voltage | 24.45 V/V |
+| Detector law | ln I0 form, n 1.394 |
+| X0, det_out - rep_out with no carrier | -9.569 mV |
+| Baseband gain A, pole | 75.97 V/V, 184.0 kHz |
+| Comparator trips, out - ref | +19.71 mV rising, -20.08 mV falling |
+| Input noise, white equivalent over 1 kHz to 10 MHz (estimate from .noise) | 284 nV/sqrt(Hz) |
+| Model static wake threshold (0.01 dB/us ramp) | -44.40 dBm |
+| Wake threshold on a 0.5 dB/us ramp: model, transistors (extracted core) | -43.96 dBm, -43.65 dBm |
+| threshold_error_db (row model_threshold, at most 2 dB) | 0.31 dB |
+| Bit errors in 1000 bits at -43 dBm, with the noise estimate (row model_ber, stretch) | 0 |
+
+The model holds at typical only: it is compared with the transistors at tt and nowhere else.
+
+## 10. Verification done
+
+Each whole run of `signoff run signoff/lofter.toml` runs the receiver's benches at the four corners on the
+extracted core, with fixed-seed mismatch where matching matters: the whole receiver with its test logic (Icarus
+through d_cosim, the kit's buffers as loads on the bridges) recovering a 1011 burst and reading the count back
+over the test port; false wakes through start-up, on supply steps and on slow ramps; the threshold by a slow DC
+ramp through the tester's own path; S11; idle current; bias start-up and the bias loop's gain; the baseband,
+comparator and mux in the receiver. `signoff run signoff/lofter-front.toml` checks lofter_front alone: drc
+(KLayout and Magic), lvs, pex and its own swing row on its extracted netlist. Planted faults, each a patch on a
+copy, must fail: the start-up's kick device off (row bias_startup), the detector's bias source drawn at half
+its ratio (row model_wake_level, through the model's parameters), the wake counter saturating one short of full
+(row logic_bench), and one half of M4 wired to M3's gate net (lvs). The test logic also runs through its
+self-checking bench around the model, a reset test in Icarus and the kit's stock OpenROAD flow at slow and fast
+corners with a 5% derate. The figures and the run of each row are those of the table (section 4).
+
+## 11. What is not verified, and why
+
+Missed or open in the last recorded whole run (whole CI run of commit 31a9256; each stands in the pending list,
+signoff/pending, with its reason):
+
+- **threshold_3sigma** (own row, missed): the wake threshold's mean less three sigma over 40 samples at ss_cold
+  is 5.01 mV (mean 10.31, sigma 1.77 mV) against the 5.25 mV floor: 2.86 sigma from the floor, where the row
+  asks 3 and the architecture's budget rule 3.5; ss_hot 5.36 mV (met). Three recorded attempts: raising X
+  to meet it misses the sensitivity row (Lofter design notes, wake threshold). The locked spread row itself
+  (each of the 80 samples within 5.25 to 19 mV) is met, lowest sample 6.45 mV.
+- **burst_stretch** (stretch, missed; gates nothing): 3 bit errors of 1011 at -50 dBm, tt; detector swing 2.78
+  mV against a 9.99 mV threshold. The wake threshold is -44.14 dBm (bench sens, tt), 5.9 dB above the stretch
+  level.
+- **Crossings** (outside CI): the own row supply_step_excursion (at most 3.9 mV) misses at two crossings, 5.02
+  mV (slow, cold, passives low) and 4.44 mV (slow, hot, 1.98 V), with no wake edge; the cause is not yet
+  separated by a run. Every other crossing run met its rows. The crossings ran once each, nominal, and the
+  burst at only two of them (Lofter design notes, front end, item 11; bias, item 14; baseband, items 16 and
+  17).
+- **Counted burst with bb out selected** (listed case of the design review, R3): not built, so the claim that
+  the 10 pF pad stays off the baseband while counting rests on the counting frames writing mux_en = 0.
+
+Met with little room in that run: the own row sensitivity_margin, 1.2705 against 1.26 (1 dB) at tt, 0.8%; the
+extracted wiring takes about a third of the schematic's detector swing (Lofter design notes, layout, items 5 to
+7).
+
+Not in the run of 31a9256, built since (the generated table of the final whole run gives each row's status):
+the real-number model and its rows model_threshold, model_ber and model_wake_level (the figures of section 9
+are from the single model-bench run named there), the test logic's self-checking bench and reset test (rows
+logic_bench, logic_reset), the stock flow (rows flow_routed, flow_setup, flow_hold), and the planted faults of
+the model and the logic.
+
+Not verified by construction of the checks:
+
+- **Extraction covers lofter_front only**, and capacitance only (no wire resistance). lofter_bias, lofter_bb,
+  lofter_cmp and lofter_mux are simulated on their schematics with estimated wire capacitors, and have no
+  layout, drc or lvs. The test logic has no layout beyond the flow's.
+- **No noise in any transient.** ngspice's devices are silent in transient, so the burst, sensitivity and
+  threshold figures on transistors are noiseless. The only noise figure is the model's input noise, an estimate
+  from .noise of the baseband (1/f folded into a white equivalent over 1 kHz to 10 MHz), used by the model's
+  stretch row at tt. No bit error rate on transistors is claimed.
+- **The model is compared at tt only**, on one figure (the wake threshold on a carrier ramp).
+- **Mismatch** is sampled where the specification asks: 40 fixed seeds at ss_cold and ss_hot for the threshold
+  and false wakes, 5 at tt for the mux, 10 (outside CI) for the bias_ok trip. A sigma from 40 samples carries
+  about 11% of standard error. The extracted core draws each detector half as two W 10 devices, the schematic
+  as one W 20; whether the kit's mismatch treats them alike was not checked.
+- **Not simulated at all**: interferers and blocking (no out-of-band rejection is characterised), the antenna's
+  impedance other than 50 ohm, supply ramps other than 10 and 200 us, supply steps other than 50 mV, ESD and
+  the pad itself (200 fF estimated), ageing.
+- **Supply current** is held at typical only; the idle current leaves out the test logic's standard cells.
+
+## 12. Documents
+
+- Lofter specification, sections 1 to 4 (the product, the rows, layout, logic and model, the check).
+- Lofter architecture (signal path, budgets, corners, rows and benches).
+- Lofter design review of the plan (R1 to R10) and review of the receiver at typical (L1 to L10); their
+  status in the Lofter review table.
+- Lofter design notes: front end, wake threshold, bias, baseband, comparator and test mux, test logic, layout,
+  speed.
+- lofter_front bandwidth by zero-value time constants, after "Frequency response", chapter 4 of an analog CMOS
+  course.
+- Lofter README, results: the whole CI run of commit 31a9256 with each row's margin.
