@@ -64,15 +64,16 @@ def check_envelope(times, env, bits=BITS, tb=TB, tbit=TBIT):
             raise MeasureError(f"the envelope is {e:.3g} in bit {k}, where the deck should send {b}")
 
 
-def measure(times, c):
+def measure(times, c, tb=TB):
+    """The figures of a burst that starts at tb (s); burst_bbsel's deck starts it later than burst's."""
     vdd = supply_level(times, c["vdd"])
-    check_envelope(times, c["env"])
-    got = bit_decisions(times, c["wake"], vdd)
+    check_envelope(times, c["env"], tb=tb)
+    got = bit_decisions(times, c["wake"], vdd, tb=tb)
     errors = sum(1 for g, b in zip(got, BITS) if g != b)
-    word = decode_read_frame(times, c["tclk"], c["tcs_n"], c["tso"], vdd / 2, tsi=c["tsi"], start=TB)
+    word = decode_read_frame(times, c["tclk"], c["tcs_n"], c["tso"], vdd / 2, tsi=c["tsi"], start=tb)
     count = count_from_frame(word)
-    idle = mean_between(times, c["dd"], TB - 4e-6, TB - 0.5e-6)
-    first = mean_between(times, c["dd"], TB + 5e-6, TB + 9e-6)
+    idle = mean_between(times, c["dd"], tb - 4e-6, tb - 0.5e-6)
+    first = mean_between(times, c["dd"], tb + 5e-6, tb + 9e-6)
     if idle >= 0:
         raise MeasureError(f"the idle detector difference is {idle * 1e3:.3g} mV: no designed imbalance")
     return {"bit_errors": errors, "count": count, "count_error": abs(count - rising_edges(BITS)),

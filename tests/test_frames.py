@@ -182,6 +182,20 @@ class AgainstGenerator(unittest.TestCase):
         self.assertAlmostEqual(found[0][0], 20.001e-6, delta=1e-9)
         self.assertAlmostEqual(found[1][1], 71.601e-6, delta=1e-9)
 
+    def test_burst_bbsel(self):
+        cfg = gen_tester.TIMELINES["burst_bbsel"]
+        built = {line.name: [(t * 1e-12, v * VDD) for t, v in line.points] for line in gen_tester.build(cfg)}
+        times, w = table(built, 155e-6)
+        found = frames.frames(times, w["tclk"], w["tcs_n"], VTH)
+        self.assertEqual([len(edges) for _, _, edges in found], [16, 16])
+        words = [frames.word_of(times, w["tsi"], edges, VTH) for _, _, edges in found]
+        self.assertEqual(words, [0x400E, 0x8000])
+        self.assertAlmostEqual(found[0][0], 20.001e-6, delta=1e-9)
+        self.assertAlmostEqual(found[1][1], 146.601e-6, delta=1e-9)
+        # 1 MHz between the frames: one rising edge a microsecond from 22 to 144 us
+        slow = [t for t in frames.crossings(times, w["tclk"], VTH, rising=True) if 22e-6 <= t < 144e-6]
+        self.assertEqual(len(slow), 122)
+
     def test_quiet_and_a_changed_word(self):
         times, w = self.lines("quiet")
         taken = frames.write_frames(times, w["tclk"], w["tcs_n"], w["tsi"], VTH)

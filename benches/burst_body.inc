@@ -1,0 +1,39 @@
+* The burst benches' common body (burst.sp, burst_bbsel.sp): hand-written.
+* Needs before it: the receiver (../cells/lofter_rx.spice), the board (board.inc), the test logic
+* (lofter_logic.inc), the tester's drive of the test port (a generated tester_*.inc) and .param tb b0 b1 b2 b3
+* (burst start and bits). Holds the input level, the generator, the supply, the receiver and its test logic with
+* their tester loads, and the solver options; each deck adds its own .save and .control.
+* Available power at the port in dBm: {prf_dbm}, set for each row (-43 typical, -40 every corner, -50 stretch).
+* EMF amplitude for the available power P into 50 ohm: V = 2 sqrt(2 R0 P) (the port voltage, matched, is half).
+.param pdbm={prf_dbm}
+.param vemf={2*sqrt(2*50*1e-3*pwr(10, pdbm/10))}
+.include rf_source.inc
+
+vsup vsup 0 pwl(0 0 10u {vdd})
+rsup vsup vdd 0.5
+csup vdd 0 1n
+xmatch port rf_in 0 lofter_match
+xdut vdd 0 rf_in wake atest bias_ok mux_en mux_sel0 mux_sel1 lofter_rx
+xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok tso mux_en mux_sel0 mux_sel1 lofter_logic
+Ratest atest 0 10meg
+Catest atest 0 10p
+Rwake wake 0 1meg
+Cwake wake 0 10p
+* tso runs to the chip's output pad: about 50 fF of route (estimate) into the pad driver's input, stood
+* in for by a kit buffer; the tester's cable load sits beyond that driver.
+Ctso_wire tso 0 50f
+xld_tso tso 0 0 vdd vdd ld_tso sky130_fd_sc_hd__buf_1
+Cld_tso ld_tso 0 2f
+cpad_rst_n rst_n 0 1p
+cpad_tclk tclk 0 1p
+cpad_tcs_n tcs_n 0 1p
+cpad_tsi tsi 0 1p
+
+* Solver: the carrier is rectified by an exponential, so the detector's DC output depends on how tightly each
+* RF time point is solved. The test logic's XSPICE devices make ngspice lower trtol from 7 to 1 unless xtrtol
+* holds it; with trtol 1 the rectified carrier read 48% high at reltol 1e-4. With trtol held at 7, reltol 1e-5
+* gives the detector figure 1.1% (-43 dBm) and 0.4% (-50 dBm) above reltol 1e-6 on this deck, logic included,
+* tt, and reltol 3e-5 the same within 0.05% (convergence runs in the design notes, front end item 6: 20.159
+* against 20.163 mV on the schematic; 13.395 against 13.394 mV with lofter_front extracted); reltol 1e-4 read
+* 2.9% high. 3e-5 is used: it runs in about 70% of the time of 1e-5.
+.options reltol=3e-5 xtrtol=7

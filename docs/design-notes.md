@@ -64,7 +64,11 @@ configuration say so.
 
    The chosen setting lies 1.1% above reltol 1e-6 at -43 dBm and 0.4% above at -50 dBm (20 min of wall time for
    the reltol 1e-6 run at -43 dBm, other runs beside it); reltol 1e-4 lay
-   2.9% high. The -50 dBm swing is not 1/5 of the -43 dBm one: at -50 dBm the detector works in its square
+   2.9% high. Later, with lofter_front extracted and the whole CI run close to its 30-minute budget, the burst
+   deck at tt -43 dBm was run at reltol 3e-5 (scratch copy, `signoff sim signoff/lofter.toml burst --corner
+   tt --at prf_dbm=-43`, 2026-12-25): det_swing_mv 13.395 against 13.394 at 1e-5 (a run of the same hour), the
+   same bits and count, in 12.9 min against 18.0 min of wall time with other runs beside each. Since then the
+   burst benches (burst, burst_bbsel) run at reltol 3e-5; sens and the model bench stay at 1e-5. The -50 dBm swing is not 1/5 of the -43 dBm one: at -50 dBm the detector works in its square
    law, at -43 dBm already above it (I0 grows faster than the square for a gate swing over 2 n U_T).
 7. **Sensitivity margin at -43 dBm about 0.4 dB (design review L2): re-balance of the front end.** Options
    tried, each a scratch run of the whole receiver without logic (a 4 us tone at -43 dBm after start-up,
