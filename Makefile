@@ -44,12 +44,19 @@ demo: rtl layout
 
 # test: what CI runs. The measurement tests, then signoff on every configuration in signoff/ (whole), each
 # row's margin from its results table (scripts/margins.py), then the pending list. The verdict of signoff
-# is the result; the pending list is printed whatever it was.
+# is the result; the pending list is printed whatever it was. The configurations run side by side, each
+# into its own log (build/signoff/NAME.log, printed once all have ended), so that the listed cases' long
+# runs start with the receiver's first ones rather than after its last.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: rtl layout
 	$(PYTHON) tests/run.py
-	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; done; \
+	@mkdir -p build/signoff; status=0; pids=""; \
+	  for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	    ( $(SIGNOFF) run $$c > build/signoff/$$n.log 2>&1; echo $$? > build/signoff/$$n.rc ) & pids="$$pids $$!"; done; \
+	  wait $$pids; \
+	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff/$$n.log; \
+	    [ "$$(cat build/signoff/$$n.rc 2>/dev/null)" = 0 ] || status=1; done; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== margins, $$n (scripts/margins.py)"; \
 	    $(PYTHON) scripts/margins.py build/signoff/$$n/spec/table.md || status=1; done; \
 	  echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -93,12 +100,13 @@ flow:
 # datasheet: the datasheet's curves (docs/ds_*.png, committed) from a whole run's tables (DATASHEET_RUN, the
 # folder of `signoff run signoff/lofter.toml`), by scripts/datasheet_plots.py in a virtual environment of
 # its own with matplotlib; then its electrical table, written between the markers of docs/datasheet.md by
-# scripts/datasheet_table.py (plain Python) from that folder and lofter_front's own (DATASHEET_FRONT_RUN).
+# scripts/datasheet_table.py (plain Python) from that folder and the other configurations' (DATASHEET_FRONT_RUN:
+# lofter_front's own and the listed cases').
 # DATASHEET_RUN_NAME names the run in the datasheet, e.g.
 #   make datasheet DATASHEET_RUN_NAME="whole CI run of commit abc1234 on 2026-12-25"
 DATASHEET_VENV      := build/venv-datasheet
 DATASHEET_RUN       ?= build/signoff/lofter
-DATASHEET_FRONT_RUN ?= build/signoff/lofter-front
+DATASHEET_FRONT_RUN ?= build/signoff/lofter-front build/signoff/lofter-cases
 DATASHEET_OUT       ?= docs
 DATASHEET_DOC       ?= docs/datasheet.md
 DATASHEET_RUN_NAME  ?=

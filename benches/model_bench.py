@@ -21,9 +21,11 @@ run by ngspice in batch behind that header and netlist (one thread each); no res
                            out - ref at its rising and falling wake edges (benches/post_cmp_hyst.py).
 2. The model (model/lofter_rx_model.sv, through model/lofter_rx_model_tb.sv in Icarus) with those parameters:
    model_static_threshold_dbm  on a slow ramp (STATIC_DB_PER_US) from well below: the level at wake's first edge.
-3. benches/model_rx.sp: the receiver on a ramp of RAMP_DB_PER_US from RAMP_BELOW_DB below the model's static
-   threshold, stopped at wake's first rising edge: rx_threshold_dbm. The model on the same ramp:
-   model_threshold_dbm. threshold_error_db = |model_threshold_dbm - rx_threshold_dbm| (row model_threshold).
+3. benches/model_rx.sp, beside the block runs: the receiver on a ramp of RAMP_DB_PER_US, stopped at wake's first
+   rising edge: rx_threshold_dbm. The deck's controller starts the ramp RAMP_BELOW_DB under a guess from the
+   run's own idle X (GUESS_DBM, GUESS_X_MV); the ramp's start is read back from the table, and the model runs
+   on the same ramp: model_threshold_dbm. threshold_error_db = |model_threshold_dbm - rx_threshold_dbm| (row
+   model_threshold).
 4. The model with noise EN_NOISE (seed 1): NBITS bits of a fixed pattern at -43 dBm, wake sampled 8 us into
    each bit: bit_errors (row model_ber, a stretch).
 
@@ -69,7 +71,13 @@ STATIC_DB_PER_US = 0.01
 STATIC_BELOW_DB = 3.0
 RAMP_T0 = 20e-6
 RAMP_DB_PER_US = 0.5
-RAMP_BELOW_DB = 1.5
+RAMP_BELOW_DB = 2.0
+RAMP_LEAD_US = 1.5       # an edge sooner than this after the ramp's start: it started at or above the threshold
+# The ramp's place (model_rx.sp's controller): the model's static threshold at tt (-44.40 dBm) with the X0 of
+# that run (9.569 mV), moved by 10 log10(X / 9.569 mV) for the run's own idle X. Only the ramp's start comes
+# from it; a guess more than RAMP_BELOW_DB high, or RAMP_SPAN_DB - RAMP_BELOW_DB low, fails the bench.
+GUESS_DBM = -44.40
+GUESS_X_MV = 9.569
 RAMP_SPAN_DB = 5.0       # the run ends RAMP_SPAN_DB / RAMP_DB_PER_US after the ramp starts
 
 # The bit run.
@@ -324,8 +332,22 @@ def input_noise_density(v_rms, gain, fp):
     return v_rms / (gain * math.sqrt(math.pi * fp / 2))
 
 
-def ramp_threshold(t, cols, t0):
-    """pdb (dBm) at wake's first rising edge (half the final supply) after t0, with wake low before t0."""
+def ramp_start(t, pdb, t0, db_per_us):
+    """The ramp's level at t0 (dBm), from the table's first point after t0; the ramp must rise at db_per_us."""
+    pts = [(ti, p) for ti, p in zip(t, pdb) if ti > t0 + 0.05e-6]
+    if len(pts) < 2:
+        raise MeasureError("the table ends before the ramp")
+    (ta, pa), (tb, pb) = pts[0], pts[-1]
+    if tb - ta > 0.1e-6:
+        slope = (pb - pa) / ((tb - ta) * 1e6)
+        if abs(slope - db_per_us) > 0.01 * db_per_us:
+            raise MeasureError(f"the ramp rises at {slope:.4g} dB/us, not {db_per_us:g}")
+    return pa - db_per_us * (ta - t0) * 1e6
+
+
+def ramp_threshold(t, cols, t0, lead=RAMP_LEAD_US * 1e-6):
+    """pdb (dBm) at wake's first rising edge (half the final supply) after t0, with wake low before t0 and the
+    edge at least lead after t0 (else the ramp started at or above the threshold)."""
     half = cols["vdd"][-1] / 2
     if cols["vdd"][-1] < VDD_MIN:
         raise MeasureError(f"the supply is {cols['vdd'][-1]:.3g} V at the run's end")
@@ -336,6 +358,8 @@ def ramp_threshold(t, cols, t0):
     if k0 is None:
         raise MeasureError("the table ends before the ramp")
     te = crossing(t[k0:], cols["wake"][k0:], half)
+    if te < t0 + lead:
+        raise MeasureError(f"wake rises {(te - t0) * 1e6:.2f} us into the ramp: it started at or above the threshold")
     ke = next(i for i in range(k0, len(t)) if t[i] >= te)
     return cols["pdb"][ke - 1] + (cols["pdb"][ke] - cols["pdb"][ke - 1]) * (te - t[ke - 1]) / (t[ke] - t[ke - 1])
 
@@ -418,7 +442,12 @@ def pdb_pwl(levels=LEVELS_DBM, idle_end=IDLE_END, level_t=LEVEL_T, edge=20e-9):
 def bench(folder, header, netlist, temp_c):
     ut = K_B * (temp_c + 273.15) / Q_E
     stop_front = IDLE_END + len(LEVELS_DBM) * LEVEL_T
+    t_stop = RAMP_T0 + RAMP_SPAN_DB / RAMP_DB_PER_US * 1e-6
     run_decks(folder, [
+        ("model_rx", compose(read_deck("model_rx.sp"), BENCHES, header, netlist, {
+            "RAMP_T0_US": f"{RAMP_T0 * 1e6:g}", "RAMP_DB_PER_US": f"{RAMP_DB_PER_US:g}",
+            "GUESS_DBM": f"{GUESS_DBM:g}", "GUESS_X_MV": f"{GUESS_X_MV:g}", "RAMP_BELOW_DB": f"{RAMP_BELOW_DB:g}",
+            "TSTOP_US": f"{t_stop * 1e6:g}u"}), ["model_rx_raw.txt"]),
         ("model_front", compose(read_deck("model_front.sp"), BENCHES, header, netlist,
                                 {"PDB_PWL": pdb_pwl(), "TSTOP_US": f"{stop_front * 1e6:.6g}u"}),
          ["model_front_raw.txt"]),
@@ -458,13 +487,9 @@ def bench(folder, header, netlist, temp_c):
                                                     STOP_US=5.0 + 20.0 / STATIC_DB_PER_US))
     static_dbm = static["threshold_dbm"]
 
-    p0 = static_dbm - RAMP_BELOW_DB
-    t_stop = RAMP_T0 + RAMP_SPAN_DB / RAMP_DB_PER_US * 1e-6
-    run_decks(folder, [("model_rx", compose(read_deck("model_rx.sp"), BENCHES, header, netlist, {
-        "RAMP_T0_US": f"{RAMP_T0 * 1e6:g}", "RAMP_P0_DBM": f"{p0:.4f}", "RAMP_DB_PER_US": f"{RAMP_DB_PER_US:g}",
-        "TSTOP_US": f"{t_stop * 1e6:g}u"}), ["model_rx_raw.txt"])])
     rt, rc = read_table(os.path.join(folder, "model_rx_raw.txt"), ["vdd", "wake", "pdb", "dd"])
     rx_dbm = ramp_threshold(rt, rc, RAMP_T0)
+    p0 = ramp_start(rt, rc["pdb"], RAMP_T0, RAMP_DB_PER_US)
     ramp = run_model(folder, "model_ramp", dict(params, MODE=0, T0_US=5.0, P0_DBM=p0,
                                                 SLOPE_DB_PER_US=RAMP_DB_PER_US,
                                                 STOP_US=5.0 + RAMP_SPAN_DB / RAMP_DB_PER_US))
@@ -493,7 +518,8 @@ def report(r):
                  f"{law['rms_other'] * 1e3:.3g} mV")
     lines.append(f"#   baseband noise at out - ref over 1 kHz to 10 MHz: {r['v_rms'] * 1e3:.4g} mV rms (.noise); "
                  "its white input equivalent en_nv_rthz is an estimate")
-    lines.append(f"#   ramps: {RAMP_DB_PER_US:g} dB/us from {r['p0']:.3f} dBm, transistors and model alike")
+    lines.append(f"#   ramps: {RAMP_DB_PER_US:g} dB/us from {r['p0']:.3f} dBm (the deck's controller), transistors "
+                 "and model alike")
     lines.append("# model_* and the last two figures are the model's; rx_threshold_dbm is the transistors'")
     figs = [("g", r["front"]["g"]), ("x0_mv", r["front"]["x0"] * 1e3),
             ("det_lni0", law["det_lni0"], "{:d}"), ("det_n_slope", law["n"]), ("det_k_per_v", law["k"]),

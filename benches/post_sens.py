@@ -9,7 +9,8 @@ swing_over_trip  swing_mv / trip_mv
 margin_db        -43 dBm less threshold_dbm
 Refuses (exits non-zero, no figure) on a missing or garbled table, a supply under 1 V at the end, wake high
 before the ramp starts, no rising edge on the ramp or one within its first 1.5 us (the ramp then started at or
-above the threshold), the tone's level in the table not -43 dBm, or a swing or trip that is not positive.
+above the threshold), a table that ends within the trip's 0.1 us window after that edge (the deck stops the run
+0.5 us after it), the tone's level in the table not -43 dBm, or a swing or trip that is not positive.
 """
 import os
 import sys
@@ -32,8 +33,6 @@ def measure(times, c):
     vdd = value_at(times, c["vdd"], times[-1])
     if vdd < 1.0:
         raise MeasureError(f"vdd is {vdd:.3g} V at the end of the run")
-    if times[-1] < RAMP[1]:
-        raise MeasureError("the run ends before the ramp does")
     level = mean_between(times, c["pdb"], *TONE)
     if abs(level - TONE_DBM) > 0.01:
         raise MeasureError(f"the tone is at {level:.3g} dBm, not {TONE_DBM:g}")
@@ -45,6 +44,8 @@ def measure(times, c):
     if not ups:
         raise MeasureError("wake never rises on the ramp")
     t = ups[0]
+    if times[-1] < t + TRIP_HALF:
+        raise MeasureError("the run ends within the trip's window after wake's edge")
     if t < RAMP[0] + RAMP_SETTLE:
         raise MeasureError(f"wake rises {(t - RAMP[0]) * 1e6:.2f} us into the ramp: it started at or above the threshold")
     trip = mean_between(times, c["dd"], t - TRIP_HALF, t + TRIP_HALF) - idle

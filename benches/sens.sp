@@ -12,7 +12,8 @@ sens: sensitivity margin at typical: the detector swing at -43 dBm over the meas
 *                 baseband lags the detector by about its 0.9 us pole, so both read high by about 0.15 dB and
 *                 0.3 mV: the margins printed are the smaller ones.
 * swing_over_trip = swing_mv / trip_mv (the own row holds it at 1.26, 1 dB); margin_db = -43 dBm less the
-* threshold in input dBm. The rectified carrier needs the converged solver: reltol 1e-5, as the burst bench.
+* threshold in input dBm. The rectified carrier needs the converged solver: reltol 3e-5, as the burst bench
+* (design notes, front end item 6 and model item 4).
 .include ../cells/lofter_rx.spice
 .include board.inc
 .param fc=433.92e6 r0=50
@@ -42,9 +43,14 @@ Ratest atest 0 10meg
 Catest atest 0 10p
 Rwake wake 0 1meg
 Cwake wake 0 10p
-.options reltol=1e-5
-.save v(wake) v(vdd) v(pdb) v(xdut.det_out) v(xdut.rep_out)
+* The run stops 0.5 us after wake's first rising edge on the ramp (past the trip's 0.1 us window): fl charges at
+* 1 V/us while wake is high on the ramp (bench part).
+Bfl 0 fl i=(time > 32u && v(wake) > 0.5*{vdd}) ? 1u : 0
+Cfl fl 0 1p
+.options reltol=3e-5
+.save v(wake) v(vdd) v(pdb) v(xdut.det_out) v(xdut.rep_out) v(fl)
 .control
+stop when v(fl) > 0.5
 tran 10n 53u
 let dd = v(xdut.det_out) - v(xdut.rep_out)
 linearize v(vdd) v(wake) v(pdb) dd

@@ -19,6 +19,7 @@ schematic), so the view is known from the run's name, never from that column:
                 block on its schematic                                             -> "extracted core"
   lofter-front  lofter_front alone, extracted (its bench biases it with the lofter_bias schematic)
                                                                                    -> "extracted core"
+  lofter-cases  the design review's listed cases on the receiver as in lofter      -> "extracted core"
 A row's bench overrides that: the model bench's figures are the model's ("model"; threshold_error_db compares
 the model with the transistors: "model against extracted core"), the logic bench's are "logic simulation",
 the flow's "stock flow". Another run name fails: its views are not known.
@@ -56,6 +57,9 @@ RUNS = {
                "extracted core: lofter_front on its extracted netlist (capacitance only), lofter_bias, lofter_bb, "
                "lofter_cmp, lofter_mux and the kit buffers on their schematics, the test logic in Icarus through "
                "d_cosim where the bench holds it"),
+    "lofter-cases": ("extracted core", "Listed cases, `signoff run signoff/lofter-cases.toml`",
+                     "extracted core: the receiver as in signoff/lofter.toml, lofter_front extracted, the other "
+                     "blocks on their schematics, the test logic in Icarus through d_cosim"),
     "lofter-front": ("extracted core", "lofter_front alone, `signoff run signoff/lofter-front.toml`",
                      "extracted core: lofter_front on its extracted netlist (capacitance only), biased by the "
                      "lofter_bias schematic that its bench includes"),

@@ -193,6 +193,20 @@ class Ramp(unittest.TestCase):
         with self.assertRaises(MeasureError):
             mb.ramp_threshold(t, c, 20e-6)
 
+    def test_edge_at_the_ramps_start_fails(self):
+        # 1 us in: the ramp started at or above the threshold
+        t, c = self.table(21.0)
+        with self.assertRaises(MeasureError):
+            mb.ramp_threshold(t, c, 20e-6)
+
+    def test_ramp_start(self):
+        t, c = self.table(26.0)
+        self.assertAlmostEqual(mb.ramp_start(t, c["pdb"], 20e-6, 0.5), -46.0, delta=1e-6)
+        with self.assertRaises(MeasureError):
+            mb.ramp_start(t, c["pdb"], 20e-6, 1.0)
+        with self.assertRaises(MeasureError):
+            mb.ramp_start(t[:1500], c["pdb"][:1500], 20e-6, 0.5)
+
 
 class Decks(unittest.TestCase):
     def test_compose(self):

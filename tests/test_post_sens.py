@@ -27,8 +27,9 @@ def pdb_at(t, start=-46.0):
 
 
 def write_case(folder, swing=14e-3, trip=10.4e-3, sign=1, wake_early=False, never=False, garble=False,
-               start=-46.0, ripple=0.0):
+               start=-46.0, ripple=0.0, stop_after=None):
     """A square-law detector: dd - idle = swing 10^((P + 43) / 10); wake is high while that reaches trip."""
+    edge = None
     with open(os.path.join(folder, "sens.txt"), "w") as f:
         for k in range(0, 5301):
             t = k * 10e-9
@@ -39,6 +40,10 @@ def write_case(folder, swing=14e-3, trip=10.4e-3, sign=1, wake_early=False, neve
             high = (rel >= trip and not never) or (wake_early and 31e-6 <= t <= 33e-6)
             wake = 1.8 if high else 0.0
             f.write(f" {t:.8e} 1.8 {t:.8e} {wake} {t:.8e} {p:.6f} {t:.8e} {dd:.8e}\n")
+            if stop_after is not None and high and t > 32e-6:
+                edge = t if edge is None else edge
+                if t >= edge + stop_after:
+                    break
         if garble:
             f.write(" 5.4e-05 1.8 5.4e-05 x 5.4e-05 0 5.4e-05 0\n")
 
@@ -99,6 +104,21 @@ class PostSens(unittest.TestCase):
     def test_a_ramp_that_starts_above_the_threshold_is_refused(self):
         with tempfile.TemporaryDirectory() as d:
             write_case(d, start=-44.0)
+            with self.assertRaises(MeasureError):
+                self.run_main(d)
+
+    def test_run_stopped_after_the_edge_gives_the_same_answer(self):
+        # the deck stops the run 0.5 us after wake's edge on the ramp
+        with tempfile.TemporaryDirectory() as d:
+            write_case(d)
+            full = self.run_main(d)
+            write_case(d, stop_after=0.5e-6)
+            stopped = self.run_main(d)
+        self.assertEqual(full, stopped)
+
+    def test_run_stopped_inside_the_trip_window_is_refused(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_case(d, stop_after=0.05e-6)
             with self.assertRaises(MeasureError):
                 self.run_main(d)
 

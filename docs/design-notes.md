@@ -68,7 +68,11 @@ configuration say so.
    deck at tt -43 dBm was run at reltol 3e-5 (scratch copy, `signoff sim signoff/lofter.toml burst --corner
    tt --at prf_dbm=-43`, 2026-12-25): det_swing_mv 13.395 against 13.394 at 1e-5 (a run of the same hour), the
    same bits and count, in 12.9 min against 18.0 min of wall time with other runs beside each. Since then the
-   burst benches (burst, burst_bbsel) run at reltol 3e-5; sens and the model bench stay at 1e-5. The -50 dBm swing is not 1/5 of the -43 dBm one: at -50 dBm the detector works in its square
+   burst benches (burst, burst_bbsel) run at reltol 3e-5, and so does sens, which also stops 0.5 us after
+   wake's edge on its ramp (`signoff sim signoff/lofter.toml sens --corner tt`, 2026-12-25: swing 13.163
+   against 13.174 mV, trip 10.303 against 10.369 mV (0.6%), threshold -44.19 against -44.14 dBm,
+   swing_over_trip 1.2775 against 1.2705, in 265 s against 624 s in the whole CI run of 5a0890e). The model
+   bench stays at 1e-5 (model item 4). The -50 dBm swing is not 1/5 of the -43 dBm one: at -50 dBm the detector works in its square
    law, at -43 dBm already above it (I0 grows faster than the square for a gate swing over 2 n U_T).
 7. **Sensitivity margin at -43 dBm about 0.4 dB (design review L2): re-balance of the front end.** Options
    tried, each a scratch run of the whole receiver without logic (a 4 us tone at -43 dBm after start-up,
@@ -424,7 +428,13 @@ flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed toge
    the .ac 75.9 at balance), which makes the static threshold exact on the DC transfer.
 3. Threshold on the same ramp (0.5 dB/us from 1.5 dB below the model's static threshold; each run stops at
    wake's first edge): model -43.96 dBm, transistors -43.65 dBm, threshold_error_db 0.31 (row
-   model_threshold, at most 2). The model's static threshold is -44.40 dBm; on the ramp both read high by
+   model_threshold, at most 2). That order (block runs, the model, then the transistors' ramp) made the bench
+   last 224 s in the whole CI run of 5a0890e, and its fault run as long again at the end of CI. The ramp now
+   runs beside the block runs, placed by a controller in the deck from its own idle X (2 dB under -44.40 dBm
+   + 10 log10(X / 9.569 mV), the tt figures of the run above; the ramp's start is read back from the table
+   for the model): 142 s, and at tt model -43.98 dBm, transistors -43.67 dBm, threshold_error_db 0.31
+   (`signoff sim signoff/lofter.toml model --corner tt`, 2026-12-25); on the fault copy of item 7 the guess
+   moved the ramp with X0 and the bench ran in 144 s. The model's static threshold is -44.40 dBm; on the ramp both read high by
    the baseband's lag, the transistors 0.3 dB more: the detector's output creeps for about 1 us after a step
    (in an exploratory front run at -43 dBm, det_out - rep_out went from -9.57 mV idle to 3.28 mV at 0.5 us,
    3.52 mV at 1 us and 3.59 mV at 2 us), which the model, stepping a settled detector, leaves out. The sens bench's threshold (-44.14 dBm at 0.15 dB/us) lies between.
@@ -444,9 +454,10 @@ flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed toge
 7. Planted fault det_bias_half (the detector bias source Mpdet at W 4 in place of W 8): on a patched copy
    (`signoff sim signoff/lofter.toml model --corner tt`, 2026-12-25) X0 goes to -15.52 mV, the model's static
    threshold to -42.29 dBm, and own row model_wake_level (at most -43 dBm) fails by value; the model still
-   follows the transistors (-41.87 against -41.71 dBm, 0.16 dB) and its bit run loses all 502 ones.
-8. Wall time of the bench at tt: 4.1 min with the block runs side by side (front 107 s, then the ramp 127 s,
-   the model runs 10 s), other runs beside it.
+   follows the transistors (-41.88 against -41.73 dBm, 0.15 dB) and its bit run loses all 502 ones. Caught in
+   the whole CI run of 5a0890e.
+8. Wall time of the bench at tt: 142 s with its four ngspice runs side by side (the transistors' ramp the
+   longest, then the model runs, 10 s), other runs beside it.
 
 ## Layout (lofter_front)
 
@@ -572,6 +583,15 @@ um2, signoff's lofter_front.area_um2; the first placement was 304.0 x 109.6 um, 
    mV at ss_cold).
 
 ## Speed (wall time of one run at one corner, this machine, other runs beside it)
+
+Whole CI run of 5a0890e on a clean clone (`.ci/run`, 8 cores): 2,215 s (36.9 min), over the 30-minute budget:
+the spec stage of lofter.toml 1,917 s, its faults 214 s. signoff starts a configuration's runs in the order
+of its rows, locked rows first: the six bursts (reltol 3e-5, 611 to 940 s each) and the 84 quiet runs went
+first; sens (625 s) and the model bench (224 s) started 935 s in, and the listed case burst_bbsel (789 s),
+whose rows come last, 1,127 s in; the model bench's fault run came after the stage.
+Changes: the listed case moved to a configuration of its own (signoff/lofter-cases.toml) that `make test`
+starts beside the others; sens at reltol 3e-5 and stopped after its edge (265 s); the model bench's ramp beside
+its block runs (142 s, model item 3).
 
 Whole CI run of 31a9256 on a clean clone (`.ci/run`, 8 cores, lofter_front extracted): 1,792 s (29.9 min) in
 all; lofter-front.toml about 1 min; the spec stage of lofter.toml 1,717 s. One run each, from its deck's
