@@ -32,8 +32,7 @@ cpad_tsi tsi 0 1p
 * Solver: the carrier is rectified by an exponential, so the detector's DC output depends on how tightly each
 * RF time point is solved. The test logic's XSPICE devices make ngspice lower trtol from 7 to 1 unless xtrtol
 * holds it; with trtol 1 the rectified carrier read 48% high at reltol 1e-4. With trtol held at 7, reltol 1e-5
-* gives the detector figure 1.1% (-43 dBm) and 0.4% (-50 dBm) above reltol 1e-6 on this deck, logic included,
-* tt, and reltol 3e-5 the same within 0.05% (convergence runs in the design notes, front end item 6: 20.159
-* against 20.163 mV on the schematic; 13.395 against 13.394 mV with lofter_front extracted); reltol 1e-4 read
-* 2.9% high. 3e-5 is used: it runs in about 70% of the time of 1e-5.
-.options reltol=3e-5 xtrtol=7
+* gives the detector figure 1.1% (-43 dBm), 0.4% (-50 dBm) and 1.4% (-40 dBm, lofter_front extracted) above
+* reltol 1e-6 on this deck, logic included, tt (convergence runs in the design notes, front end item 6).
+* reltol 3e-5 matched 1e-5 at -43 dBm but read 5.0% above 1e-6 at -40 dBm, and 1e-4 read 2.9% high at -43.
+.options reltol=1e-5 xtrtol=7

@@ -44,9 +44,10 @@ Catest atest 0 10p
 Rwake wake 0 1meg
 Cwake wake 0 10p
 * The run stops 0.5 us after wake's first rising edge on the ramp (past the trip's 0.1 us window): fl charges at
-* 1 V/us while wake is high on the ramp (bench part).
+* 1 V/us while wake is high on the ramp (bench part); 1 Gohm gives it a DC path (a 1 ms time constant).
 Bfl 0 fl i=(time > 32u && v(wake) > 0.5*{vdd}) ? 1u : 0
 Cfl fl 0 1p
+Rfl fl 0 1g
 .options reltol=3e-5
 .save v(wake) v(vdd) v(pdb) v(xdut.det_out) v(xdut.rep_out) v(fl)
 .control

@@ -63,17 +63,23 @@ configuration say so.
    | | reltol 1e-6, xtrtol 7 | 19.951 | 4.262 |
 
    The chosen setting lies 1.1% above reltol 1e-6 at -43 dBm and 0.4% above at -50 dBm (20 min of wall time for
-   the reltol 1e-6 run at -43 dBm, other runs beside it); reltol 1e-4 lay
-   2.9% high. Later, with lofter_front extracted and the whole CI run close to its 30-minute budget, the burst
-   deck at tt -43 dBm was run at reltol 3e-5 (scratch copy, `signoff sim signoff/lofter.toml burst --corner
-   tt --at prf_dbm=-43`, 2026-12-25): det_swing_mv 13.395 against 13.394 at 1e-5 (a run of the same hour), the
-   same bits and count, in 12.9 min against 18.0 min of wall time with other runs beside each. Since then the
-   burst benches (burst, burst_bbsel) run at reltol 3e-5, and so does sens, which also stops 0.5 us after
-   wake's edge on its ramp (`signoff sim signoff/lofter.toml sens --corner tt`, 2026-12-25: swing 13.163
-   against 13.174 mV, trip 10.303 against 10.369 mV (0.6%), threshold -44.19 against -44.14 dBm,
-   swing_over_trip 1.2775 against 1.2705, in 265 s against 624 s in the whole CI run of 5a0890e). The model
-   bench stays at 1e-5 (model item 4). The -50 dBm swing is not 1/5 of the -43 dBm one: at -50 dBm the detector works in its square
-   law, at -43 dBm already above it (I0 grows faster than the square for a gate swing over 2 n U_T).
+   the reltol 1e-6 run at -43 dBm, other runs beside it); reltol 1e-4 lay 2.9% high. The -50 dBm swing is not
+   1/5 of the -43 dBm one: at -50 dBm the detector works in its square law, at -43 dBm already above it (I0
+   grows faster than the square for a gate swing over 2 n U_T).
+
+   Later, with lofter_front extracted and the whole CI run over its 30-minute budget (speed), reltol 3e-5 was
+   tried. The burst deck at tt -43 dBm (scratch copy, `signoff sim signoff/lofter.toml burst --corner tt --at
+   prf_dbm=-43`, 2026-12-25) gave det_swing_mv 13.395 against 13.394 at 1e-5, the same bits and count, in 12.9
+   against 18.0 min. The whole CI runs of 5a0890e and 421e7e0 then ran the bursts at 3e-5, and their -40 dBm
+   swings read 3.6 to 4.6% above the 1e-5 figures of the run of 31a9256 (tt 26.260 against 25.35 mV, ss_cold
+   25.220 against 24.10). The same deck at tt -40 dBm (scratch copies, same command with --at prf_dbm=-40):
+   25.346 mV at 1e-5 and 25.001 at 1e-6 (34.8 min of wall time), so 3e-5 lies 5.0% above the tightest,
+   outside the 2% that the tool notes allow, where 1e-5 lies 1.4% above. The burst benches went back to reltol
+   1e-5 (burst_body.inc). sens runs at reltol 3e-5 and stops 0.5 us after wake's edge on its ramp (`signoff
+   sim signoff/lofter.toml sens --corner tt`, 2026-12-25, against the whole CI run of 5a0890e at 1e-5: swing
+   13.163 against 13.174 mV, trip 10.337 against 10.369 mV, threshold -44.19 against -44.14 dBm,
+   swing_over_trip 1.2734 against 1.2705; 265 s against 624 s); its tone and ramp lie at -43 to -44 dBm, where
+   3e-5 matched 1e-5. The model bench stays at 1e-5 (model item 4).
 7. **Sensitivity margin at -43 dBm about 0.4 dB (design review L2): re-balance of the front end.** Options
    tried, each a scratch run of the whole receiver without logic (a 4 us tone at -43 dBm after start-up,
    reltol 1e-4, tt, with the schematic's wire estimates of the time: 12 fF on cg_out, 3 fF on each gate), the
