@@ -2,7 +2,7 @@
 * Needs before it: the receiver (../cells/lofter_rx.spice), the board (board.inc), the test logic
 * (lofter_logic.inc), the tester's drive of the test port (a generated tester_*.inc) and .param tb b0 b1 b2 b3
 * (burst start and bits). Holds the input level, the generator, the supply, the receiver and its test logic with
-* their tester loads, and the solver options; each deck adds its own .save and .control.
+* their tester loads; each deck adds its own solver options, .save and .control.
 * Available power at the port in dBm: {prf_dbm}, set for each row (-43 typical, -40 every corner, -50 stretch).
 * EMF amplitude for the available power P into 50 ohm: V = 2 sqrt(2 R0 P) (the port voltage, matched, is half).
 .param pdbm={prf_dbm}
@@ -29,10 +29,4 @@ cpad_tclk tclk 0 1p
 cpad_tcs_n tcs_n 0 1p
 cpad_tsi tsi 0 1p
 
-* Solver: the carrier is rectified by an exponential, so the detector's DC output depends on how tightly each
-* RF time point is solved. The test logic's XSPICE devices make ngspice lower trtol from 7 to 1 unless xtrtol
-* holds it; with trtol 1 the rectified carrier read 48% high at reltol 1e-4. With trtol held at 7, reltol 1e-5
-* gives the detector figure 1.1% (-43 dBm), 0.4% (-50 dBm) and 1.4% (-40 dBm, lofter_front extracted) above
-* reltol 1e-6 on this deck, logic included, tt (convergence runs in the design notes, front end item 6).
-* reltol 3e-5 matched 1e-5 at -43 dBm but read 5.0% above 1e-6 at -40 dBm, and 1e-4 read 2.9% high at -43.
-.options reltol=1e-5 xtrtol=7
+* Solver: each deck sets its own options (burst.sp, burst_bbsel.sp), for the levels that it runs.

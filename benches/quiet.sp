@@ -75,8 +75,15 @@ cpad_tclk tclk 0 1p
 cpad_tcs_n tcs_n 0 1p
 cpad_tsi tsi 0 1p
 
-.save v(wake) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(xdut.vgd) v(atest) v(mux_en) v(h3) v(gl)
+* The run stops 0.5 us after wake's first rising edge on the force ramp, the last instant that the figures
+* read: fl charges at 1 V/us while wake is high on the ramp (bench part); 1 Gohm gives it a DC path. With no
+* edge the run goes on to 460 us (the ramp's end) and the post script refuses it.
+Bfl 0 fl i=(time > tramp && v(wake) > 0.5*{vdd}) ? 1u : 0
+Cfl fl 0 1p
+Rfl fl 0 1g
+.save v(wake) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(xdut.vgd) v(atest) v(mux_en) v(h3) v(gl) v(fl)
 .control
+stop when v(fl) > 0.5
 tran 20n 460u
 let dd = v(xdut.det_out) - v(xdut.rep_out)
 linearize v(vdd) v(wake) v(mux_en) dd v(atest) v(xdut.vgd)

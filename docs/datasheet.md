@@ -236,8 +236,13 @@ channels; the absolute level of one channel carries the follower's Vsg. After mu
 up over 25 to 60 us and each switch turns on over about 11 us (det_out's and rep_out's input switches 25 to
 40 us). The mux_read bench reads 140 us after mux_en rises and 70 us after each change of mux_sel; the quiet
 bench forces 15 us after its write frame. Counting frames write mux_en = 0 (the production condition): the
-mux's 10 pF pad load then stays off the baseband. The counted burst with bb out selected has not been run
-(section 11).
+mux's 10 pF pad load then stays off the baseband. The design review's listed case counts the -43 dBm burst
+with bb out selected on atest (rows burst_bb_out_selected and burst_bb_out_selected_count, signoff/lofter-cases.toml,
+in the table): the mux's follower keeps the pad off bb out, and the bits and the count come out as with the mux
+off. In a single run of that bench at tt (`signoff sim signoff/lofter.toml burst_bbsel --corner tt` on a scratch
+copy, 2026-12-25, extracted core) wake rose 1.666 us into the burst against 1.648 us with the mux off, where
+the pad on bb out had delayed it by about 5 us before the follower. The follower powers up 25 to 60 us after
+mux_en rises, so the case writes the mux at 20 us and sends the burst at 100 us.
 
 Frames used by the benches: `0x4008` (count, mux off) and `0x8000` (read) around a burst; `0x4007` (mux on,
 force vgd) for the production threshold test.
@@ -374,18 +379,9 @@ signoff/pending, with its reason):
   separated by a run. Every other crossing run met its rows. The crossings ran once each, nominal, and the
   burst at only two of them (Lofter design notes, front end, item 11; bias, item 14; baseband, items 16 and
   17).
-- **Counted burst with bb out selected** (listed case of the design review, R3): not built, so the claim that
-  the 10 pF pad stays off the baseband while counting rests on the counting frames writing mux_en = 0.
-
 Met with little room in that run: the own row sensitivity_margin, 1.2705 against 1.26 (1 dB) at tt, 0.8%; the
 extracted wiring takes about a third of the schematic's detector swing (Lofter design notes, layout, items 5 to
 7).
-
-Not in the run of 31a9256, built since (the generated table of the final whole run gives each row's status):
-the real-number model and its rows model_threshold, model_ber and model_wake_level (the figures of section 9
-are from the single model-bench run named there), the test logic's self-checking bench and reset test (rows
-logic_bench, logic_reset), the stock flow (rows flow_routed, flow_setup, flow_hold), and the planted faults of
-the model and the logic.
 
 Not verified by construction of the checks:
 

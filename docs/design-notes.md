@@ -599,6 +599,15 @@ Changes: the listed case moved to a configuration of its own (signoff/lofter-cas
 starts beside the others; sens at reltol 3e-5 and stopped after its edge (265 s); the model bench's ramp beside
 its block runs (142 s, model item 3).
 
+Whole CI run of 421e7e0 (the listed case beside the others, bursts at 3e-5): 1,538 s (25.6 min). The bursts
+went back to reltol 1e-5 (front end, item 6), and the whole CI run of a4f0cd6 took 1,819 s (30.3 min): the
+ss_cold burst at -40 dBm ran 1,613 s from the stage's start with nine runs on eight cores (the receiver's
+eight and the listed case), sens ended 33 s after it, and the faults took 150 s. The quiet runs held every
+other run back until 1,344 s in. Changes: the listed case at reltol 3e-5 (its -43 dBm, where 3e-5 matched
+1e-5; it ends sooner and leaves the bursts their cores), and quiet stops 0.5 us after its wake edge on the
+force ramp (the last instant it reads; `signoff sim signoff/lofter.toml quiet --corner tt --samples 0`: every
+figure the same to its printed digits as in the whole CI run of 421e7e0).
+
 Whole CI run of 31a9256 on a clean clone (`.ci/run`, 8 cores, lofter_front extracted): 1,792 s (29.9 min) in
 all; lofter-front.toml about 1 min; the spec stage of lofter.toml 1,717 s. One run each, from its deck's
 start to its post script's end in that run:
