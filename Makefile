@@ -48,12 +48,16 @@ demo: rtl layout
 # into its own log (build/signoff/NAME.log, printed once all have ended), so that the listed cases' long
 # runs start with the receiver's first ones rather than after its last.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# lofter-front is short (about 2 min): at a lower priority it takes the cores that the receiver's long
+# bursts leave rather than slowing them.
+NICE_CONFIGS := lofter-front
 
 test: rtl layout
 	$(PYTHON) tests/run.py
 	@mkdir -p build/signoff; status=0; pids=""; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	    ( $(SIGNOFF) run $$c > build/signoff/$$n.log 2>&1; echo $$? > build/signoff/$$n.rc ) & pids="$$pids $$!"; done; \
+	    nice=""; case " $(NICE_CONFIGS) " in *" $$n "*) nice="nice -n 10";; esac; \
+	    ( $$nice $(SIGNOFF) run $$c > build/signoff/$$n.log 2>&1; echo $$? > build/signoff/$$n.rc ) & pids="$$pids $$!"; done; \
 	  wait $$pids; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff/$$n.log; \
 	    [ "$$(cat build/signoff/$$n.rc 2>/dev/null)" = 0 ] || status=1; done; \

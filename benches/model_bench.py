@@ -71,7 +71,7 @@ STATIC_DB_PER_US = 0.01
 STATIC_BELOW_DB = 3.0
 RAMP_T0 = 20e-6
 RAMP_DB_PER_US = 0.5
-RAMP_BELOW_DB = 2.0
+RAMP_BELOW_DB = 1.5
 RAMP_LEAD_US = 1.5       # an edge sooner than this after the ramp's start: it started at or above the threshold
 # The ramp's place (model_rx.sp's controller): the model's static threshold at tt (-44.40 dBm) with the X0 of
 # that run (9.569 mV), moved by 10 log10(X / 9.569 mV) for the run's own idle X. Only the ramp's start comes

@@ -102,13 +102,25 @@ the pending list only.
 
 Printed beside the rows by the same run (lofter_front extracted): detector swing det_out - rep_out in the
 burst 13.39 mV at -43 dBm, tt (1.40 X); at -40 dBm 25.35 (tt), 24.10 (ss_cold), 19.27 (ss_hot) and 23.51 mV
-(ff_hot); 2.78 mV at -50 dBm, tt. Bench sens at tt: swing 13.17 mV over a measured trip of 10.37 mV (1.2705)
-and the **wake threshold -44.14 dBm** of input power, 1.14 dB below the -43 dBm row. Wake threshold at tt
+(ff_hot); 2.78 mV at -50 dBm, tt. Bench sens at tt: swing 13.16 mV over a measured trip of 10.34 mV (1.2734)
+and the **wake threshold -44.19 dBm** of input power, 1.19 dB below the -43 dBm row. Wake threshold at tt
 9.994 mV detector-referred (15.56 mV at the detector gate); over the 40 mismatch samples: ss_cold mean
 10.31 mV, sigma 1.77 mV, 2.86 sigma above the 5.25 mV floor and 4.92 below 19 mV; ss_hot mean 10.40 mV,
 sigma 1.68 mV, 3.06 and 5.11 sigma. Supply step excursion 1.86 to 3.30 mV; bias_ok rises at 1.464 to
 1.496 V on a 200 us ramp; idle supply current 124.50 uA at tt. Common-gate stage f_-3dB 191.8 MHz at tt
 (161.2 to 214.1 MHz over the corners).
+
+Model bench at tt (labelled **model** where the figure is the model's): block parameters from its own runs
+(lofter_front extracted, the rest schematic) G 24.45, X0 -9.569 mV, detector ln I0 form with n 1.394 (0.13 mV
+rms over three levels, against 0.44 mV for the square law), baseband A 75.97 and pole 184.0 kHz, comparator
+trips +19.71 / -20.08 mV at out - ref, input noise 284 nV/sqrt(Hz) (an estimate: .noise folded into a white
+equivalent over 1 kHz to 10 MHz). **Model** static wake threshold -44.40 dBm; on one 0.5 dB/us ramp the
+**model** -43.98 dBm against the transistors' -43.67 dBm, threshold_error_db 0.31 (limit 2); **model** bit
+errors 0 in 1000 bits at -43 dBm with that noise. Test logic: **model**-driven logic bench 0 failures in 2,365
+checks, reset test 0 unknown outputs in 888 looks; stock flow 457 cells, 0 route violations, worst setup
+slack 3.32 ns and hold 0.12 ns over the slow and fast corners with a 5% derate. Planted faults caught:
+startup_kick_off (bias_startup), det_bias_half (model_wake_level: -42.29 dBm), counter_saturates_at_4094
+(logic_bench) and, in lofter-front, the layout fault that wires one half of M4 to M3's gate net (lvs).
 
 ### lofter_front alone, drawn (signoff/lofter-front.toml): verdict SIGNOFF PASS (drc, lvs, pex, spec, faults)
 
@@ -122,10 +134,8 @@ Layout of lofter_front (271.9 x 105.4 um, `make layout-png`, from the GDS that `
 
 Still open, each in `signoff/pending` with its reason and best figure: the own row threshold_3sigma (5.01 mV
 against 5.25 at ss_cold, after three recorded attempts); the stretch row at -50 dBm (missed, gates nothing);
-the supply-step excursion at two crossings (outside CI); and the parts of the specification not built yet:
-the real-number model and its two rows, the test logic's self-checking bench, reset test and flow, the model
-and logic faults, the datasheet, and the listed case of the burst with bb out selected. The design review's
-findings and their status: `docs/review.md`.
+the supply-step excursion at two crossings (outside CI). Every part of the specification is built. The
+design review's findings and their status: `docs/review.md`. The datasheet: `docs/datasheet.md`.
 
 ## Tools
 

@@ -436,7 +436,7 @@ flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed toge
    wake's first edge): model -43.96 dBm, transistors -43.65 dBm, threshold_error_db 0.31 (row
    model_threshold, at most 2). That order (block runs, the model, then the transistors' ramp) made the bench
    last 224 s in the whole CI run of 5a0890e, and its fault run as long again at the end of CI. The ramp now
-   runs beside the block runs, placed by a controller in the deck from its own idle X (2 dB under -44.40 dBm
+   runs beside the block runs, placed by a controller in the deck from its own idle X (2 dB, now 1.5 dB, under -44.40 dBm
    + 10 log10(X / 9.569 mV), the tt figures of the run above; the ramp's start is read back from the table
    for the model): 142 s, and at tt model -43.98 dBm, transistors -43.67 dBm, threshold_error_db 0.31
    (`signoff sim signoff/lofter.toml model --corner tt`, 2026-12-25); on the fault copy of item 7 the guess
@@ -607,6 +607,11 @@ other run back until 1,344 s in. Changes: the listed case at reltol 3e-5 (its -4
 1e-5; it ends sooner and leaves the bursts their cores), and quiet stops 0.5 us after its wake edge on the
 force ramp (the last instant it reads; `signoff sim signoff/lofter.toml quiet --corner tt --samples 0`: every
 figure the same to its printed digits as in the whole CI run of 421e7e0).
+
+Whole CI run of dd4f431: 1,820 s (30.3 min), again 20 s over: the receiver's stage 1,632 s, its faults 160 s
+(the model bench's fault run), the listed case 962 s beside it. Changes: lofter-front's configuration (about
+2 min of drc, lvs, pex and three RF runs beside the bursts) runs at a lower priority (`nice`), and the model
+bench's ramp starts 1.5 dB under its guess in place of 2 dB (about 1 us less carrier in each of its two runs).
 
 Whole CI run of 31a9256 on a clean clone (`.ci/run`, 8 cores, lofter_front extracted): 1,792 s (29.9 min) in
 all; lofter-front.toml about 1 min; the spec stage of lofter.toml 1,717 s. One run each, from its deck's

@@ -6,7 +6,8 @@ the run that answers each one and its status. "Closed" means the named run shows
 "open" means a row or a part is still in signoff/pending, or the named target is missed.
 
 Unless a line names another run, figures are from the whole CI run (`signoff run signoff/lofter.toml` and
-`signoff run signoff/lofter-front.toml`, by `.ci/run` on a clean clone of commit 31a9256; the README's results
+`signoff run signoff/lofter-front.toml`, with `signoff run signoff/lofter-cases.toml` beside them, by `.ci/run`
+on a clean clone of commit dd4f431; the README's results
 table copies its table), with lofter_front **extracted** from its drawn layout and every other block from its
 schematic. A line that names a scratch run, a crossing run or a single-bench run says which.
 
@@ -16,12 +17,12 @@ schematic. A line that names a scratch run, a crossing run or a single-bench run
 |---|---|---|---|
 | R1 | supply ramp couples into the detector gate only | identical gate networks on M3 and M4 (C_c to cg_out and to cg_rep, a scaled copy of the stage's supply path; equal R_a + R_b + R_g, return about 0.22 us a side), wake held low until bias_ok; rows no_false_wake (quiet, 40 samples at ss_cold and at ss_hot), supply_step_wake (every corner), own rows supply_step_wake_mismatch (40 samples at ss_cold and ss_hot) and supply_step_excursion | closed: 0 wake edges in every sample and at every corner; step excursion 1.86 to 3.30 mV over the corners (limit 3.9 mV) |
 | R2 | comparator trip not tied to the baseband's balance point | lofter_bb exports its mirror-diode node as ref and lofter_cmp compares out against it; rows threshold_typical and threshold_spread (quiet) | closed |
-| R3 | test mux hangs the pad on high-impedance nodes | read channels through one follower powered only by mux_en, force channel as a T-switch tied to vg_det when off; burst counts with mux_en = 0; own rows mux_read, mux_force, mux_kick (mux_read bench on the whole receiver) | closed for the burst and the force channel; the listed case "burst with bb out selected" is not built yet (signoff/pending) |
+| R3 | test mux hangs the pad on high-impedance nodes | read channels through one follower powered only by mux_en, force channel as a T-switch tied to vg_det when off; burst counts with mux_en = 0; own rows mux_read, mux_force, mux_kick (mux_read bench on the whole receiver); listed case burst_bbsel (the burst counted with bb out selected) | closed: the listed case runs in signoff/lofter-cases.toml (bench burst_bbsel, own rows burst_bb_out_selected and burst_bb_out_selected_count): the -43 dBm burst with bb out on atest and its 10 pF load, 0 bit errors and a count of 2; in a single run wake rose 1.666 us into the burst against 1.648 us with the mux off (a scratch run of the bench; datasheet, test mode) |
 | R4 | forcing vgd measures n X, not X | quiet reports threshold_mv as the change of v(det_out) - v(rep_out) from idle to the first wake edge, and gate_threshold_mv, the gate-referred figure for the production limit | closed |
 | R5 | a PTAT threshold leaves too little margin at ss_cold | a flat current into the detector alone (design notes, wake threshold, attempt 3); row threshold_spread (40 samples at ss_cold and ss_hot); own row threshold_3sigma | closed for threshold_spread (6.45 to 14.22 mV over the 80 samples, 1.20 mV above 5.25); open for the own row threshold_3sigma: 5.01 mV at ss_cold (mean 10.31, sigma 1.77 mV: 2.86 sigma above the floor), 5.36 mV at ss_hot, after three recorded attempts (design notes, wake threshold), in signoff/pending; the sigma budget of 1.2 mV is missed |
 | R6 | the locked band was absolute while the typical value was free | row threshold_typical 9.5 to 10.5 mV at tt | closed: 9.994 mV |
 | R7 | the start-up bench could pass a start-up that never lets go | startup.sp's t_start with its refusals; own rows startup_branch and bias_settled_current at every corner; the fault startup_kick_off (the kick gate tied off, a patch on a copy) | closed: the fault fails bias_startup in the CI run (80 us at ss_cold, the run's length: the core never started) |
-| R8 | reset left outputs unknown | rst_n clears every flop; logic_smoke prints unknown_outputs = 0 | open: the Icarus reset test (row logic_reset) is not built yet |
+| R8 | reset left outputs unknown | rst_n clears every flop; logic_smoke prints unknown_outputs = 0; the Icarus reset test (tb/lofter_reset_tb.sv, bench logic) looks at each output on its own | closed: unknown_outputs 0 in 888 single-output looks (row logic_reset) |
 | R9 | the link omitted the C_c divider and overlap capacitance | lna_ac prints f_-3dB from .ac beside the zero-value time-constant estimate (own row cg_bandwidth_estimate, every corner); burst prints det_swing_mv | closed: estimate error 16.30 to 16.77% (extracted core) |
 | R10 | the -3 dB loop-gain limit is tight for a strong-inversion core | K = 16 core; row bias_loop at every corner | closed: -11.27 to -10.75 dB |
 
@@ -43,7 +44,7 @@ schematic. A line that names a scratch run, a crossing run or a single-bench run
 | L6 | benches that break once lofter_front is drawn | lna_ac takes node R and C from driving-point admittances, no device names (design notes, front end, item 9); the pad route in lofter_rx; every bench runs on the extracted core in the CI run | closed: cg_bandwidth_estimate 16.30 to 16.77% on the extracted core at every corner |
 | L7 | the test mux's read channels mismatch by 7.7 mV | one follower shared by the three read channels (design notes, baseband, item 8) | closed: mux_read_mismatch 0.14 to 0.26 mV over 5 samples (limit 1 mV) |
 | L8 | the count is judged at typical only | own row test_count_corners (burst at -40 dBm, every corner) | closed: count_error 0 at every corner |
-| L9 | CI is slow and fragile under load | wall times recorded (design notes, speed); the solver is not loosened; the burst and sens benches' time-outs set to 60 and 45 min | whole CI: 29.9 min (1,792 s) on 8 cores, inside the 30 minutes, with no time-out. Open: one burst run at tt, -43 dBm, extracted core, alone on the machine took 957 s (16.0 min; `signoff sim signoff/lofter.toml burst --corner tt --at prf_dbm=-43`), three times the 5-minute aim; 17 to 24 min in the CI run with other runs beside it. The reltol 1e-5 that L1 needs costs about twice the time points of 1e-4 |
+| L9 | CI is slow and fragile under load | wall times recorded (design notes, speed); the burst decks stay at the converged reltol 1e-5 (3e-5 was tried and read 5% high at -40 dBm); sens at 3e-5 where it matched 1e-5; quiet and sens stop after the wake edge they read; the listed case in a configuration that `make test` runs beside the receiver's; the model bench's runs side by side | whole CI of dd4f431: see the README's results for its wall time against the 30 minutes. Open: one burst run at tt, -43 dBm, extracted core, alone on the machine took 957 s (16.0 min), three times the 5-minute aim |
 | L10 | bias_ok rises in the middle of a slow supply ramp | a supply-level detector gates bias_ok (design notes, bias, item 10, three attempts); own rows supply_ok_level (1.40 to 1.60 V on a 200 us ramp) and ramp_wake | closed: 1.464 to 1.496 V, no wake edge |
 
 Lesser notes of that review:
