@@ -42,18 +42,21 @@ Benches: `benches/` (plain ngspice decks, each with a post script that turns its
 
 ## Results
 
-Figures from one run of `make test` by `.ci/run` on a clean clone of commit 31a9256, on 2026-12-25:
-`signoff run signoff/lofter.toml` (the receiver, with **lofter_front extracted** from its drawn layout,
-capacitance only, and every other block on its **schematic**) and `signoff run signoff/lofter-front.toml`
-(lofter_front alone, drawn: drc, lvs, pex and its own row on the extracted netlist). Each table is that
-run's `build/signoff/NAME/spec/table.md` with the margin column that `scripts/margins.py` adds (distance from
-the worst figure to the nearer limit, positive when met), as `make test` prints it. Rows read as the locked
-limits describe them; rows of the project's own are marked "own row". signoff's status reads "on the
-schematic" wherever any block of a run is on its schematic; in these runs lofter_front is its extracted
-netlist (the run's notes list the blocks "simulated from the SPICE netlist, with no layout extracted":
-lofter_bias, lofter_bb, lofter_cmp, lofter_mux and the kit buffers). The whole `.ci/run` took 29.9 min of
-wall time on 8 cores (1,792 s). The commits after 31a9256 change documents, comments and the wording of
-the pending list only.
+Figures from one run of `make test` by `.ci/run` on a clean clone of commit 94eeffa, on 2026-12-26. It runs
+three configurations side by side: `signoff run signoff/lofter.toml` (the receiver, with **lofter_front
+extracted** from its drawn layout, capacitance only, and every other block on its **schematic**; the model
+bench's rows are the **model**'s, the logic rows **logic simulation** in Icarus and the flow rows the kit's
+**stock OpenROAD flow**), `signoff run signoff/lofter-cases.toml` (the design review's listed case on the same
+receiver) and `signoff run signoff/lofter-front.toml` (lofter_front alone, drawn: drc, lvs, pex and its own
+row on the extracted netlist). Each table is that run's `build/signoff/NAME/spec/table.md` with the margin
+column that `scripts/margins.py` adds (distance from the worst figure to the nearer limit, positive when
+met), as `make test` prints it. Rows read as the locked limits describe them; rows of the project's own are
+marked "own row". signoff's status reads "on the schematic" wherever any block of a run is on its schematic;
+in these runs lofter_front is its extracted netlist (the run's notes list the blocks "simulated from the SPICE
+netlist, with no layout extracted": lofter_bias, lofter_bb, lofter_cmp, lofter_mux and the kit buffers). The
+whole `.ci/run` took 31.1 min of wall time on 8 cores (1,864 s). The datasheet's electrical table
+(`docs/datasheet.md`, section 4) gives each row's min, typ and max over the corners from the same run. The
+commit after 94eeffa changes documents only (this README, the datasheet, the review table, the design notes).
 
 ### Receiver (signoff/lofter.toml): verdict SIGNOFF OPEN (not signed off)
 
@@ -70,14 +73,14 @@ the pending list only.
 | supply current, idle, from a transient | at most 130 | 124.5 | 5.5 uA (4.231% of 130) | uA | tt | 124.5 | 124.5 | met on the schematic |
 | bias start: from the start of a 10 us supply ramp until the bias core current stays within 5% of its settled value | at most 20 | 8.9429 | 11.06 us (55.29% of 20) | us | ss_cold | 6.7681 | 8.9429 | met on the schematic |
 | bias core loop gain, largest over frequency | at most -3 | -10.748 | 7.748 dB | dB | ss_cold | -11.27 | -10.748 | met on the schematic |
-| model wake threshold against the transistors', input dBm, typical | at most 2 |  | - | dB |  |  |  | not measured |
-| model: 1000 bits at -43 dBm with noise from .noise (stretch) | at most 0 |  | - | bits |  |  |  | not measured (stretch) |
-| test logic self-checking bench, failures | at most 0 |  | - | checks |  |  |  | not measured |
-| test logic reset test in Icarus, unknown outputs | at most 0 |  | - | outputs |  |  |  | not measured |
-| test logic routed on sky130_fd_sc_hd, router violations | at most 0 |  | - | violations |  |  |  | not measured |
-| test logic worst setup slack, slow and fast corners, 5% derate | at least 0 |  | - | ns |  |  |  | not measured |
-| test logic worst hold slack, slow and fast corners, 5% derate | at least 0 |  | - | ns |  |  |  | not measured |
-| own row: detector swing at -43 dBm over the trip that the signal meets on a slow carrier ramp (1.26 is 1 dB of margin), typical | at least 1.26 | 1.2705 | 0.0105 ratio (0.8333% of 1.26) | ratio | tt | 1.2705 | 1.2705 | met on the schematic |
+| model wake threshold against the transistors', input dBm, typical | at most 2 | 0.30522 | 1.695 dB | dB | tt | 0.30522 | 0.30522 | met on the schematic |
+| model: 1000 bits at -43 dBm with noise from .noise (stretch) | at most 0 | 0 | 0 bits | bits | tt | 0 | 0 | met on the schematic (stretch) |
+| test logic self-checking bench, failures | at most 0 | 0 | 0 checks | checks | tt | 0 | 0 | met |
+| test logic reset test in Icarus, unknown outputs | at most 0 | 0 | 0 outputs | outputs | tt | 0 | 0 | met |
+| test logic routed on sky130_fd_sc_hd, router violations | at most 0 | 0 | 0 violations | violations | tt | 0 | 0 | met |
+| test logic worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.3197 | 3.32 ns | ns | tt | 3.3197 | 3.3197 | met |
+| test logic worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1234 | 0.1234 ns | ns | tt | 0.1234 | 0.1234 | met |
+| own row: detector swing at -43 dBm over the trip that the signal meets on a slow carrier ramp (1.26 is 1 dB of margin), typical | at least 1.26 | 1.2734 | 0.0134 ratio (1.063% of 1.26) | ratio | tt | 1.2734 | 1.2734 | met on the schematic |
 | own row: the test counter returns the -40 dBm burst's rising-edge count at every corner (burst_corners samples wake at one instant a bit; an extra wake edge would pass it unseen) | at most 0 | 0 | 0 edges | edges | tt prf_dbm=-40 | 0 | 0 | met on the schematic |
 | own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated | at most 0 | 0 | 0 edges | edges | tt | 0 | 0 | met on the schematic |
 | own row: wake threshold over the 40 mismatch samples at 1.62 V, slow, hot and cold: its mean less and plus three sigma inside the spread row's 5.25 to 19 mV (the low-voltage yield) | at least 5.25, at most 19 | 5.0095 | -0.2405 mV (-4.581% of 5.25) | mV | ss_cold, 3sigma of 40 samples | 5.0095 | 15.609 | missed on the schematic |
@@ -99,6 +102,7 @@ the pending list only.
 | own row: the production tester's start point for the threshold ramp, vgd read through atest (force channel, its PMU compensating its own calibrated load), against the true idle vgd; at most 0.1 X, X taken at its 10 mV design value | at most 1 | 0.2881 | 0.7119 mV (71.19% of 1) | mV | ss_cold | 0.165 | 0.2881 | met on the schematic |
 | own row: test logic through its d_cosim bridge, outputs between the rails after reset (smoke test) | at most 0 | 0 | 0 outputs | outputs | tt | 0 | 0 | met on the schematic |
 | own row: test logic through its d_cosim bridge, mux_en and mux_sel follow the written frame (smoke test, 1 = yes) | at least 1 | 1 | 0 flag (0% of 1) | flag | tt | 1 | 1 | met on the schematic |
+| own row: the model's static wake threshold from the block figures that the model bench measures (slow ramp on the model), no higher than the -43 dBm burst level, typical | at most -43 | -44.396 | 1.396 dBm | dBm | tt | -44.396 | -44.396 | met on the schematic |
 
 Printed beside the rows by the same run (lofter_front extracted): detector swing det_out - rep_out in the
 burst 13.39 mV at -43 dBm, tt (1.40 X); at -40 dBm 25.35 (tt), 24.10 (ss_cold), 19.27 (ss_hot) and 23.51 mV
@@ -115,12 +119,19 @@ Model bench at tt (labelled **model** where the figure is the model's): block pa
 rms over three levels, against 0.44 mV for the square law), baseband A 75.97 and pole 184.0 kHz, comparator
 trips +19.71 / -20.08 mV at out - ref, input noise 284 nV/sqrt(Hz) (an estimate: .noise folded into a white
 equivalent over 1 kHz to 10 MHz). **Model** static wake threshold -44.40 dBm; on one 0.5 dB/us ramp the
-**model** -43.98 dBm against the transistors' -43.67 dBm, threshold_error_db 0.31 (limit 2); **model** bit
+**model** -43.96 dBm against the transistors' -43.65 dBm, threshold_error_db 0.31 (limit 2); **model** bit
 errors 0 in 1000 bits at -43 dBm with that noise. Test logic: **model**-driven logic bench 0 failures in 2,365
 checks, reset test 0 unknown outputs in 888 looks; stock flow 457 cells, 0 route violations, worst setup
 slack 3.32 ns and hold 0.12 ns over the slow and fast corners with a 5% derate. Planted faults caught:
 startup_kick_off (bias_startup), det_bias_half (model_wake_level: -42.29 dBm), counter_saturates_at_4094
 (logic_bench) and, in lofter-front, the layout fault that wires one half of M4 to M3's gate net (lvs).
+
+### Listed cases (signoff/lofter-cases.toml): verdict SIGNOFF PASS
+
+| Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| own row (design review R3, listed case): 1011 burst at -43 dBm recovered with the test mux reading bb out onto atest and its 10 pF tester load, typical | at most 0 | 0 | 0 bits | bits | tt prf_dbm=-43 | 0 | 0 | met on the schematic |
+| own row (design review R3, listed case): the test counter returns the -43 dBm burst's rising-edge count with the test mux reading bb out onto atest, typical | at most 0 | 0 | 0 edges | edges | tt prf_dbm=-43 | 0 | 0 | met on the schematic |
 
 ### lofter_front alone, drawn (signoff/lofter-front.toml): verdict SIGNOFF PASS (drc, lvs, pex, spec, faults)
 
@@ -160,7 +171,7 @@ own).
 
 Both build what they need first (`make rtl`, `make layout`). `make layout` draws lofter_front into
 build/layout/ (Magic, batch); `make layout-png` redraws docs/lofter_front_layout.png from it. A whole
-`make test` takes about 30 minutes of wall time on 8 cores (design notes, speed).
+`make test` takes about 31 minutes of wall time on 8 cores (design notes, speed).
 
 While designing, one bench at one corner: `signoff sim signoff/lofter.toml BENCH --corner tt`
 (`--samples 0` skips the mismatch samples; `--at prf_dbm=-40` sets the input level of the burst;

@@ -613,6 +613,11 @@ Whole CI run of dd4f431: 1,820 s (30.3 min), again 20 s over: the receiver's sta
 2 min of drc, lvs, pex and three RF runs beside the bursts) runs at a lower priority (`nice`), and the model
 bench's ramp starts 1.5 dB under its guess in place of 2 dB (about 1 us less carrier in each of its two runs).
 
+Whole CI run of 94eeffa: 1,864 s (31.1 min), over the 30-minute budget by 64 s: the ss_cold burst at -40 dBm
+at reltol 1e-5 is the critical path (it starts first and runs about 1,600 s beside seven to nine other runs),
+and the model bench's fault run (124 s) follows the stage. Open: the whole CI is not within 30 minutes; the
+converged burst setting (1e-5) is kept rather than the 3e-5 that would meet the budget.
+
 Whole CI run of 31a9256 on a clean clone (`.ci/run`, 8 cores, lofter_front extracted): 1,792 s (29.9 min) in
 all; lofter-front.toml about 1 min; the spec stage of lofter.toml 1,717 s. One run each, from its deck's
 start to its post script's end in that run:
