@@ -21,14 +21,10 @@ burst_bbsel: the burst of bench burst counted with bb out on the test mux, {prf_
 .include tester_burst_bbsel.inc
 .param tb=100u b0=1 b1=0 b2=1 b3=1
 .include burst_body.inc
-* Solver: the carrier is rectified by an exponential, so the detector's DC output depends on how tightly each
-* RF time point is solved. The test logic's XSPICE devices make ngspice lower trtol from 7 to 1 unless xtrtol
-* holds it; with trtol 1 the rectified carrier read 48% high at reltol 1e-4. With trtol held at 7, reltol 1e-5
-* gives the detector figure 1.1% (-43 dBm), 0.4% (-50 dBm) and 1.4% (-40 dBm, lofter_front extracted) above
-* reltol 1e-6 on this deck, logic included, tt (convergence runs in the design notes, front end item 6).
-* This case runs at -43 dBm only, where reltol 3e-5 gave the same detector figure as 1e-5 within 0.01% with
-* lofter_front extracted (13.395 against 13.394 mV; 3e-5 is not used at -40 dBm, where it read 5.0% high):
-* 3e-5, so that this long run (147 us) ends sooner beside the receiver's bursts.
+* Solver: as burst.sp explains (xtrtol held at 7), but at reltol 3e-5: this case runs at -43 dBm only, where
+* 3e-5 gave the same detector figure as 1e-5 within 0.01% with lofter_front extracted (13.395 against 13.394
+* mV; not used at -40 dBm, where it read 5.0% high), so that this long run (147 us) ends sooner beside the
+* receiver's bursts.
 .options reltol=3e-5 xtrtol=7
 .save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env)
 .save v(mux_en) v(mux_sel0) v(mux_sel1) v(atest) v(xdut.bb_out)

@@ -72,7 +72,7 @@ STATIC_BELOW_DB = 3.0
 RAMP_T0 = 20e-6
 RAMP_DB_PER_US = 0.5
 RAMP_BELOW_DB = 1.5
-RAMP_LEAD_US = 1.5       # an edge sooner than this after the ramp's start: it started at or above the threshold
+RAMP_SETTLE_US = 1.5     # an edge sooner than this after the ramp's start: it started at or above the threshold
 # The ramp's place (model_rx.sp's controller): the model's static threshold at tt (-44.40 dBm) with the X0 of
 # that run (9.569 mV), moved by 10 log10(X / 9.569 mV) for the run's own idle X. Only the ramp's start comes
 # from it; a guess more than RAMP_BELOW_DB high, or RAMP_SPAN_DB - RAMP_BELOW_DB low, fails the bench.
@@ -345,9 +345,9 @@ def ramp_start(t, pdb, t0, db_per_us):
     return pa - db_per_us * (ta - t0) * 1e6
 
 
-def ramp_threshold(t, cols, t0, lead=RAMP_LEAD_US * 1e-6):
+def ramp_threshold(t, cols, t0, settle=RAMP_SETTLE_US * 1e-6):
     """pdb (dBm) at wake's first rising edge (half the final supply) after t0, with wake low before t0 and the
-    edge at least lead after t0 (else the ramp started at or above the threshold)."""
+    edge at least settle after t0 (else the ramp started at or above the threshold)."""
     half = cols["vdd"][-1] / 2
     if cols["vdd"][-1] < VDD_MIN:
         raise MeasureError(f"the supply is {cols['vdd'][-1]:.3g} V at the run's end")
@@ -358,7 +358,7 @@ def ramp_threshold(t, cols, t0, lead=RAMP_LEAD_US * 1e-6):
     if k0 is None:
         raise MeasureError("the table ends before the ramp")
     te = crossing(t[k0:], cols["wake"][k0:], half)
-    if te < t0 + lead:
+    if te < t0 + settle:
         raise MeasureError(f"wake rises {(te - t0) * 1e6:.2f} us into the ramp: it started at or above the threshold")
     ke = next(i for i in range(k0, len(t)) if t[i] >= te)
     return cols["pdb"][ke - 1] + (cols["pdb"][ke] - cols["pdb"][ke - 1]) * (te - t[ke - 1]) / (t[ke] - t[ke - 1])
