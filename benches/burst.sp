@@ -13,12 +13,15 @@ burst: the whole receiver with its test logic, a 1011 burst at 100 kb/s and {prf
 .param tb=25u b0=1 b1=0 b2=1 b3=1
 .include burst_body.inc
 * Solver: the carrier is rectified by an exponential, so the detector's DC output depends on how tightly each
-* RF time point is solved. The test logic's XSPICE devices make ngspice lower trtol from 7 to 1 unless xtrtol
-* holds it; with trtol 1 the rectified carrier read 48% high at reltol 1e-4. With trtol held at 7, reltol 1e-5
-* gives the detector figure 1.1% (-43 dBm), 0.4% (-50 dBm) and 1.4% (-40 dBm, lofter_front extracted) above
-* reltol 1e-6 on this deck, logic included, tt (convergence runs in the design notes, front end item 6).
-* reltol 3e-5 matched 1e-5 at -43 dBm but read 5.0% above 1e-6 at -40 dBm, and 1e-4 read 2.9% high at -43.
-.options reltol=1e-5 xtrtol=7
+* RF time point is solved, and each time point's residual adds to it. The test logic's XSPICE devices make
+* ngspice lower trtol from 7 to 1 unless xtrtol sets it; with trtol 1 the rectified carrier read 48% high at
+* reltol 1e-4. At reltol 1e-5, trtol 28 (truncation error allowed four times the default's, so about a third
+* fewer RF time points) reads closer to reltol 1e-6 than trtol 7 did: on this deck cut after the first bit's
+* fourth microsecond (28 to 29 us against 24 to 25 us), lofter_front extracted, logic included, the detector
+* swing at reltol 1e-5 and trtol 28 is +0.08% (-40 dBm), +1.1% (-43 dBm) and -0.5% (-50 dBm) from reltol 1e-6
+* at tt, and +0.3% at ss_cold -40 dBm (trtol 7: +1.4% at tt and +1.7% at ss_cold, -40 dBm); at reltol 1e-6,
+* trtol 7, 14 and 28 agree within 0.05% (convergence runs in the design notes, front end item 12).
+.options reltol=1e-5 xtrtol=28
 .save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env)
 .control
 tran 10n 72u

@@ -21,11 +21,11 @@ burst_bbsel: the burst of bench burst counted with bb out on the test mux, {prf_
 .include tester_burst_bbsel.inc
 .param tb=100u b0=1 b1=0 b2=1 b3=1
 .include burst_body.inc
-* Solver: as burst.sp explains (xtrtol held at 7), but at reltol 3e-5: this case runs at -43 dBm only, where
-* 3e-5 gave the same detector figure as 1e-5 within 0.01% with lofter_front extracted (13.395 against 13.394
-* mV; not used at -40 dBm, where it read 5.0% high), so that this long run (147 us) ends sooner beside the
-* receiver's bursts.
-.options reltol=3e-5 xtrtol=7
+* Solver: as burst.sp explains (trtol set to 28 through xtrtol), but at reltol 3e-5: this case runs at -43
+* dBm only, where reltol 3e-5 with trtol 28 read the detector swing 0.04% under reltol 1e-6 on burst.sp's deck
+* cut after its first bit's fourth microsecond (tt, lofter_front extracted; -0.3% at -40 dBm, -2.1% at -50
+* dBm, where it is not used), so that this long run (147 us) ends sooner beside the receiver's bursts.
+.options reltol=3e-5 xtrtol=28
 .save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env)
 .save v(mux_en) v(mux_sel0) v(mux_sel1) v(atest) v(xdut.bb_out)
 .control

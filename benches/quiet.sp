@@ -81,10 +81,16 @@ cpad_tsi tsi 0 1p
 Bfl 0 fl i=(time > tramp && v(wake) > 0.5*{vdd}) ? 1u : 0
 Cfl fl 0 1p
 Rfl fl 0 1g
+* Step: at most 100 ns (tran's fourth argument; the table's grid stays 20 ns). No carrier runs here: the
+* comparator's input moves with the baseband's time constant (0.86 us at tt), the ramp at 0.1 mV/us at the
+* detector, and the tester's steps are breakpoints; the solver's truncation-error control takes short steps
+* wherever the comparator switches. One mismatch sample at ss_cold (sample 1 of the whole CI run of 94eeffa),
+* max step 20, 50, 100, 200 ns: threshold_mv 6.4504, 6.4478, 6.4496, 6.4538; gate_threshold_mv 9.9268,
+* 9.9253, 9.9269, 9.9214; start_error_mv 0.2827, 0.2821, 0.2818, 0.2813; 21, 12, 9 and 8 s alone.
 .save v(wake) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(xdut.vgd) v(atest) v(mux_en) v(h3) v(gl) v(fl)
 .control
 stop when v(fl) > 0.5
-tran 20n 460u
+tran 20n 460u 0 100n
 let dd = v(xdut.det_out) - v(xdut.rep_out)
 linearize v(vdd) v(wake) v(mux_en) dd v(atest) v(xdut.vgd)
 wrdata quiet.txt v(vdd) v(wake) v(mux_en) dd v(atest) v(xdut.vgd)

@@ -59,7 +59,7 @@ configuration say so.
    | | reltol 1e-5, xtrtol 7 | 11.247 | |
    | | reltol 1e-6, xtrtol 7 | 11.157 | |
    | re-balanced (item 7), schematic without wire estimates | reltol 3e-5, xtrtol 7 | 20.159 | 4.281 |
-   | | reltol 1e-5, xtrtol 7 (chosen) | 20.163 | 4.279 |
+   | | reltol 1e-5, xtrtol 7 (chosen here; item 12 later set trtol 28) | 20.163 | 4.279 |
    | | reltol 1e-6, xtrtol 7 | 19.951 | 4.262 |
 
    The chosen setting lies 1.1% above reltol 1e-6 at -43 dBm and 0.4% above at -50 dBm (20 min of wall time for
@@ -159,6 +159,42 @@ configuration say so.
    (crossings). The idle current at x_ff_hot_lowv (160.85 uA) is the
    constant-gm current with resistors low (I scales as 1 / (mu C_ox R^2)); the supply current row is a
    typical-corner row (124.5 uA extracted at tt), so nothing is missed there, but the datasheet must quote it.
+
+12. **trtol for the bursts (whole CI over its 30-minute budget, speed).** Item 6 held trtol at 7 (the
+   default) through xtrtol. Each RF time point leaves its solve's residual in the rectified output, so a
+   setting with fewer time points can read closer to the converged figure. The burst deck as signoff writes it
+   (run.sp of the whole CI run of 94eeffa), cut at 29 us, `tran 10n 29u`, its figure the mean of det_out -
+   rep_out over 28 to 29 us (the first bit's fourth microsecond) less its mean over 24 to 25 us; lofter_front
+   extracted, logic included; ngspice alone in a scratch folder, 2026-12-26, four to eight such runs beside it:
+
+   | corner, level | reltol, trtol | swing mV | from reltol 1e-6, trtol 7 | wall time |
+   |---|---|---|---|---|
+   | tt, -40 dBm | 1e-6, 7 | 25.000 | | 284 s |
+   | | 1e-6, 14 | 24.996 | -0.02% | 241 s |
+   | | 1e-6, 28 | 24.988 | -0.05% | 203 s |
+   | | 1e-5, 7 (item 6) | 25.343 | +1.37% | 157 s |
+   | | 1e-5, 14 | 25.223 | +0.89% | 135 s |
+   | | 1e-5, 28 (chosen) | 25.020 | +0.08% | 117 s |
+   | | 1e-5, 50 | 24.967 | -0.13% | 104 s |
+   | | 1e-5, 100 | 24.870 | -0.52% | 82 s |
+   | | 3e-5, 28 | 24.925 | -0.30% | 88 s |
+   | | 3e-5, 50 | 24.787 | -0.85% | 69 s |
+   | | 1e-4, 28 | 24.332 | -2.67% | 54 s |
+   | tt, -43 dBm | 1e-6, 7 | 13.197 | | 287 s |
+   | | 1e-5, 28 (chosen) | 13.345 | +1.12% | 115 s |
+   | | 3e-5, 28 (burst_bbsel) | 13.191 | -0.04% | 85 s |
+   | tt, -50 dBm | 1e-6, 7 | 2.764 | | 236 s |
+   | | 1e-5, 28 (chosen) | 2.750 | -0.49% | 97 s |
+   | | 3e-5, 28 | 2.707 | -2.05% | 74 s |
+   | ss_cold, -40 dBm | 1e-6, 7 | 23.710 | | 383 s |
+   | | 1e-5, 7 (item 6) | 24.104 | +1.66% | 204 s |
+   | | 1e-5, 28 (chosen) | 23.781 | +0.30% | 141 s |
+
+   At reltol 1e-6 trtol moves the figure by 0.05% at most, so the waveform's truncation error is not what
+   item 6's 1.4% came from. Fix: burst.sp at reltol 1e-5 with xtrtol 28, within 1.2% of reltol 1e-6 at every
+   level and corner run, about a third less time in the carrier; burst_bbsel.sp (-43 dBm only) at reltol
+   3e-5 with xtrtol 28. The same full deck at ss_cold -40 dBm, reltol 1e-5, trtol 7, took 1,410 s of wall
+   time and 1,391 s of processor time with up to seven other runs beside it.
 
 ## Wake threshold against the spread row (threshold_spread, 5.25 to 19 mV over 40 samples, ss_cold and ss_hot)
 

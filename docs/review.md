@@ -36,7 +36,7 @@ schematic. A line that names a scratch run, a crossing run or a single-bench run
 
 | id | finding | answered by | status |
 |---|---|---|---|
-| L1 | the burst's detector figure is a solver artefact (trtol lowered to 1 by the d_cosim devices) | the burst decks (burst_body.inc): `.options reltol=1e-5 xtrtol=7`; convergence runs of the burst deck with the logic at tt (design notes, front end, item 6): -43 dBm 20.163 mV against 19.951 at reltol 1e-6 (1.1%), -50 dBm 4.279 against 4.262 (0.4%), schematic; -40 dBm with lofter_front extracted 25.346 against 25.001 (1.4%); scratch copies differing only in the options line (reltol 3e-5 read 5.0% high at -40 dBm and was dropped for the bursts); every burst row re-run in the CI run | closed |
+| L1 | the burst's detector figure is a solver artefact (trtol lowered to 1 by the d_cosim devices) | the burst decks (burst_body.inc): `.options reltol=1e-5 xtrtol=7`, later xtrtol=28 (design notes, front end, item 12: within 1.2% of reltol 1e-6 at -40, -43 and -50 dBm, tt, and at ss_cold -40 dBm); convergence runs of the burst deck with the logic at tt (design notes, front end, item 6): -43 dBm 20.163 mV against 19.951 at reltol 1e-6 (1.1%), -50 dBm 4.279 against 4.262 (0.4%), schematic; -40 dBm with lofter_front extracted 25.346 against 25.001 (1.4%); scratch copies differing only in the options line (reltol 3e-5 read 5.0% high at -40 dBm and was dropped for the bursts); every burst row re-run in the CI run | closed |
 | L2 | sensitivity margin at typical about 0.4 dB | front end re-balanced (design notes, front end, item 7: W 20 L 0.5 pair, PMOS share of the load, R_L 16 kohm; each option with its swing and sigma); own row sensitivity_margin (sens bench, extracted core, tt) | closed: 1.2705 (swing 13.17 mV over a trip of 10.37 mV; 0.8% above 1.26), wake threshold -44.14 dBm; threshold_spread met; the same deck at reltol 1e-6 gives 1.2721. Open: the threshold's distance to the spread row's floor is 2.86 sigma at ss_cold and 3.06 at ss_hot, short of the 3.5 sigma asked (own row threshold_3sigma, at 3 sigma, in signoff/pending) |
 | L3 | a supply step moves the detector difference by half the threshold | M4's C_c on cg_rep, a 1/30 copy of the stage's supply path (design notes, front end, item 8, three attempts); own rows supply_step_excursion (at most 3.9 mV, every corner) and supply_step_wake_mismatch (40 samples at ss_cold and ss_hot) | closed at the corners: 1.86 to 3.30 mV over the corners (limit 3.9 mV); open at two crossings (5.02 and 4.44 mV, no wake edge; signoff/pending, crossings) |
 | L4 | block benches bias their block with ideal stand-ins | bb_ac, cmp_hyst and mux_read hold lofter_bias, the front end and the next stage; baseband output capacitor a PMOS gate (design notes, baseband, item 17); rows bb_gain, bb_pole, cmp_hysteresis, mux rows at every corner; crossings outside CI | closed: pole 162.7 to 201.3 kHz over the corners, 158 to 233 kHz at the crossings |
