@@ -42,7 +42,7 @@ Benches: `benches/` (plain ngspice decks, each with a post script that turns its
 
 ## Results
 
-Figures from one run of `make test` by `.ci/run` on a clean clone of commit 94eeffa, on 2026-12-26. It runs
+Figures from one run of `make test` by `.ci/run` on a clean clone of commit 845340e, on 2026-12-26. It runs
 three configurations side by side: `signoff run signoff/lofter.toml` (the receiver, with **lofter_front
 extracted** from its drawn layout, capacitance only, and every other block on its **schematic**; the model
 bench's rows are the **model**'s, the logic rows **logic simulation** in Icarus and the flow rows the kit's
@@ -54,9 +54,10 @@ met), as `make test` prints it. Rows read as the locked limits describe them; ro
 marked "own row". signoff's status reads "on the schematic" wherever any block of a run is on its schematic;
 in these runs lofter_front is its extracted netlist (the run's notes list the blocks "simulated from the SPICE
 netlist, with no layout extracted": lofter_bias, lofter_bb, lofter_cmp, lofter_mux and the kit buffers). The
-whole `.ci/run` took 31.1 min of wall time on 8 cores (1,864 s). The datasheet's electrical table
+whole `.ci/run` took 19.9 min of wall time on 8 cores (1,194 s). The datasheet's electrical table
 (`docs/datasheet.md`, section 4) gives each row's min, typ and max over the corners from the same run. The
-commit after 94eeffa changes documents only (this README, the datasheet, the review table, the design notes).
+commit after 845340e changes documents only (this README, the datasheet, the review table, the design notes)
+and drops the pending list's row for the CI time, which that run met.
 
 ### Receiver (signoff/lofter.toml): verdict SIGNOFF OPEN (not signed off)
 
@@ -67,8 +68,8 @@ commit after 94eeffa changes documents only (this README, the datasheet, the rev
 | 1011 burst at -40 dBm recovered, every corner | at most 0 | 0 | 0 bits | bits | tt prf_dbm=-40 | 0 | 0 | met on the schematic |
 | 1011 burst at -50 dBm recovered, typical (stretch) | at most 0 | 3 | -3 bits | bits | tt prf_dbm=-50 | 3 | 3 | missed on the schematic (stretch) |
 | wake transitions within 50 us of start-up, input terminated | at most 0 | 0 | 0 edges | edges | ss_cold sample 1 | 0 | 0 | met on the schematic |
-| wake threshold, detector-referred, typical (the value the spread is referred to) | at least 9.5, at most 10.5 | 9.9942 | 0.4942 mV (5.202% of 9.5) | mV | tt | 9.9942 | 9.9942 | met on the schematic |
-| wake threshold, detector-referred, slow DC ramp, 40 mismatch samples | at least 5.25, at most 19 | 6.4504 | 1.2 mV (22.86% of 5.25) | mV | ss_cold sample 1 | 6.4504 | 14.215 | met on the schematic |
+| wake threshold, detector-referred, typical (the value the spread is referred to) | at least 9.5, at most 10.5 | 9.9985 | 0.4985 mV (5.247% of 9.5) | mV | tt | 9.9985 | 9.9985 | met on the schematic |
+| wake threshold, detector-referred, slow DC ramp, 40 mismatch samples | at least 5.25, at most 19 | 6.4496 | 1.2 mV (22.85% of 5.25) | mV | ss_cold sample 1 | 6.4496 | 14.215 | met on the schematic |
 | input S11 at 433.92 MHz | at most -10 | -20.95 | 10.95 dB | dB | ss_cold | -34.6 | -20.95 | met on the schematic |
 | supply current, idle, from a transient | at most 130 | 124.5 | 5.5 uA (4.231% of 130) | uA | tt | 124.5 | 124.5 | met on the schematic |
 | bias start: from the start of a 10 us supply ramp until the bias core current stays within 5% of its settled value | at most 20 | 8.9429 | 11.06 us (55.29% of 20) | us | ss_cold | 6.7681 | 8.9429 | met on the schematic |
@@ -83,7 +84,7 @@ commit after 94eeffa changes documents only (this README, the datasheet, the rev
 | own row: detector swing at -43 dBm over the trip that the signal meets on a slow carrier ramp (1.26 is 1 dB of margin), typical | at least 1.26 | 1.2734 | 0.0134 ratio (1.063% of 1.26) | ratio | tt | 1.2734 | 1.2734 | met on the schematic |
 | own row: the test counter returns the -40 dBm burst's rising-edge count at every corner (burst_corners samples wake at one instant a bit; an extra wake edge would pass it unseen) | at most 0 | 0 | 0 edges | edges | tt prf_dbm=-40 | 0 | 0 | met on the schematic |
 | own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated | at most 0 | 0 | 0 edges | edges | tt | 0 | 0 | met on the schematic |
-| own row: wake threshold over the 40 mismatch samples at 1.62 V, slow, hot and cold: its mean less and plus three sigma inside the spread row's 5.25 to 19 mV (the low-voltage yield) | at least 5.25, at most 19 | 5.0095 | -0.2405 mV (-4.581% of 5.25) | mV | ss_cold, 3sigma of 40 samples | 5.0095 | 15.609 | missed on the schematic |
+| own row: wake threshold over the 40 mismatch samples at 1.62 V, slow, hot and cold: its mean less and plus three sigma inside the spread row's 5.25 to 19 mV (the low-voltage yield) | at least 5.25, at most 19 | 5.0099 | -0.2401 mV (-4.573% of 5.25) | mV | ss_cold, 3sigma of 40 samples | 5.0099 | 15.609 | missed on the schematic |
 | own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated, 40 mismatch samples at 1.62 V, slow, hot and cold (where the threshold is least) | at most 0 | 0 | 0 edges | edges | ss_cold sample 1 | 0 | 0 | met on the schematic |
 | own row: largest move of det_out - rep_out on a 50 mV supply step, at most three quarters of the least threshold that the spread row allows (5.25 mV) | at most 3.9 | 3.3028 | 0.5972 mV (15.31% of 3.9) | mV | tt | 1.8616 | 3.3028 | met on the schematic |
 | own row: start-up branch current once the bias is up, as a share of the core current | at most 1 | 0.19997 | 0.8 % (80% of 1) | % | ff_hot | 1.5789e-08 | 0.19997 | met on the schematic |
@@ -99,16 +100,16 @@ commit after 94eeffa changes documents only (this README, the datasheet, the rev
 | own row: force channel, vgd against the forced atest at DC | at most 0.5 | 0.11842 | 0.3816 mV (76.32% of 0.5) | mV | ff_hot | 0.018314 | 0.11842 | met on the schematic |
 | own row: largest move of det_out or rep_out when the test mux switches | at most 0.1 | 0.02723 | 0.07277 mV (72.77% of 0.1) | mV | ff_hot | 0.020356 | 0.02723 | met on the schematic |
 | own row: test-mux read accuracy of det_out - rep_out over 5 fixed-seed mismatch samples | at most 1 | 0.25822 | 0.7418 mV (74.18% of 1) | mV | tt sample 3 | 0.14088 | 0.25822 | met on the schematic |
-| own row: the production tester's start point for the threshold ramp, vgd read through atest (force channel, its PMU compensating its own calibrated load), against the true idle vgd; at most 0.1 X, X taken at its 10 mV design value | at most 1 | 0.2881 | 0.7119 mV (71.19% of 1) | mV | ss_cold | 0.165 | 0.2881 | met on the schematic |
+| own row: the production tester's start point for the threshold ramp, vgd read through atest (force channel, its PMU compensating its own calibrated load), against the true idle vgd; at most 0.1 X, X taken at its 10 mV design value | at most 1 | 0.2872 | 0.7128 mV (71.28% of 1) | mV | ss_cold | 0.164 | 0.2872 | met on the schematic |
 | own row: test logic through its d_cosim bridge, outputs between the rails after reset (smoke test) | at most 0 | 0 | 0 outputs | outputs | tt | 0 | 0 | met on the schematic |
 | own row: test logic through its d_cosim bridge, mux_en and mux_sel follow the written frame (smoke test, 1 = yes) | at least 1 | 1 | 0 flag (0% of 1) | flag | tt | 1 | 1 | met on the schematic |
 | own row: the model's static wake threshold from the block figures that the model bench measures (slow ramp on the model), no higher than the -43 dBm burst level, typical | at most -43 | -44.396 | 1.396 dBm | dBm | tt | -44.396 | -44.396 | met on the schematic |
 
 Printed beside the rows by the same run (lofter_front extracted): detector swing det_out - rep_out in the
-burst 13.39 mV at -43 dBm, tt (1.40 X); at -40 dBm 25.35 (tt), 24.10 (ss_cold), 19.27 (ss_hot) and 23.51 mV
-(ff_hot); 2.78 mV at -50 dBm, tt. Bench sens at tt: swing 13.16 mV over a measured trip of 10.34 mV (1.2734)
+burst 13.36 mV at -43 dBm, tt (1.40 X); at -40 dBm 25.02 (tt), 23.79 (ss_cold), 19.38 (ss_hot) and 23.50 mV
+(ff_hot); 2.75 mV at -50 dBm, tt. Bench sens at tt: swing 13.16 mV over a measured trip of 10.34 mV (1.2734)
 and the **wake threshold -44.19 dBm** of input power, 1.19 dB below the -43 dBm row. Wake threshold at tt
-9.994 mV detector-referred (15.56 mV at the detector gate); over the 40 mismatch samples: ss_cold mean
+9.999 mV detector-referred (15.56 mV at the detector gate); over the 40 mismatch samples: ss_cold mean
 10.31 mV, sigma 1.77 mV, 2.86 sigma above the 5.25 mV floor and 4.92 below 19 mV; ss_hot mean 10.40 mV,
 sigma 1.68 mV, 3.06 and 5.11 sigma. Supply step excursion 1.86 to 3.30 mV; bias_ok rises at 1.464 to
 1.496 V on a 200 us ramp; idle supply current 124.50 uA at tt. Common-gate stage f_-3dB 191.8 MHz at tt
@@ -171,7 +172,7 @@ own).
 
 Both build what they need first (`make rtl`, `make layout`). `make layout` draws lofter_front into
 build/layout/ (Magic, batch); `make layout-png` redraws docs/lofter_front_layout.png from it. A whole
-`make test` takes about 31 minutes of wall time on 8 cores (design notes, speed).
+`make test` takes about 20 minutes of wall time on 8 cores (design notes, speed).
 
 While designing, one bench at one corner: `signoff sim signoff/lofter.toml BENCH --corner tt`
 (`--samples 0` skips the mismatch samples; `--at prf_dbm=-40` sets the input level of the burst;

@@ -654,6 +654,18 @@ at reltol 1e-5 is the critical path (it starts first and runs about 1,600 s besi
 and the model bench's fault run (124 s) follows the stage. Open: the whole CI is not within 30 minutes; the
 converged burst setting (1e-5) is kept rather than the 3e-5 that would meet the budget.
 
+Whole CI run of 845340e on a clean clone (`.ci/run`, 8 cores, empty HOME, 2026-12-26): 1,194 s (19.9 min), within
+the 30-minute budget. Changes: the bursts at trtol 28 (front end, item 12: closer to reltol 1e-6 than trtol
+7, about a third fewer RF time points), and quiet's step at most 100 ns in place of 20 ns (the deck's comment
+gives the figures at 20, 50, 100 and 200 ns, within 0.1%). Before the change, one ss_cold -40 dBm burst took
+1,391 s of processor time at trtol 7 (1,410 s of wall time beside up to seven runs); after it, `signoff sim
+signoff/lofter.toml burst --corner ss_cold --at prf_dbm=-40` took 970 s of wall time beside two other runs. In
+the whole run, from each deck's start to its log's end: bursts 748 s (tt -50 dBm) to 1,047 s (ss_cold -40
+dBm), all started 21 s in beside the listed case (706 s) and lofter-front's three RF runs (514 to 632 s, at the
+lower priority); the 84 quiet runs 11.4 s on average (about 30 s before), the last ending 1,009 s in; sens
+280 s; the receiver's spec stage 1,048 s and its faults 126 s (the model bench's fault run the longest). The
+critical path is still the ss_cold burst, then the faults.
+
 Whole CI run of 31a9256 on a clean clone (`.ci/run`, 8 cores, lofter_front extracted): 1,792 s (29.9 min) in
 all; lofter-front.toml about 1 min; the spec stage of lofter.toml 1,717 s. One run each, from its deck's
 start to its post script's end in that run:

@@ -7,7 +7,7 @@ the run that answers each one and its status. "Closed" means the named run shows
 
 Unless a line names another run, figures are from the whole CI run (`signoff run signoff/lofter.toml` and
 `signoff run signoff/lofter-front.toml`, with `signoff run signoff/lofter-cases.toml` beside them, by `.ci/run`
-on a clean clone of commit 94eeffa; the README's results
+on a clean clone of commit 845340e; the README's results
 table copies its table), with lofter_front **extracted** from its drawn layout and every other block from its
 schematic. A line that names a scratch run, a crossing run or a single-bench run says which.
 
@@ -44,7 +44,7 @@ schematic. A line that names a scratch run, a crossing run or a single-bench run
 | L6 | benches that break once lofter_front is drawn | lna_ac takes node R and C from driving-point admittances, no device names (design notes, front end, item 9); the pad route in lofter_rx; every bench runs on the extracted core in the CI run | closed: cg_bandwidth_estimate 16.30 to 16.77% on the extracted core at every corner |
 | L7 | the test mux's read channels mismatch by 7.7 mV | one follower shared by the three read channels (design notes, baseband, item 8) | closed: mux_read_mismatch 0.14 to 0.26 mV over 5 samples (limit 1 mV) |
 | L8 | the count is judged at typical only | own row test_count_corners (burst at -40 dBm, every corner) | closed: count_error 0 at every corner |
-| L9 | CI is slow and fragile under load | wall times recorded (design notes, speed); the burst decks stay at the converged reltol 1e-5 (3e-5 was tried and read 5% high at -40 dBm); sens at 3e-5 where it matched 1e-5; quiet and sens stop after the wake edge they read; the listed case in a configuration that `make test` runs beside the receiver's; the model bench's runs side by side | whole CI of 94eeffa: 31.1 min (1,864 s) on 8 cores, against the 30 minutes. Open: one burst run at tt, -43 dBm, extracted core, alone on the machine took 957 s (16.0 min), three times the 5-minute aim |
+| L9 | CI is slow and fragile under load | wall times recorded (design notes, speed); the burst decks stay at the converged reltol 1e-5 (3e-5 was tried and read 5% high at -40 dBm at trtol 7), at trtol 28; sens at 3e-5 where it matched 1e-5; quiet and sens stop after the wake edge they read; the listed case in a configuration that `make test` runs beside the receiver's; the model bench's runs side by side | whole CI of 94eeffa: 31.1 min (1,864 s) on 8 cores, against the 30 minutes; then the bursts at trtol 28 (closer to reltol 1e-6 than trtol 7, design notes, front end, item 12) and quiet's step at most 100 ns: whole CI of 845340e 19.9 min (1,194 s). Open: one burst run is still over the 5-minute aim (748 to 1,047 s in that run) |
 | L10 | bias_ok rises in the middle of a slow supply ramp | a supply-level detector gates bias_ok (design notes, bias, item 10, three attempts); own rows supply_ok_level (1.40 to 1.60 V on a 200 us ramp) and ramp_wake | closed: 1.464 to 1.496 V, no wake edge |
 
 Lesser notes of that review:
