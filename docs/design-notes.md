@@ -192,8 +192,9 @@ configuration say so.
 
    At reltol 1e-6 trtol moves the figure by 0.05% at most, so the waveform's truncation error is not what
    item 6's 1.4% came from. Fix: burst.sp at reltol 1e-5 with xtrtol 28, within 1.2% of reltol 1e-6 at every
-   level and corner run, about a third less time in the carrier; burst_bbsel.sp (-43 dBm only) at reltol
-   3e-5 with xtrtol 28. The same full deck at ss_cold -40 dBm, reltol 1e-5, trtol 7, took 1,410 s of wall
+   level and corner run. Time points of the six whole bursts (ngspice's data rows, whole CI runs): 403,060 to
+   645,476 at trtol 7 (94eeffa), 261,643 to 397,031 at trtol 28 (845340e), 35 to 39% fewer in each.
+   burst_bbsel.sp (-43 dBm only) at reltol 3e-5 with xtrtol 28. The same full deck at ss_cold -40 dBm, reltol 1e-5, trtol 7, took 1,410 s of wall
    time and 1,391 s of processor time with up to seven other runs beside it.
 
 ## Wake threshold against the spread row (threshold_spread, 5.25 to 19 mV over 40 samples, ss_cold and ss_hot)
@@ -664,7 +665,9 @@ the whole run, from each deck's start to its log's end: bursts 748 s (tt -50 dBm
 dBm), all started 21 s in beside the listed case (706 s) and lofter-front's three RF runs (514 to 632 s, at the
 lower priority); the 84 quiet runs 11.4 s on average (about 30 s before), the last ending 1,009 s in; sens
 280 s; the receiver's spec stage 1,048 s and its faults 126 s (the model bench's fault run the longest). The
-critical path is still the ss_cold burst, then the faults.
+critical path is still the ss_cold burst, then the faults. The whole CI run of d27c100 (documents changed
+only, `.ci/run` on a clean clone with no HOME set): 1,264 s (21.1 min), every figure of the three
+configurations' values.csv the same as in the run of 845340e.
 
 Whole CI run of 31a9256 on a clean clone (`.ci/run`, 8 cores, lofter_front extracted): 1,792 s (29.9 min) in
 all; lofter-front.toml about 1 min; the spec stage of lofter.toml 1,717 s. One run each, from its deck's
