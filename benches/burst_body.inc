@@ -28,5 +28,3 @@ cpad_rst_n rst_n 0 1p
 cpad_tclk tclk 0 1p
 cpad_tcs_n tcs_n 0 1p
 cpad_tsi tsi 0 1p
-
-* Solver: each deck sets its own options (burst.sp, burst_bbsel.sp), for the levels that it runs.

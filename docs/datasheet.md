@@ -239,9 +239,9 @@ bench forces 15 us after its write frame. Counting frames write mux_en = 0 (the 
 mux's 10 pF pad load then stays off the baseband. The design review's listed case counts the -43 dBm burst
 with bb out selected on atest (rows burst_bb_out_selected and burst_bb_out_selected_count, signoff/lofter-cases.toml,
 in the table): the mux's follower keeps the pad off bb out, and the bits and the count come out as with the mux
-off. In a single run of that bench at tt (`signoff sim signoff/lofter.toml burst_bbsel --corner tt` on a scratch
-copy, 2026-12-25, extracted core) wake rose 1.666 us into the burst against 1.648 us with the mux off, where
-the pad on bb out had delayed it by about 5 us before the follower. The follower powers up 25 to 60 us after
+off. In the whole CI run of 845340e (tt, extracted core) wake rose 1.707 us into the burst with bb out
+selected (burst_bbsel's wake_delay_us) against 1.656 us with the mux off (the same first rising crossing read
+from burst's table at -43 dBm); the pad on bb out had delayed it by about 5 us before the follower. The follower powers up 25 to 60 us after
 mux_en rises, so the case writes the mux at 20 us and sends the burst at 100 us.
 
 Frames used by the benches: `0x4008` (count, mux off) and `0x8000` (read) around a burst; `0x4007` (mux on,

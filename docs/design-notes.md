@@ -74,8 +74,8 @@ configuration say so.
    swings read 3.6 to 4.6% above the 1e-5 figures of the run of 31a9256 (tt 26.260 against 25.35 mV, ss_cold
    25.220 against 24.10). The same deck at tt -40 dBm (scratch copies, same command with --at prf_dbm=-40):
    25.346 mV at 1e-5 and 25.001 at 1e-6 (34.8 min of wall time), so 3e-5 lies 5.0% above the tightest,
-   outside the 2% that the tool notes allow, where 1e-5 lies 1.4% above. The burst benches went back to reltol
-   1e-5 (burst_body.inc). sens runs at reltol 3e-5 and stops 0.5 us after wake's edge on its ramp (`signoff
+   outside the 2% that the tool notes allow, where 1e-5 lies 1.4% above. The burst bench went back to reltol
+   1e-5 (burst.sp). sens runs at reltol 3e-5 and stops 0.5 us after wake's edge on its ramp (`signoff
    sim signoff/lofter.toml sens --corner tt`, 2026-12-25, against the whole CI run of 5a0890e at 1e-5: swing
    13.163 against 13.174 mV, trip 10.337 against 10.369 mV, threshold -44.19 against -44.14 dBm,
    swing_over_trip 1.2734 against 1.2705; 265 s against 624 s); its tone and ramp lie at -43 to -44 dBm, where
@@ -194,8 +194,9 @@ configuration say so.
    item 6's 1.4% came from. Fix: burst.sp at reltol 1e-5 with xtrtol 28, within 1.2% of reltol 1e-6 at every
    level and corner run. Time points of the six whole bursts (ngspice's data rows, whole CI runs): 403,060 to
    645,476 at trtol 7 (94eeffa), 261,643 to 397,031 at trtol 28 (845340e), 35 to 39% fewer in each.
-   burst_bbsel.sp (-43 dBm only) at reltol 3e-5 with xtrtol 28. The same full deck at ss_cold -40 dBm, reltol 1e-5, trtol 7, took 1,410 s of wall
-   time and 1,391 s of processor time with up to seven other runs beside it.
+   burst_bbsel.sp (-43 dBm only) at reltol 3e-5 with xtrtol 28. The same full deck at ss_cold -40 dBm,
+   reltol 1e-5, trtol 7, took 1,410 s of wall time and 1,391 s of processor time with up to seven other runs
+   beside it.
 
 ## Wake threshold against the spread row (threshold_spread, 5.25 to 19 mV over 40 samples, ss_cold and ss_hot)
 
@@ -655,8 +656,8 @@ at reltol 1e-5 is the critical path (it starts first and runs about 1,600 s besi
 and the model bench's fault run (124 s) follows the stage. Open: the whole CI is not within 30 minutes; the
 converged burst setting (1e-5) is kept rather than the 3e-5 that would meet the budget.
 
-Whole CI run of 845340e on a clean clone (`.ci/run`, 8 cores, empty HOME, 2026-12-26): 1,194 s (19.9 min), within
-the 30-minute budget. Changes: the bursts at trtol 28 (front end, item 12: closer to reltol 1e-6 than trtol
+Whole CI run of 845340e on a clean clone (`.ci/run`, 8 cores, HOME set to a folder that does not exist,
+2026-12-26): 1,194 s (19.9 min), within the 30-minute budget. Changes: the bursts at trtol 28 (front end, item 12: closer to reltol 1e-6 than trtol
 7, about a third fewer RF time points), and quiet's step at most 100 ns in place of 20 ns (the deck's comment
 gives the figures at 20, 50, 100 and 200 ns, within 0.1%). Before the change, one ss_cold -40 dBm burst took
 1,391 s of processor time at trtol 7 (1,410 s of wall time beside up to seven runs); after it, `signoff sim

@@ -17,7 +17,7 @@ schematic. A line that names a scratch run, a crossing run or a single-bench run
 |---|---|---|---|
 | R1 | supply ramp couples into the detector gate only | identical gate networks on M3 and M4 (C_c to cg_out and to cg_rep, a scaled copy of the stage's supply path; equal R_a + R_b + R_g, return about 0.22 us a side), wake held low until bias_ok; rows no_false_wake (quiet, 40 samples at ss_cold and at ss_hot), supply_step_wake (every corner), own rows supply_step_wake_mismatch (40 samples at ss_cold and ss_hot) and supply_step_excursion | closed: 0 wake edges in every sample and at every corner; step excursion 1.86 to 3.30 mV over the corners (limit 3.9 mV) |
 | R2 | comparator trip not tied to the baseband's balance point | lofter_bb exports its mirror-diode node as ref and lofter_cmp compares out against it; rows threshold_typical and threshold_spread (quiet) | closed |
-| R3 | test mux hangs the pad on high-impedance nodes | read channels through one follower powered only by mux_en, force channel as a T-switch tied to vg_det when off; burst counts with mux_en = 0; own rows mux_read, mux_force, mux_kick (mux_read bench on the whole receiver); listed case burst_bbsel (the burst counted with bb out selected) | closed: the listed case runs in signoff/lofter-cases.toml (bench burst_bbsel, own rows burst_bb_out_selected and burst_bb_out_selected_count): the -43 dBm burst with bb out on atest and its 10 pF load, 0 bit errors and a count of 2; in a single run wake rose 1.666 us into the burst against 1.648 us with the mux off (a scratch run of the bench; datasheet, test mode) |
+| R3 | test mux hangs the pad on high-impedance nodes | read channels through one follower powered only by mux_en, force channel as a T-switch tied to vg_det when off; burst counts with mux_en = 0; own rows mux_read, mux_force, mux_kick (mux_read bench on the whole receiver); listed case burst_bbsel (the burst counted with bb out selected) | closed: the listed case runs in signoff/lofter-cases.toml (bench burst_bbsel, own rows burst_bb_out_selected and burst_bb_out_selected_count): the -43 dBm burst with bb out on atest and its 10 pF load, 0 bit errors and a count of 2; in the whole CI run wake rose 1.707 us into the burst against 1.656 us with the mux off (datasheet, test mode) |
 | R4 | forcing vgd measures n X, not X | quiet reports threshold_mv as the change of v(det_out) - v(rep_out) from idle to the first wake edge, and gate_threshold_mv, the gate-referred figure for the production limit | closed |
 | R5 | a PTAT threshold leaves too little margin at ss_cold | a flat current into the detector alone (design notes, wake threshold, attempt 3); row threshold_spread (40 samples at ss_cold and ss_hot); own row threshold_3sigma | closed for threshold_spread (6.45 to 14.22 mV over the 80 samples, 1.20 mV above 5.25); open for the own row threshold_3sigma: 5.01 mV at ss_cold (mean 10.31, sigma 1.77 mV: 2.86 sigma above the floor), 5.36 mV at ss_hot, after three recorded attempts (design notes, wake threshold), in signoff/pending; the sigma budget of 1.2 mV is missed |
 | R6 | the locked band was absolute while the typical value was free | row threshold_typical 9.5 to 10.5 mV at tt | closed: 9.994 mV |
@@ -36,7 +36,7 @@ schematic. A line that names a scratch run, a crossing run or a single-bench run
 
 | id | finding | answered by | status |
 |---|---|---|---|
-| L1 | the burst's detector figure is a solver artefact (trtol lowered to 1 by the d_cosim devices) | the burst decks (burst_body.inc): `.options reltol=1e-5 xtrtol=7`, later xtrtol=28 (design notes, front end, item 12: within 1.2% of reltol 1e-6 at -40, -43 and -50 dBm, tt, and at ss_cold -40 dBm); convergence runs of the burst deck with the logic at tt (design notes, front end, item 6): -43 dBm 20.163 mV against 19.951 at reltol 1e-6 (1.1%), -50 dBm 4.279 against 4.262 (0.4%), schematic; -40 dBm with lofter_front extracted 25.346 against 25.001 (1.4%); scratch copies differing only in the options line (reltol 3e-5 read 5.0% high at -40 dBm and was dropped for the bursts); every burst row re-run in the CI run | closed |
+| L1 | the burst's detector figure is a solver artefact (trtol lowered to 1 by the d_cosim devices) | burst.sp: `.options reltol=1e-5 xtrtol=7`, later xtrtol=28 (burst_bbsel.sp at reltol 3e-5, -43 dBm only) (design notes, front end, item 12: within 1.2% of reltol 1e-6 at -40, -43 and -50 dBm, tt, and at ss_cold -40 dBm); convergence runs of the burst deck with the logic at tt (design notes, front end, item 6): -43 dBm 20.163 mV against 19.951 at reltol 1e-6 (1.1%), -50 dBm 4.279 against 4.262 (0.4%), schematic; -40 dBm with lofter_front extracted 25.346 against 25.001 (1.4%); scratch copies differing only in the options line (reltol 3e-5 read 5.0% high at -40 dBm and was dropped for the bursts); every burst row re-run in the CI run | closed |
 | L2 | sensitivity margin at typical about 0.4 dB | front end re-balanced (design notes, front end, item 7: W 20 L 0.5 pair, PMOS share of the load, R_L 16 kohm; each option with its swing and sigma); own row sensitivity_margin (sens bench, extracted core, tt) | closed: 1.2705 (swing 13.17 mV over a trip of 10.37 mV; 0.8% above 1.26), wake threshold -44.14 dBm; threshold_spread met; the same deck at reltol 1e-6 gives 1.2721. Open: the threshold's distance to the spread row's floor is 2.86 sigma at ss_cold and 3.06 at ss_hot, short of the 3.5 sigma asked (own row threshold_3sigma, at 3 sigma, in signoff/pending) |
 | L3 | a supply step moves the detector difference by half the threshold | M4's C_c on cg_rep, a 1/30 copy of the stage's supply path (design notes, front end, item 8, three attempts); own rows supply_step_excursion (at most 3.9 mV, every corner) and supply_step_wake_mismatch (40 samples at ss_cold and ss_hot) | closed at the corners: 1.86 to 3.30 mV over the corners (limit 3.9 mV); open at two crossings (5.02 and 4.44 mV, no wake edge; signoff/pending, crossings) |
 | L4 | block benches bias their block with ideal stand-ins | bb_ac, cmp_hyst and mux_read hold lofter_bias, the front end and the next stage; baseband output capacitor a PMOS gate (design notes, baseband, item 17); rows bb_gain, bb_pole, cmp_hysteresis, mux rows at every corner; crossings outside CI | closed: pole 162.7 to 201.3 kHz over the corners, 158 to 233 kHz at the crossings |
