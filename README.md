@@ -56,8 +56,8 @@ in these runs lofter_front is its extracted netlist (the run's notes list the bl
 netlist, with no layout extracted": lofter_bias, lofter_bb, lofter_cmp, lofter_mux and the kit buffers). The
 whole `.ci/run` took 19.9 min of wall time on 8 cores (1,194 s). The datasheet's electrical table
 (`docs/datasheet.md`, section 4) gives each row's min, typ and max over the corners from the same run. The
-commit after 845340e changes documents only (this README, the datasheet, the review table, the design notes)
-and drops the pending list's row for the CI time, which that run met.
+commits after 845340e change documents (this README, the datasheet, the review table, the design notes), drop
+the pending list's row for the CI time, which that run met, and remove one comment line of a bench include.
 
 ### Receiver (signoff/lofter.toml): verdict SIGNOFF OPEN (not signed off)
 
