@@ -668,7 +668,8 @@ lower priority); the 84 quiet runs 11.4 s on average (about 30 s before), the la
 280 s; the receiver's spec stage 1,048 s and its faults 126 s (the model bench's fault run the longest). The
 critical path is still the ss_cold burst, then the faults. The whole CI run of d27c100 (documents changed
 only, `.ci/run` on a clean clone with no HOME set): 1,264 s (21.1 min), every figure of the three
-configurations' values.csv the same as in the run of 845340e.
+configurations' values.csv the same as in the run of 845340e. The whole CI run of c00f4c9 (documents and one
+comment line of burst_body.inc changed, no HOME set): 1,324 s (22.1 min), every figure again the same.
 
 Whole CI run of 31a9256 on a clean clone (`.ci/run`, 8 cores, lofter_front extracted): 1,792 s (29.9 min) in
 all; lofter-front.toml about 1 min; the spec stage of lofter.toml 1,717 s. One run each, from its deck's
