@@ -6,6 +6,11 @@ front_swing: detector swing det_out - rep_out of lofter_front alone, a {prf_dbm}
 * The bias settles by 20 us (bias_startup); the tone starts at 30 us and lasts past the end of the run (34 us).
 * Figure: det_swing_mv = mean of det_out - rep_out over the tone's fourth microsecond (33 to 34 us) less its
 * mean over the 2 us before the tone (28 to 30 us), in mV. Only lofter_front's ports are probed.
+* swing_over_trip = det_swing_mv over the receiver's wake trip, the detector difference at which wake rises
+* (its threshold X plus half the comparator's hysteresis): taken as 10.7 mV, the nominal trip at ss_hot (X
+* 10.40 mV from bench quiet and hysteresis 0.5 mV from bench cmp_hyst, both at ss_hot on the receiver, the
+* whole CI run that the design notes name). Over mismatch at ss_hot it shows a signal path that has lost its
+* headroom (a -40 dBm burst was lost where cg_out's DC level left M2 in triode: 9.87 mV of swing).
 * The bias block's other outputs (ib_bb, ib_cmp, ib_mux) are left open: their mirrors then carry no current,
 * and the core does not see them. det_out and rep_out carry no baseband or mux load here.
 .param tb=30u b0=1 b1=1 b2=1 b3=1
@@ -35,5 +40,7 @@ meas tran dd_idle avg dd from=28u to=30u
 meas tran dd_tone avg dd from=33u to=34u
 let det_swing_mv = (dd_tone - dd_idle) * 1e3
 echo "det_swing_mv = $&det_swing_mv"
+let swing_over_trip = det_swing_mv / 10.7
+echo "swing_over_trip = $&swing_over_trip"
 .endc
 .end

@@ -6,7 +6,8 @@ lna_ac: common-gate stage bandwidth, .ac against its zero-value time-constant es
 * Every figure comes from node voltages, so the bench runs unchanged on the extracted core (its devices are
 * renamed, its nets keep their names). Six .ac runs, each injecting 1 A of AC current at one node:
 *   at rf_in, n1, cg_out in turn, the other nodes as they are: the resistance that each node sees with the
-*     capacitors open (its admittance at 2 MHz, where every node capacitor is open against its resistance),
+*     capacitors open (its admittance at 20 MHz, where every node capacitor is open against its resistance
+*     and the servo of cg_out's level no longer acts),
 *     and, from the rf_in run, the transimpedance v(cg_out) / i_in for f_-3dB;
 *   at rf_in, n1, cg_out in turn, the other two held at AC ground by 1 uF (open at DC, so the operating point
 *     stays): each node's own capacitance, at 200 MHz (where the detector's gate sits behind C_c as a

@@ -8,8 +8,11 @@ ground the cascoded common-gate stage has three nodes, each a capacitor to AC gr
   cg_out: the load's drains, wires, C_c in series with the detector's gate side, against R_L || the PMOS load
 Each node's R and C come from its driving-point admittance Y = I / V (benches/lna_ac.sp injects 1 A of AC
 current at one node a run), so the estimate needs no device names and runs on the extracted core:
-R = 1 / Re(Y) at F_R = 2 MHz with every node free (the capacitors open against the resistances, as the method
-asks; the cascode's input resistance at n1 then includes its load, as it should), and C = Im(Y) / (2 pi F_C) at
+R = 1 / Re(Y) at F_R = 20 MHz with every node free (the capacitors open against the resistances, as the method
+asks; the cascode's input resistance at n1 then includes its load, as it should; 20 MHz lies about seven times
+above the unity gain of the servo that holds cg_out's DC level (1.2 to 2.8 MHz, bench servo_loop), whose loop
+still moved R at cg_out at 2 MHz, where R was first read: the estimate then read 30 to 39% low against .ac), and
+C = Im(Y) / (2 pi F_C) at
 F_C = 200 MHz with the other two nodes held at AC ground (the node's own capacitance). At rf_in the board's
 1 mH return coil is taken out of Y first.
 f_-3dB from .ac: where |v(cg_out) / i_in| first falls to 1/sqrt(2) of its value at 20 MHz (the midband: the
@@ -25,7 +28,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from wrdata import MeasureError, figure, read_pairs, read_table  # noqa: E402
 
 F_MID = 20e6
-F_R = 2e6
+F_R = 20e6
 F_C = 200e6
 
 

@@ -20,67 +20,118 @@
 *     constant-gm core holds its gm; gm/Id about 21 /V at 90 uA. Its current, not its width, sets R_in here
 *     (12 fingers at 70 uA gave only 4% more gm); 90 uA rather than 70 raised the detector output at -43 dBm
 *     from 11 to 13 mV (the input current into R_in grows as 1/sqrt(R_in)).
-XM1 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=111.2 ps=130.6
+* (written as its ten fingers, as the layout draws them: the kit sets each instance's corner shift of Vt
+* from its own width, so one nf=10 device and its extracted fingers differed by 15 to 19 mV at cg_out at the
+* slow and fast corners)
+XM1_1 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.74 pd=11.12 ps=13.06
+XM1_2 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.74 pd=11.12 ps=13.06
+XM1_3 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.74 pd=11.12 ps=13.06
+XM1_4 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.74 pd=11.12 ps=13.06
+XM1_5 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.74 pd=11.12 ps=13.06
+XM1_6 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.74 pd=11.12 ps=13.06
+XM1_7 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.74 pd=11.12 ps=13.06
+XM1_8 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.74 pd=11.12 ps=13.06
+XM1_9 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.74 pd=11.12 ps=13.06
+XM1_10 n1 vb1 rf_in vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=1.74 pd=11.12 ps=13.06
 * M2: cascode, lvt for headroom at 1.62 V (its source sits at vb1, so M1 has Vds = Vgs as its replica).
 *     12 um in 2 fingers around a shared drain: its drain capacitance is part of cg_out's load (20 um gave
 *     9% less detector output at -43 dBm).
-XM2 cg_out vcas n1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.6 ps=13.2
+XM2_1 cg_out vcas n1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=0.87 as=1.74 pd=3.3 ps=6.6
+XM2_2 cg_out vcas n1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=0.87 as=1.74 pd=3.3 ps=6.6
 * Load: R_L with a PMOS current source MPL beside it. At the carrier cg_out's load is R_L in parallel with
 * C_L (about 52 fF, most of it the detector's gate behind C_c): w C_L R_L was 1.2 with R_L alone (8.5 kohm),
-* whose 0.75 V drop at 90 uA the headroom fixes. MPL carries about 40 uA of M1's current, so R_L can be
-* 16 kohm for the same drop, and |Z| at the carrier rises by a tenth: 14.4 against 12.9 mV of detector output
-* at -43 dBm, tt (reltol 1e-4). cg_out sits at 1.04 V at tt, 0.82 V at ss_hot (M2 keeps 0.21 V), 1.08 V at
-* ss_cold and 1.00 V at ff_hot. R_L 10 kohm alone gave 5% more at tt but left M2 0.07 V at ss_hot (triode).
-* R_L: 33 um at w 0.69 (about 16 kohm)
-XRL vdd cg_out vss sky130_fd_pr__res_high_po w=0.69 l=33
+* whose 0.75 V drop at 90 uA the headroom fixes. MPL carries the rest of M1's current, so R_L can be 16 kohm
+* for a smaller drop, and |Z| at the carrier rises by a tenth: 14.4 against 12.9 mV of detector output at
+* -43 dBm, tt (reltol 1e-4). R_L 10 kohm alone gave 5% more at tt but left M2 0.07 V at ss_hot (triode).
+* cg_out's DC level is held by a servo (below) V_D below vdd (0.44 to 0.75 V over the corners, so that M2
+* keeps Vds about 0.38 V at ss_hot, 0.20 V without it). Without the servo R_L carried the current
+* errors of M1 (its replica MR1 is a tenth of it) and of MPL (a 110:1 mirror off minimum devices): cg_out
+* spread with a sigma of about 0.1 V over mismatch at 1.62 V and M2 reached triode in one sample of twenty.
+* R_L: two halves of 16.5 um at w 0.69 (about 8 kohm each) in series; their middle rlm is the servo's sense
+* point, where the carrier is half of cg_out's, so that the sense network loads cg_out a quarter as much as on
+* cg_out itself.
+XRLA vdd rlm vss sky130_fd_pr__res_high_po w=0.69 l=16.5
+XRLB rlm cg_out vss sky130_fd_pr__res_high_po w=0.69 l=16.5
 * MPL: lvt W 6 L 0.35 in two fingers around a shared drain (its drain adds about 2 fF to cg_out; W 8 with
-*      R_L 22 kohm gave 3% more output but doubles the DC sensitivity of cg_out to the current ratio).
-*      Its gate pbl comes from the diode MPD, referred to vdd, so its current holds on a supply step.
-XMPL cg_out pbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=3.6 ps=7.2
-* MPD: lvt W 0.42 L 1 diode at about 0.36 uA (MPL / MPD about 110): the least current that sets the gate
-XMPD pbl pbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* MND / MNC: the diode's current from M1's gate bias, so MPL's current follows the constant-gm current
-*      (MPL carries 0.46 of M1's current at tt, 0.41 to 0.52 over the corners)
-XMND npd vb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNC pbl vcas npd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* CPB: 0.2 pF from pbl to vdd holds MPL's gate at AC ground against the carrier on its drain
-XCPB pbl vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+*      R_L 22 kohm gave 3% more output). Its gate pbl is the servo's output, held at AC ground by C_pb.
+XMPL_1 cg_out pbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=1.8 ps=3.6
+XMPL_2 cg_out pbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.435 as=0.87 pd=1.8 ps=3.6
+* CPB: 1.8 pF (the generator's largest MIM, 30 um square) from pbl to vdd: MPL's gate at AC ground against
+* the carrier on its drain, and the servo's dominant pole (below)
+XCPB pbl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+*** Servo of cg_out's DC level: a five-transistor amplifier compares cs, 0.8 of rlm through a divider, with
+*** cref = 0.8 vdd less a drop set by a current, and drives MPL's gate pbl. If cg_out falls (M1 strong), cs
+*** falls, pbl falls, MPL gives more current and cg_out comes back. It holds R_L's drop at V_D (below):
+*** cg_out = vdd - V_D. Loop gain 38 to 44 dB over the corners (bench servo_loop, schematic): M1's and MPL's
+*** current errors reach cg_out divided by 80 or more, the amplifier's offset times 2.5. Dominant pole: pbl's
+*** 1.8 pF against the amplifier's output resistance; unity gain at 1.2 to 2.8 MHz with 74 to 80 degrees of
+*** phase margin, below the sense node's pole (about 18 MHz) and far below the carrier.
+*** cg_out thus follows vdd on a supply step at every frequency: above the loop's bandwidth because R_L
+*** hangs from vdd and MPL's gate is tied to vdd by C_pb, below it because the target is vdd less a fixed
+*** drop; so M4's C_c hangs from vdd, and a step reaches both detector gates alike whatever the corner or the
+*** crossing of passives and transistors. M1's current steps (ib_cg moves with the supply) are held off
+*** cg_out by the loop gain, and vb1's filter (R_b1) slows them to within the loop's bandwidth.
+* Sense: R_s 250 kohm from rlm to cs, R_d 1 Mohm from cs to vss (1.2 uA at 1.8 V): cs = 0.8 rlm puts the
+* pair's input common mode near 0.66 vdd, low enough that the pair keeps Vds with pbl at 0.9 V (ss_cold). The
+* divider's 0.2 Mohm with the pair's gate and R_s's own capacitance is the loop's second pole and takes the
+* carrier left at rlm down by about 30 dB.
+XRS rlm cs vss sky130_fd_pr__res_high_po w=0.35 l=269
+XRD cs vss vss sky130_fd_pr__res_high_po w=0.35 l=1075
+* Pair: nfet W 4 L 2 (8 um2; offset sigma about 1.5 mV, 4 mV at cg_out), moderate inversion at 0.7 uA a
+* side.
+* MQA (cs) drains into the mirror's diode MPE, MQB (cref) into pbl: pbl rises when cs rises.
+XMQA pe cs qt vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQB pbl cref qt vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Mirror: lvt W 2 L 4 (8 um2; its offset referred to the pair's input is about gm_p / gm_n of its own)
+XMPE pe pe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPO pbl pe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MND: the pair's tail from M1's gate bias, about 1.4 uA (W 4 at L 0.15, M1's density). It sets how fast pbl
+* slews onto C_pb: on a slow supply ramp at ss_cold M1's current arrives only near 1.45 V (ib_cg's headroom),
+* with MPL still off; at 0.7 uA the loop took about 4 us to catch cg_out, which moved 0.2 V over it, and C_c
+* carried that onto g3 as bias_ok rose: a wake pulse at 1.48 V (bench ramp). At 1.4 uA the detector
+* difference stays 7.6 mV or more below the trip while bias_ok is high, at every corner.
+XMND qt vb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Reference: a divider of res_high_po at 0.8 vdd (0.7 and 2.8 Mohm, 0.5 uA at 1.8 V) that MNR pulls down by
+* its current through the divider's 0.56 Mohm. MNR is 7/16 of a detector sink (W 1.75 L 20 on ib_det,
+* 0.44 uA, 35 um2: sigma of its current about 1%), so the drop is set by the bias core's current times a
+* resistor: V_D = 2.5 I_r 0.56 Mohm, 0.58 V at tt, 0.44 V at ss_cold, 0.63 V at ss_hot, 0.75 V at ff_hot. At
+* W 2 (V_D 0.73 V at ss_hot) M2 kept 41 mV of saturation margin in the worst of 40 samples at ss_hot (cg_out
+* spreads with the core's current, sigma about 35 mV). The drop tracks M1's current (also the core's, times
+* ten) over the corners: MPL carries about the same share of M1's
+* current at every corner. (MNR on vb1 at M1's L 0.15, cascoded, spread too far over mismatch: cref fell by
+* 0.37 V in one of ten samples at ss_hot and the loop left MPL off, cg_out at 0.30 V.)
+XRT vdd cref vss sky130_fd_pr__res_high_po w=0.35 l=755
+XRBT cref vss vss sky130_fd_pr__res_high_po w=0.35 l=3020
+XMNR cref ib_det vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=20 ad=0.51 as=0.51 pd=4.08 ps=4.08
+* C_t and C_b (4 : 1, as R_b : R_t) keep cref at 0.8 of a supply step at every frequency.
+XCT vdd cref sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCBT cref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 *** Gate bias: replica stack M1/10 under M2/10, fed by ib_cg = 9 uA, so M1 carries 90 uA with Vds = Vgs
 *** exactly as its replica (mirror ratio 10 by width, same L, same drain voltage).
 XMR1 vb1d vb1d vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMR2 ib_cg ib_cg vb1d vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0
 * ib_cg enters the top of the stack (node ib_cg is the upper diode).
-* RC filters keep the replica's noise and any RF off the two gates: 10 kohm with 1.8 pF and 0.8 pF
-* (18 ns and 8 ns: far below the 10 us supply ramp, far above 2.3 ns of the carrier).
-XRB1 vb1d vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
+* RC filters keep the replica's noise and any RF off the two gates: R_b1 about 0.5 Mohm with 1.8 pF on vb1
+* (0.9 us: a 50 mV supply step moves ib_cg by about 2% for about 1 us, and at 10 kohm (18 ns) M1's current
+* followed it faster than the servo: the detector difference moved 6.5 mV at ss_cold, 1.9 to 2.5 mV with
+* 0.3 to 0.5 Mohm, bench step), 10 kohm with 0.8 pF on vcas (8 ns); all far below the 10 us supply ramp
+* and far above 2.3 ns of the carrier.
+XRB1 vb1d vb1 vss sky130_fd_pr__res_high_po w=0.35 l=500
 XCB1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRB2 ib_cg vcas vss sky130_fd_pr__res_high_po w=0.35 l=10
 XCB2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 *** Detector: source followers biased in weak inversion (bulk at vss); with the source held by C_h the average source
 *** rises by dV = U_T ln I0(a / n U_T) for a gate swing a. The replica M4 sees the same bias, the same
-*** supply coupling (its C_c to cg_rep, a copy of cg_out's supply path, below), and no RF.
+*** supply coupling (its C_c to vdd, which cg_out follows, above), and no RF.
 * C_c: 0.29 pF, over 7 times the gate side (about 40 fF with M3's Cgg, R_g's end and wiring): 0.88 divider.
 * 0.58 pF gave 3% more detector output but needs R_g under 75 kohm for the 50 ns rule below, which cost
 * more than it gained (12.8 mV at 100 kohm, 12.2 mV at 75 kohm, against 12.4 mV here, -43 dBm, tt).
-* Bottom plate (c1) on cg_out / cg_rep.
+* Bottom plate (c1) on cg_out / vdd.
 XCC3 g3 cg_out sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCC4 g4 cg_rep sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-*** M4's C_c hangs from cg_rep, a copy of cg_out's supply path, so that a supply step reaches both detector
-*** gates alike. cg_out does not follow vdd: the common-gate current moves with the supply (ib_cg rises 1.5%
-*** for +50 mV at ss_hot, 0.7% at tt, DC), and with M4's C_c to vdd a 50 mV step moved the detector difference
-*** 5.6 mV at ss_hot and 8.3 mV at ss_cold (bench step, R_L alone). The copy: M1 and M2 scaled down, on M1's
-*** and M2's gates, under R_C; about 1.8 uA (the narrow MC1 carries 60% of M1's density). R_C was set by the
-*** step at the four corners, not by the DC drop: worst excursion 4.1 mV at 150 um, 2.7 mV at 200, 2.9 at
-*** 258, 5.2 at 400, 6.4 at 486 (with the PMOS load). A low-pass of cg_out itself (100 kohm into C_c4) gave
-*** 1.9 mV at ss_hot but loaded cg_out and cost 9% of the detector output. R_C with C_c4 in series with M4's
-*** gate: about 10 ns, far below the gate networks' 0.22 us.
-* MC1: one 3.3 um finger at L 0.15 on vb1; MC2: the cascode at the least lvt width, on vcas
-XMC1 nc1 vb1 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18
-XMC2 cg_rep vcas nc1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* R_C: about 230 kohm (0.35 um wide, like R_g)
-XRC vdd cg_rep vss sky130_fd_pr__res_high_po w=0.35 l=230
+XCC4 g4 vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * R_g 100 kohm: far above |Z(C_c)| = 1.3 kohm at 434 MHz. 0.35 um wide, 290 squares. The gate's return to
 * vg_det is R_g + R_f (656 kohm): with C_c + C_gate about 0.33 pF, 0.22 us, the same on both sides, so a
 * supply slope that reaches both gates alike leaves no difference.
@@ -99,8 +150,10 @@ XRB4 m4 vgr vss sky130_fd_pr__res_high_po w=0.35 l=500
 * W 30 L 0.33 1.55, W 40 L 0.25 1.61, lvt W 10 L 1 1.74). The shape sets the detector output: the wider pair
 * runs deeper in weak inversion with less gate capacitance (Cgg 35 against 41 fF), which is most of cg_out's
 * load: 12.9 against 11.5 mV at -43 dBm, tt (W 5 L 2 8.6, W 30 L 0.33 12.6, W 40 L 0.25 11.6 mV).
-XM3 vdd g3 det_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM4 vdd g4 rep_out vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3A vdd g3 det_out vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3B vdd g3 det_out vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4A vdd g4 rep_out vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4B vdd g4 rep_out vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Sinks 1 uA each, mirrored 1:1 from the ib_det diode: W 4 L 20 (80 um2, overdrive about 0.19 V):
 * sigma(dI/I) about 0.6%, 0.2 mV at the output.
 XMSD ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -4,14 +4,16 @@
 # It writes build/layout/lofter_front.gds and lofter_front.mag (with the generated device cells beside them).
 #
 # Floorplan (x to the right): one row of devices with their tops on y = 0. In its middle the RF island:
-# M1, the cascode M2, the PMOS load MPL and R_L, then C_c3 (bottom plate towards them), R_g3, the detector
-# pair as D A B B A D (A = M3, B = M4, dummies D), R_g4, C_c4 (bottom plate away from the pair), and the
-# supply-path copy with R_C: C_c3 and C_c4, R_g3 and R_g4 stand as mirror images about the pair. The quiet
-# blocks sit on both sides: the bias replica and its RC filters and MPL's gate bias to the left; the sinks,
-# R_a, R_b and R_e to the right. The carrier's nets (rf_in, n1, cg_out, g3, g4, and cg_rep beside g4) run on
-# short metal3 straps just above the devices, each only as long as its own pins; above them a channel of
-# horizontal metal3 tracks for the quiet nets, one a net; above that a row of MIM capacitors (C_b1, C_b2,
-# C_pb, C_h3, C_h4).
+# M1, the cascode M2, the PMOS load MPL and R_L's lower half, then C_c3 (bottom plate towards them), R_g3,
+# the detector pair as D A B B A D (A = M3, B = M4, dummies D), R_g4 and C_c4 (bottom plate, on vdd, away
+# from the pair): C_c3 and C_c4, R_g3 and R_g4 stand as mirror images about the pair. The quiet blocks sit on
+# both sides: to the left the bias replica and its RC filters, the servo of cg_out's level (its tail, pair,
+# reference sink and mirror), its sense resistor R_s and R_L's upper half (their shared end rlm runs to R_L's
+# lower half on a channel track); to the right the sinks, R_a, R_b, R_e and the servo's long resistors (R_d
+# and the reference divider). The carrier's nets (rf_in, n1, cg_out, g3, g4) run on short metal3 straps just
+# above the devices, each only as long as its own pins; above them a channel of horizontal metal3 tracks for
+# the quiet nets, one a net; above that a row of MIM capacitors (C_b1, C_b2, C_pb, the reference's C_t and
+# C_b, C_h3, C_h4).
 # Each device terminal rises on a straight metal2 wire to its net's strap or track (via1, via2); each
 # capacitor plate comes down on a straight metal4 wire (via3). Poly resistors are the generator's meanders
 # (snake), which Magic extracts as one device of the full length; they are turned so that both ends face up.
@@ -21,27 +23,29 @@
 set M1_w 10;    set M1_l 0.15; set M1_nf 10   ;# common gate: 10 fingers of 10 um
 set M2_w 6;     set M2_l 0.15; set M2_nf 2    ;# cascode (lvt): 2 fingers of 6 um round a shared drain
 set MPL_w 3;    set MPL_l 0.35; set MPL_nf 2  ;# PMOS load beside R_L (lvt): 2 fingers of 3 um, shared drain
-set MPD_w 0.42; set MPD_l 1                   ;# its gate diode (lvt)
-set MND_w 1;    set MND_l 0.15                ;# the diode's current from vb1
-set MNC_w 0.42; set MNC_l 0.15                ;# and its cascode (lvt)
+set MQ_w 4;     set MQ_l 2                    ;# servo pair MQA, MQB
+set MPE_w 2;    set MPE_l 4                   ;# servo mirror MPE, MPO (lvt)
+set MND_w 4;    set MND_l 0.15                ;# servo tail from vb1
+set MNR_w 1.75; set MNR_l 20                  ;# reference current, 7/16 of a detector sink
 set MR1_w 10;   set MR1_l 0.15                ;# replica of M1 / 10
 set MR2_w 1.2;  set MR2_l 0.15                ;# replica of M2 / 10 (lvt)
-set MC1_w 3.3;  set MC1_l 0.15                ;# supply-path copy, M1 side
-set MC2_w 0.42; set MC2_l 0.15                ;# supply-path copy, cascode (lvt)
 set MD_w 10;    set MD_l 0.5                  ;# detector M3 and replica M4: two halves of W 20 each
 set MS_w 4;     set MS_l 20                   ;# sinks MSD, MS3, MS4
-set RL_l 33;    set RL_w 0.69                 ;# R_L
+set RL_l 16.5;  set RL_w 0.69                 ;# each half of R_L
 set R_w 0.35                                  ;# every other poly resistor
 # Long resistors: total length and number of meander legs (even, so that both ends lie on one side).
-set RB1_l 10;   set RB1_n 2
+set RB1_l 500;  set RB1_n 10
 set RB2_l 10;   set RB2_n 2
-set RC_l 230;   set RC_n 6
+set RS_l 269;   set RS_n 6
+set RD_l 1075;  set RD_n 22
+set RT_l 755;   set RT_n 16
+set RBT_l 3020; set RBT_n 64
 set RG_l 101;   set RG_n 2
 set RA_l 56.5;  set RA_n 2
 set RB_l 500;   set RB_n 10
 set RE_l 2370;  set RE_n 50
 # MIM capacitors (w = l, um)
-set CB1_s 30; set CB2_s 20; set CPB_s 10; set CC_s 12; set CH_s 22
+set CB1_s 30; set CB2_s 20; set CPB_s 30; set CC_s 12; set CH_s 22; set CT_s 30; set CBT_s 15
 
 # ---- Drawing rules used by the routes (um) ----------------------------------------------------------------
 set gap 1.5        ;# between neighbouring device cells
@@ -51,7 +55,7 @@ set stub_w 0.2     ;# metal2 rise
 set cstub_w 0.4    ;# metal4 drop from a capacitor
 set trk_w 0.4      ;# metal3 track of a quiet net
 set rf_w 0.3       ;# metal3 strap of a carrier net: the least width
-set y_rf1 0.6      ;# first strap level above the device row: rf_in, cg_out, g3, cg_rep
+set y_rf1 0.6      ;# first strap level above the device row: rf_in, cg_out, g3
 set y_rf2 1.5      ;# second: n1, g4 (which overlap the first level's nets in x)
 set trk_pitch 0.9
 set chan_y0 3.2    ;# first quiet track, 1.4 um clear of the straps
@@ -287,15 +291,22 @@ step [dev XMR1 $nfet 0 $x 0 w $MR1_w l $MR1_l nf 1 {*}$mosopt]
 step [dev XMR2 $nlvt 0 $x 0 w $MR2_w l $MR2_l nf 1 {*}$mosopt]
 step [dev XRB1 $rp35 180 $x 0 w $R_w l [leg $RB1_l $RB1_n] nx $RB1_n {*}$resopt]
 step [dev XRB2 $rp35 180 $x 0 w $R_w l [leg $RB2_l $RB2_n] nx $RB2_n {*}$resopt] $ggap
-step [dev XMPD $plvt 0 $x 0 w $MPD_w l $MPD_l nf 1 {*}$mosopt] $ggap
+# The servo of cg_out's level: its tail, pair and reference sink, then its mirror (n-well apart), then R_s,
+# and R_L's upper half, whose shared end rlm runs to R_L's lower half in the island on a channel track.
 step [dev XMND $nfet 0 $x 0 w $MND_w l $MND_l nf 1 {*}$mosopt]
-step [dev XMNC $nlvt 0 $x 0 w $MNC_w l $MNC_l nf 1 {*}$mosopt] $ggap
+step [dev XMQA $nfet 0 $x 0 w $MQ_w l $MQ_l nf 1 {*}$mosopt]
+step [dev XMQB $nfet 0 $x 0 w $MQ_w l $MQ_l nf 1 {*}$mosopt]
+step [dev XMNR $nfet 0 $x 0 w $MNR_w l $MNR_l nf 1 {*}$mosopt] $ggap
+step [dev XMPE $plvt 0 $x 0 w $MPE_w l $MPE_l nf 1 {*}$mosopt]
+step [dev XMPO $plvt 0 $x 0 w $MPE_w l $MPE_l nf 1 {*}$mosopt] $ggap
+step [dev XRS $rp35 180 $x 0 w $R_w l [leg $RS_l $RS_n] nx $RS_n {*}$resopt]
+step [dev XRLA $rp69 180 $x 0 w $RL_w l [leg69 $RL_l] nx 2 {*}$resopt] $ggap
 # RF island. Common gate M1 beside its cascode M2 (n1 spans the two), then cg_out's devices: M2's drain,
 # MPL's drain and R_L's lower end, then C_c3 turned so that its bottom plate (cg_out) faces them.
 step [dev XM1 $nfet 0 $x 0 w $M1_w l $M1_l nf $M1_nf {*}$mosopt] $tgap
 step [dev XM2 $nlvt 0 $x 0 w $M2_w l $M2_l nf $M2_nf {*}$mosopt]
 step [dev XMPL $plvt 0 $x 0 w $MPL_w l $MPL_l nf $MPL_nf {*}$mosopt]
-step [dev XRL $rp69 180 $x 0 w $RL_w l [leg69 $RL_l] nx 2 {*}$resopt] $tgap
+step [dev XRLB $rp69 180 $x 0 w $RL_w l [leg69 $RL_l] nx 2 {*}$resopt] $tgap
 set x [expr {$x + $cap_strip}]
 step [dev XCC3 sky130_fd_pr__cap_mim_m3_1 180 $x $cap_drop w $CC_s l $CC_s] $tgap
 # g3's R_g, the detector pair in common centroid with a dummy at each end (gates on vss), R_g4, and C_c4 with
@@ -307,10 +318,7 @@ foreach n {XMDL XM3A XM4A XM4B XM3B} {
 step [dev XMDR $nfet 0 $x 0 w $MD_w l $MD_l nf 1 {*}$mosopt] $tgap
 step [dev XRG4 $rp35 180 $x 0 w $R_w l [leg $RG_l $RG_n] nx $RG_n {*}$resopt] $tgap
 step [expr {[dev XCC4 sky130_fd_pr__cap_mim_m3_1 0 $x $cap_drop w $CC_s l $CC_s] + $cap_strip}] $tgap
-# cg_rep's supply-path copy on the far side of C_c4: MC2's drain and R_C's end
-step [dev XMC2 $nlvt 0 $x 0 w $MC2_w l $MC2_l nf 1 {*}$mosopt]
-step [dev XMC1 $nfet 0 $x 0 w $MC1_w l $MC1_l nf 1 {*}$mosopt]
-step [dev XRC $rp35 180 $x 0 w $R_w l [leg $RC_l $RC_n] nx $RC_n {*}$resopt] $ggap
+step 0 $ggap
 # Quiet, right: the sinks (M3's, the diode, M4's), R_a and R_b in matched pairs, R_e
 set xsink $x
 foreach n {XMS3 XMSD XMS4} {
@@ -321,7 +329,11 @@ step [dev XRA3 $rp35 180 $x 0 w $R_w l [leg $RA_l $RA_n] nx $RA_n {*}$resopt]
 step [dev XRA4 $rp35 180 $x 0 w $R_w l [leg $RA_l $RA_n] nx $RA_n {*}$resopt]
 step [dev XRB3 $rp35 180 $x 0 w $R_w l [leg $RB_l $RB_n] nx $RB_n {*}$resopt]
 step [dev XRB4 $rp35 180 $x 0 w $R_w l [leg $RB_l $RB_n] nx $RB_n {*}$resopt] $ggap
-step [dev XRE $rp35 180 $x 0 w $R_w l [leg $RE_l $RE_n] nx $RE_n {*}$resopt] 0
+step [dev XRE $rp35 180 $x 0 w $R_w l [leg $RE_l $RE_n] nx $RE_n {*}$resopt] $ggap
+# The servo's long resistors: R_d (cs to vss), the reference divider R_t and R_b
+step [dev XRD $rp35 180 $x 0 w $R_w l [leg $RD_l $RD_n] nx $RD_n {*}$resopt]
+step [dev XRT $rp35 180 $x 0 w $R_w l [leg $RT_l $RT_n] nx $RT_n {*}$resopt]
+step [dev XRBT $rp35 180 $x 0 w $R_w l [leg $RBT_l $RBT_n] nx $RBT_n {*}$resopt] 0
 set row_w $x
 
 # The generated cells, written once so that their terminals can be read.
@@ -332,9 +344,13 @@ mos XMR1 {vb1d vss} vb1d
 mos XMR2 {ib_cg vb1d} ib_cg
 res XRB1 vb1d vb1
 res XRB2 ib_cg vcas
-mos XMPD {pbl vdd} pbl vdd
-mos XMND {npd vss} vb1
-mos XMNC {pbl npd} vcas
+mos XMND {qt vss} vb1
+mos XMQA {pe qt} cs
+mos XMQB {pbl qt} cref
+mos XMNR {cref vss} ib_det
+mos XMPE {pe vdd} pe vdd
+mos XMPO {pbl vdd} pe vdd
+res XRS rlm cs
 # M1: sources (rf_in) at both ends and every other stripe, drains (n1) between; M2: drain in the middle
 set m1nets {}
 for {set i 0} {$i <= $M1_nf} {incr i} { lappend m1nets [expr {$i % 2 ? "n1" : "rf_in"}] }
@@ -343,7 +359,8 @@ set m2nets {}
 for {set i 0} {$i <= $M2_nf} {incr i} { lappend m2nets [expr {$i % 2 ? "cg_out" : "n1"}] }
 mos XM2 $m2nets vcas
 mos XMPL [lmap n $m2nets {expr {$n eq "n1" ? "vdd" : "cg_out"}}] pbl vdd
-res XRL vdd cg_out
+res XRLB rlm cg_out
+res XRLA vdd rlm
 cap XCC3 g3 cg_out r
 res XRG3 g3 vgd
 # The pair's guard rings abut into one ring, tied at the dummies (whose gate bars may touch it: both vss)
@@ -354,10 +371,7 @@ mos XM4B {vdd rep_out} g4 vss mid 0
 mos XM3B {vdd det_out} g3 vss mid 0
 mos XMDR {vss vss} vss
 res XRG4 vgr g4
-cap XCC4 g4 cg_rep l
-mos XMC2 {cg_rep nc1} vcas
-mos XMC1 {nc1 vss} vb1
-res XRC cg_rep vdd
+cap XCC4 g4 vdd l
 mos XMS3 {det_out vss} ib_det
 mos XMSD {ib_det vss} ib_det
 mos XMS4 {rep_out vss} ib_det
@@ -366,6 +380,9 @@ res XRA4 vg_det m4
 res XRB3 m3 vgd
 res XRB4 m4 vgr
 res XRE det_out vss
+res XRD cs vss
+res XRT vdd cref
+res XRBT cref vss
 
 # ---- Straps and channel. The carrier's nets run on the two strap levels, each only across its own pins (g3
 # from C_c3's top plate over R_g3's end to the two M3 halves; g4 from the M4 halves over R_g4's end to C_c4;
@@ -373,8 +390,8 @@ res XRE det_out vss
 # cell g3 carried 17 fF and the extracted detector swing was half the schematic's. No ground runs beside
 # them. The quiet nets follow in the channel, one metal3 track a net, the short ones nearest the straps. -------
 set ports {vdd vss rf_in ib_cg ib_det vg_det vgd det_out rep_out}
-set rfnets [dict create rf_in $y_rf1 cg_out $y_rf1 g3 $y_rf1 cg_rep $y_rf1 n1 $y_rf2 g4 $y_rf2]
-set nets {nc1 vb1d npd ib_cg pbl vcas vb1 vgd vgr vg_det m3 m4 ib_det det_out rep_out vdd vss}
+set rfnets [dict create rf_in $y_rf1 cg_out $y_rf1 g3 $y_rf1 n1 $y_rf2 g4 $y_rf2]
+set nets {rlm vb1d qt pe ib_cg cs pbl vcas vb1 cref vgd vgr vg_det m3 m4 ib_det det_out rep_out vdd vss}
 set ytrk $rfnets
 set k 0
 foreach n $nets { dict set ytrk $n [g5 [expr {$chan_y0 + $k * $trk_pitch}]]; incr k }
@@ -387,7 +404,7 @@ foreach p $pins { set n [lindex $p 0]; if {[lsearch -exact $nets $n] < 0} { erro
 set ycap [expr {$chan_top + $cap_gap}]
 set capbot 1
 set xc 0.0
-foreach {n s} [list XCB1 $CB1_s XCB2 $CB2_s XCPB $CPB_s] {
+foreach {n s} [list XCB1 $CB1_s XCB2 $CB2_s XCPB $CPB_s XCT $CT_s XCBT $CBT_s] {
     set xc [expr {$xc + [dev $n sky130_fd_pr__cap_mim_m3_1 0 $xc $ycap w $s l $s] + $cap_strip + $cap_gap}]
 }
 set xc [expr {max($xc, $xsink)}]
@@ -399,6 +416,8 @@ writeall force
 cap XCB1 vb1 vss
 cap XCB2 vcas vss
 cap XCPB pbl vdd
+cap XCT vdd cref
+cap XCBT cref vss
 cap XCH3 det_out vss
 cap XCH4 rep_out vss
 
