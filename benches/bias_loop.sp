@@ -1,7 +1,7 @@
 lofter_bias loop gain: the constant-gm core's positive-feedback loop, Middlebrook double injection, 1 kHz to 10 GHz
 * Row bias_loop (bias_loop.peak_gain_db): the largest |T| over frequency, in dB, from benches/post_bias_loop.py.
 *
-* The loop is opened where lofter_bias closes it: the unit diode's node na drives the gates ng of the K = 16
+* The loop is opened where lofter_bias closes it: the diode Na's node na drives the gates ng of the K = 16
 * device. lofter_bias_open is the same circuit with that connection brought out. Middlebrook's method injects at
 * that point twice, a series voltage (vinj) and a shunt current (iinj), so the real loads on both sides stay in
 * place and no replica load is needed:
@@ -60,9 +60,9 @@ cwok bias_ok vss 20f
 
 .control
 op
-* core current (unit device Na) and start-up branch current (Ms plus Mpw, whose two series devices carry one
-* current: xpw2's) at the operating point
-let icore = @m.x1.xna.msky130_fd_pr__nfet_01v8[id]
+* core current (Na: its two upper units) and start-up branch current (Ms plus Mpw, whose two series devices
+* carry one current: xpw2's) at the operating point
+let icore = @m.x1.xna1.msky130_fd_pr__nfet_01v8[id] + @m.x1.xna2.msky130_fd_pr__nfet_01v8[id]
 let istart = abs(@m.x1.xms.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xpw2.msky130_fd_pr__pfet_01v8[id])
 alter vinj ac = 1
 ac dec 20 1k 10g

@@ -29,11 +29,11 @@ Cwake wake vss 10p
 xb bias_ok vss vss vdd vdd bok_buf sky130_fd_sc_hd__buf_1
 cwok bias_ok vss 20f
 
-* Core current: the unit device Na's drain current (design value 3.5 uA at tt). Start-up branch current: the
-* kick device Ms plus the start-up's pull-up Mpw (all that the start-up draws once the core runs; Mpw is two
-* devices in series, and the lower one, xpw2, carries the branch's current).
+* Core current: Na's drain current, the sum of its two upper units (design value 3.5 uA at tt). Start-up
+* branch current: the kick device Ms plus the start-up's pull-up Mpw (all that the start-up draws once the core
+* runs; Mpw is two devices in series, and the lower one, xpw2, carries the branch's current).
 .save v(vdd) v(bias_ok)
-.save @m.xdut.xbias.xi.xna.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xbias.xi.xna1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xi.xna2.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xbias.xi.xms.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xi.xpw2.msky130_fd_pr__pfet_01v8[id]
 
 * 80 us: bias_ok is due before 20 us; the last 5 us show whether the core current has settled
@@ -41,7 +41,7 @@ cwok bias_ok vss 20f
 
 .control
 run
-let icore = @m.xdut.xbias.xi.xna.msky130_fd_pr__nfet_01v8[id]
+let icore = @m.xdut.xbias.xi.xna1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xi.xna2.msky130_fd_pr__nfet_01v8[id]
 let ims = abs(@m.xdut.xbias.xi.xms.msky130_fd_pr__nfet_01v8[id])
 let istart = ims + abs(@m.xdut.xbias.xi.xpw2.msky130_fd_pr__pfet_01v8[id])
 wrdata startup.txt icore istart v(bias_ok) v(vdd)

@@ -24,10 +24,14 @@ xmt1 tail ib_bb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.5
 xmt2 tail ib_bb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmt3 tail ib_bb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Input pair: 160 um2 of gate each, sigma(dVt) = 4.75 mV um / sqrt(160 um2) = 0.38 mV for the pair (kit
-* constant). W/L = 10 at 3 uA each: moderate inversion, gm about 62 uS at tt. Explicit devices, no m=.
-xm1 ref inp tail vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2 out inn tail vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Input pair: 320 um2 of gate a side, sigma(dVt) = 4.75 mV um / sqrt(320 um2) = 0.27 mV for the pair (kit
+* constant; 0.38 mV with the former W 40 L 4, 160 um2). W/L = 10 at 3 uA each, as before: moderate inversion,
+* gm about 62 uS at tt. Each side is two W 28.3 L 5.66 devices, drawn as a cross-coupled quad (1a 2a / 2b 1b)
+* so that a gradient across the pair cancels. Explicit devices, no m=.
+xm1a ref inp tail vss sky130_fd_pr__nfet_01v8 w=28.3 l=5.66 ad=8.21 as=8.21 pd=57.18 ps=57.18
+xm2a out inn tail vss sky130_fd_pr__nfet_01v8 w=28.3 l=5.66 ad=8.21 as=8.21 pd=57.18 ps=57.18
+xm2b out inn tail vss sky130_fd_pr__nfet_01v8 w=28.3 l=5.66 ad=8.21 as=8.21 pd=57.18 ps=57.18
+xm1b ref inp tail vss sky130_fd_pr__nfet_01v8 w=28.3 l=5.66 ad=8.21 as=8.21 pd=57.18 ps=57.18
 
 * Mirror load: pfet_01v8_lvt, each side two W 16 L 12 devices in series (L = 24, 384 um2). In strong inversion
 * the load's mismatch referred to the input is sigma(dVt_p) gm_p / gm_n = (15.4 mV um / sqrt(384 um2))
@@ -39,21 +43,23 @@ xm4a out ref m4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=12 ad=4.64 as=4.64 pd=32.
 xm4b m4 ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Output resistance: res_high_po 0.35 um wide (the narrow stripe's width bias runs against the sheet corner and
-* narrows the RC spread), about 3.5 Mohm, so gm R_o / 2 || ro gives 37.6 dB at tt, 36.9 to 38.0 dB over the
-* corners and 36.8 to 37.7 dB at the crossings (lowest at ss_cold, where ib_bb is 26% low).
+* narrows the RC spread), about 3.5 Mohm, so gm R_o / 2 || ro gives 37.7 dB at tt, 37.0 to 38.2 dB over the
+* corners (36.8 to 37.7 dB at the crossings with the former L 4 pair; lowest at ss_cold, where ib_bb is 25% low).
 * Body on vdd (the resistor sits on an n-well tied to vdd), like the output capacitor's.
 xro out ref vdd sky130_fd_pr__res_high_po w=0.35 l=3500
 
-* Output pole: a pfet_01v8_lvt gate (W 11.5 L 8, about 0.6 pF in inversion: its Vsg is the mirror's, above
+* Output pole: a pfet_01v8_lvt gate (W 10.7 L 8, about 0.56 pF in inversion: its Vsg is the mirror's, above
 * threshold at every corner) from out to vdd, with the comparator's input and the test mux's follower gate:
-* 184 kHz at tt, 163 to 201 kHz over the corners, 158 to 233 kHz at the crossings. A 0.58 pF MIM cap (17 um
+* 188 kHz at tt, 163 to 206 kHz over the corners (158 to 233 kHz at the crossings with the former pair and
+* W 11.5). The pair at L 5.66 adds drain capacitance and r_o on out: with W 11.5 the pole read 177 kHz at tt
+* and 153 kHz at ss_hot; W 10.7 gives the slowest corner its former 163 kHz back. A 0.58 pF MIM cap (17 um
 * square) moved with the kit's cap corner in the same direction as R_o (both high at ss, both low at ff and at
 * the ss cold resistors-low crossing), so the pole spread 1.59 times over the corners (156 to 249 kHz with
 * lofter_bias's currents) and 1.83 times with the crossings (152 to 279 kHz), wider than the 1.67 of the 150
 * to 250 kHz window. The gate oxide's capacitance moves about 4% over process, against R_o at ss. Near vdd (out
 * high, wake on) the device leaves inversion and its capacitance falls: that shapes only the large-signal edge
 * above the trip, not the pole at balance. Gate on out; source, drain and n-well on vdd.
-xco vdd out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.5 l=8 ad=3.34 as=3.34 pd=23.58 ps=23.58
+xco vdd out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.7 l=8 ad=3.1 as=3.1 pd=21.98 ps=21.98
 
 * Wire estimates: out and ref run across the block to the resistor, the cap and the comparator.
 cwo out vss 5f
