@@ -27,7 +27,9 @@ run by ngspice in batch behind that header and netlist (one thread each); no res
    on the same ramp: model_threshold_dbm. threshold_error_db = |model_threshold_dbm - rx_threshold_dbm| (row
    model_threshold).
 4. The model with noise EN_NOISE (seed 1): NBITS bits of a fixed pattern at -43 dBm, wake sampled 8 us into
-   each bit: bit_errors (row model_ber, a stretch).
+   each bit: bit_errors (row model_ber, a stretch). Beside it, wake's rising edges over the bits, which the
+   sample once a bit cannot see and the test counter counts: wake_edges in total, sent_rises (the pattern's
+   own rising edges, what wake_edges is with no error) and edges_per_bit_max (the most within one bit).
 
 Every figure comes from the model except rx_threshold_dbm (the transistors: lofter_front extracted, the rest on
 schematics) and the block parameters. It exits non-zero and prints no figure when a run fails, a table is
@@ -414,6 +416,25 @@ def run_model(folder, name, params):
     return parse_model_log(run.stdout)
 
 
+BIT_FIGURES = ("bits", "ones", "bit_errors", "wake_edges", "sent_rises", "edges_per_bit_max")
+
+
+def check_bits(bits, nbits=NBITS):
+    """The bit run's figures must all be there and agree: NBITS bits, a whole count of each, no more rising
+    edges sent than ones, and no more edges in one bit than in the run."""
+    missing = [k for k in BIT_FIGURES if k not in bits]
+    if missing:
+        raise MeasureError("the bit run printed no " + ", ".join(missing))
+    if any(bits[k] != int(bits[k]) or bits[k] < 0 for k in BIT_FIGURES):
+        raise MeasureError("the bit run printed a count that is not a whole number")
+    if bits["bits"] != nbits:
+        raise MeasureError(f"the bit run sent {bits['bits']:g} bits, not {nbits}")
+    if not 0 < bits["sent_rises"] <= bits["ones"] <= nbits:
+        raise MeasureError("the bit run's pattern counts disagree (ones, sent_rises)")
+    if bits["edges_per_bit_max"] > bits["wake_edges"]:
+        raise MeasureError("the bit run counted more edges in one bit than in all")
+
+
 def model_params(front, law, bb, trips, ut, en_noise):
     return {"G": front["g"], "DET_LNI0": law["det_lni0"], "K": law["k"], "N_SLOPE": law["n"], "UT": ut,
             "X0": front["x0"], "A": bb["a"], "FP": bb["fp"], "VOS": bb["vos"], "VOUT_HI": bb["hi"],
@@ -494,8 +515,7 @@ def bench(folder, header, netlist, temp_c):
                                                 SLOPE_DB_PER_US=RAMP_DB_PER_US,
                                                 STOP_US=5.0 + RAMP_SPAN_DB / RAMP_DB_PER_US))
     bits = run_model(folder, "model_bits", dict(params, EN_NOISE=en, MODE=1, NBITS=NBITS, P_BIT_DBM=P_BIT_DBM))
-    if bits.get("bits") != NBITS:
-        raise MeasureError(f"the bit run sent {bits.get('bits')} bits, not {NBITS}")
+    check_bits(bits)
     return {"front": front, "law": law, "bb": bb, "trips": trips, "en": en, "v_rms": v_rms, "ut": ut,
             "static_dbm": static_dbm, "rx_dbm": rx_dbm, "model_dbm": ramp["threshold_dbm"], "p0": p0,
             "bits": bits}
@@ -520,7 +540,7 @@ def report(r):
                  "its white input equivalent en_nv_rthz is an estimate")
     lines.append(f"#   ramps: {RAMP_DB_PER_US:g} dB/us from {r['p0']:.3f} dBm (the deck's controller), transistors "
                  "and model alike")
-    lines.append("# model_* and the last two figures are the model's; rx_threshold_dbm is the transistors'")
+    lines.append("# model_* and the last five figures are the model's; rx_threshold_dbm is the transistors'")
     figs = [("g", r["front"]["g"]), ("x0_mv", r["front"]["x0"] * 1e3),
             ("det_lni0", law["det_lni0"], "{:d}"), ("det_n_slope", law["n"]), ("det_k_per_v", law["k"]),
             ("a_gain", r["bb"]["a"]), ("fp_khz", r["bb"]["fp"] / 1e3), ("vos_mv", r["bb"]["vos"] * 1e3),
@@ -532,7 +552,10 @@ def report(r):
             ("rx_threshold_dbm", r["rx_dbm"]),
             ("threshold_error_db", abs(r["model_dbm"] - r["rx_dbm"])),
             ("model_bits", r["bits"]["bits"], "{:.0f}"),
-            ("bit_errors", r["bits"]["bit_errors"], "{:.0f}")]
+            ("bit_errors", r["bits"]["bit_errors"], "{:.0f}"),
+            ("wake_edges", r["bits"]["wake_edges"], "{:.0f}"),
+            ("sent_rises", r["bits"]["sent_rises"], "{:.0f}"),
+            ("edges_per_bit_max", r["bits"]["edges_per_bit_max"], "{:.0f}")]
     lines += [figure_line(*f) for f in figs]
     return lines
 

@@ -24,6 +24,19 @@ quiet: input terminated, no false wake through start-up, then the wake threshold
 .include lofter_logic.inc
 .include tester_quiet.inc
 .param tramp=165u slope=150 vpre=1.30 rsrc=1k
+* The tester's and the pad's own errors on atest (stated sources, bench parts), each at the sign that moves
+* the start point further from the true idle vgd: without them the held read lies 0.16 to 0.29 mV below it
+* at the four corners, so both pull the read down (with them, 0.56 to 0.87 mV below; row tester_start_error):
+*   ipmu   the PMU's force-current error on its lowest range (1 uA full scale, 0.05% of range): 0.5 nA out
+*          of the pad whenever it forces current (70 to 160 us); the open-pin calibration, taken in force
+*          voltage, does not see it. Through vgd's source (about 0.7 Mohm) it moves the read by about 0.35 mV.
+*   ileak  the pad's leakage hot (ESD diodes and the mux's off switches at 85 C, an estimate: the kit gives
+*          no pad leakage): 2 nA into the pad, at every corner and all the time, so the open-pin calibration
+*          takes it as part of its load's conductance at 1.30 V, and what is left at the read's 1.42 V is
+*          2 nA (1.42 / 1.30 - 1), about 0.2 nA drawn from vgd's network, the same sign as ipmu.
+*   Both together move the read by about 0.5 mV (0.49 to 0.58 mV at the four corners, measured with both
+*   signs reversed).
+.param ipmu=-0.5n ileak=2n
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 0.5
 csup vdd 0 1n
@@ -58,7 +71,8 @@ Sh3 sense h3 hh3 0 tester_hold
 Ch3 h3 0 1n
 vhh3 hh3 0 pwl(0 1 159.9u 1 159.91u 0)
 .model tester_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
-Bpmu 0 atest i=v(fv)*(v(vset) - v(atest))/rsrc + (1 - v(fv))*v(iset)
+Bpmu 0 atest i=v(fv)*(v(vset) - v(atest))/rsrc + (1 - v(fv))*(v(iset) + ipmu)
+Ileak 0 atest dc {ileak}
 Biset iset 0 v=1e-6*v(gl)*(time < 100u ? v(h0) : (time < 130u ? v(h1) : v(h2)))
 Bvset vset 0 v=(time < 160u ? vpre*v(vup) : v(h3)) + slope*(time-tramp)*u(time-tramp)
 * The PMU leaves atest at 0 V until the supply is up (15 us), then sets 1.30 V over 5 us.

@@ -8,8 +8,12 @@
 //   '# no wake edge' and no figure.
 // MODE 1, bits: IDLE_US off, then NBITS bits of a 9-bit maximal-length sequence (x^9 + x^5 + 1, all ones at
 //   the start) at BIT_US each, the carrier on at P_BIT_DBM for a 1 and off for a 0. wake is sampled SAMPLE_US
-//   into each bit, as the burst bench samples it, and compared with the bit sent. The run prints bits, ones
-//   and bit_errors.
+//   into each bit, as the burst bench samples it, and compared with the bit sent. Every rising edge of wake
+//   from the first bit's start is counted too, in total and within each bit, since a sample once a bit
+//   cannot see extra edges (chatter near the threshold), which the test counter counts. The run prints
+//   bits, ones, bit_errors, wake_edges (rising edges of wake), sent_rises (rising edges of the bits sent,
+//   0 then 1, the idle counting as 0: what wake_edges would be with no error) and edges_per_bit_max (the
+//   most rising edges of wake within one bit).
 // p_w changes 5 ns after the model's 10 ns steps, so every step sees a settled input. en (bias_ok) is high.
 module lofter_rx_model_tb #(
     parameter integer MODE            = 0,
@@ -60,6 +64,16 @@ module lofter_rx_model_tb #(
     integer k, bit_errors, ones;
     logic [8:0] lfsr;
     logic       b;
+    logic       b_last = 1'b0;
+
+    // wake's rising edges in the bit run: in total and in the bit under way
+    logic   counting = 1'b0;
+    integer wake_edges = 0, bit_edges = 0, edges_per_bit_max = 0, sent_rises = 0;
+    always @(posedge wake)
+        if (counting) begin
+            wake_edges = wake_edges + 1;
+            bit_edges = bit_edges + 1;
+        end
 
     initial begin
         if (MODE == 0) begin
@@ -80,19 +94,30 @@ module lofter_rx_model_tb #(
             ones = 0;
             lfsr = 9'h1ff;
             #(IDLE_US * 1000.0 - 5.0);
+            counting = 1'b1;
             for (k = 0; k < NBITS; k = k + 1) begin
                 b = lfsr[8];
                 lfsr = {lfsr[7:0], lfsr[8] ^ lfsr[4]};
                 p_w = b ? watts(P_BIT_DBM) : 0.0;
                 ones = ones + b;
+                if (b && !b_last)
+                    sent_rises = sent_rises + 1;
+                b_last = b;
                 #(SAMPLE_US * 1000.0);
                 if (wake !== b)
                     bit_errors = bit_errors + 1;
                 #((BIT_US - SAMPLE_US) * 1000.0);
+                if (bit_edges > edges_per_bit_max)
+                    edges_per_bit_max = bit_edges;
+                bit_edges = 0;
             end
+            counting = 1'b0;
             $display("bits = %0d", NBITS);
             $display("ones = %0d", ones);
             $display("bit_errors = %0d", bit_errors);
+            $display("wake_edges = %0d", wake_edges);
+            $display("sent_rises = %0d", sent_rises);
+            $display("edges_per_bit_max = %0d", edges_per_bit_max);
         end
         $display("# lofter_rx_model_tb: end");
         $finish;

@@ -254,6 +254,52 @@ class ModelLog(unittest.TestCase):
             mb.parse_model_log("bits = 1\nbits = 1\n# lofter_rx_model_tb: end\n")
 
 
+class BitFigures(unittest.TestCase):
+    GOOD = {"bits": 1000.0, "ones": 502.0, "bit_errors": 0.0, "wake_edges": 252.0, "sent_rises": 252.0,
+            "edges_per_bit_max": 1.0}
+
+    def test_good(self):
+        mb.check_bits(dict(self.GOOD))
+
+    def test_missing_count_fails(self):
+        for key in ("wake_edges", "sent_rises", "edges_per_bit_max"):
+            bits = dict(self.GOOD)
+            del bits[key]
+            with self.assertRaises(MeasureError):
+                mb.check_bits(bits)
+
+    def test_wrong_bit_count_fails(self):
+        with self.assertRaises(MeasureError):
+            mb.check_bits(dict(self.GOOD, bits=999.0))
+
+    def test_disagreeing_counts_fail(self):
+        for bad in ({"sent_rises": 600.0}, {"sent_rises": 0.0}, {"edges_per_bit_max": 300.0},
+                    {"wake_edges": 2.5}):
+            with self.assertRaises(MeasureError):
+                mb.check_bits(dict(self.GOOD, **bad))
+
+    def test_report_prints_edges_beside_bit_errors(self):
+        r = {"front": {"g": 24.0, "x0": -9.6e-3, "levels": [(-47.0, 0.03, 0.002)]},
+             "law": {"det_lni0": 1, "k": 4.0, "n": 1.4, "rms": 1e-4, "rms_other": 4e-4},
+             "bb": {"a": 76.0, "fp": 184e3, "vos": 0.0, "hi": 0.75, "lo": -0.69},
+             "trips": {"trip_up": 0.0197, "trip_dn": -0.0201}, "en": 284e-9, "v_rms": 0.0116, "ut": UT,
+             "static_dbm": -44.4, "rx_dbm": -43.65, "model_dbm": -43.96, "p0": -45.9,
+             "bits": dict(self.GOOD, wake_edges=258.0, edges_per_bit_max=2.0)}
+        figs = [ln for ln in mb.report(r) if not ln.startswith("#")]
+        names = [ln.split(" = ")[0] for ln in figs]
+        k = names.index("bit_errors")
+        self.assertEqual(figs[k + 1:k + 4], ["wake_edges = 258", "sent_rises = 252", "edges_per_bit_max = 2"])
+
+
+def pattern(nbits=1000):
+    """The bit run's pattern: x^9 + x^5 + 1 from all ones, MSB out first."""
+    reg, out = 0x1FF, []
+    for _ in range(nbits):
+        out.append((reg >> 8) & 1)
+        reg = ((reg << 1) & 0x1FF) | (((reg >> 8) ^ (reg >> 4)) & 1)
+    return out
+
+
 @unittest.skipUnless(shutil.which(mb.IVERILOG) and shutil.which(mb.VVP), "Icarus is needed")
 class ModelRuns(unittest.TestCase):
     """The model in Icarus on known parameters: its static threshold against the closed form."""
@@ -287,6 +333,33 @@ class ModelRuns(unittest.TestCase):
                                             STOP_US=800.0))
         self.assertAlmostEqual(got["threshold_dbm"], self.closed_form(p), delta=0.03)
         self.assertGreater(got["threshold_dbm"], self.closed_form(self.PARAMS) + 2.0)
+
+    def test_bit_run_counts_rising_edges(self):
+        # No noise, 3 dB over the threshold: wake follows the bits, rising once for each 0-to-1 of the
+        # pattern (252 in 1000 bits: the falls are 251, as the last bit is a 1) and never twice in a bit.
+        bits = pattern()
+        rises = sum(1 for k, b in enumerate(bits) if b and (k == 0 or not bits[k - 1]))
+        falls = sum(1 for k, b in enumerate(bits) if k and not b and bits[k - 1])
+        self.assertNotEqual(rises, falls)
+        p = dict(self.PARAMS, MODE=1, NBITS=1000, P_BIT_DBM=self.closed_form(self.PARAMS) + 3.0)
+        with tempfile.TemporaryDirectory() as d:
+            got = mb.run_model(d, "t", p)
+        mb.check_bits(got)
+        self.assertEqual(got["bit_errors"], 0)
+        self.assertEqual(got["ones"], sum(bits))
+        self.assertEqual(got["sent_rises"], rises)
+        self.assertEqual(got["wake_edges"], rises)
+        self.assertEqual(got["edges_per_bit_max"], 1)
+
+    def test_bit_run_sees_chatter(self):
+        # At the static threshold with noise three times the .noise estimate (0.46 mV rms at the detector over
+        # the pole, hysteresis 0.53 mV): wake rises more than once within some bits.
+        p = dict(self.PARAMS, MODE=1, NBITS=200, P_BIT_DBM=self.closed_form(self.PARAMS), EN_NOISE=850e-9)
+        with tempfile.TemporaryDirectory() as d:
+            got = mb.run_model(d, "t", p)
+        mb.check_bits(got, nbits=200)
+        self.assertGreater(got["wake_edges"], got["sent_rises"])
+        self.assertGreaterEqual(got["edges_per_bit_max"], 2)
 
 
 class Main(unittest.TestCase):

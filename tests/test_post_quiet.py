@@ -1,4 +1,5 @@
 """Tests of the quiet measurement (benches/post_quiet.py): false-wake count and the threshold."""
+import math
 import os
 import tempfile
 import unittest
@@ -81,6 +82,57 @@ class PostQuiet(unittest.TestCase):
             r = run_script("post_quiet.py", d)
         self.assertNotEqual(r.returncode, 0)
         self.assertNotIn("start_error_mv =", r.stdout)
+
+    def test_production_figures_known_answer(self):
+        # threshold 10 mV, gate 14 mV: ratio 1.4; each limit over 1.4; 14 mV lies inside the limits
+        l_lo, l_hi = post_quiet.production_limits()
+        with tempfile.TemporaryDirectory() as d:
+            case(d, idle=-0.010)
+            got = figures(post_quiet, d)
+        self.assertAlmostEqual(got["gate_ratio"], 1.4, delta=0.003)
+        self.assertAlmostEqual(got["prod_lo_mv"], l_lo / 1.4, delta=0.02)
+        self.assertAlmostEqual(got["prod_hi_mv"], l_hi / 1.4, delta=0.05)
+        self.assertEqual(got["prod_reject"], 0)
+
+    def test_production_reject_both_ends(self):
+        limits = (8.0, 28.0)
+        self.assertEqual(post_quiet.production(5.0, 7.9, limits)[3], 1)
+        self.assertEqual(post_quiet.production(20.0, 28.1, limits)[3], 1)
+        self.assertEqual(post_quiet.production(10.0, 8.0, limits)[3], 0)
+        self.assertEqual(post_quiet.production(18.0, 28.0, limits)[3], 0)
+        ratio, lo, hi, _ = post_quiet.production(10.0, 16.0, limits)
+        self.assertAlmostEqual(ratio, 1.6)
+        self.assertAlmostEqual(lo, 5.0)
+        self.assertAlmostEqual(hi, 17.5)
+
+    def test_production_limits_derivation(self):
+        # ratio 1.5 to 1.6 (sigma 0 leaves the extremes), read error 1 mV:
+        # L_lo = 5.25 x 1.6 + 1 = 9.40, L_hi = 19 x 1.5 - 1 = 27.50
+        rec = {"a": (1.55, 0.0, 1.5, 1.6)}
+        self.assertEqual(post_quiet.production_limits(rec, 4.0, 1.0), (9.4, 27.5))
+        # a guard of 4 sigma wider than the extremes takes over, on each side
+        rec = {"a": (1.55, 0.02, 1.5, 1.6)}
+        lo, hi = post_quiet.production_limits(rec, 4.0, 1.0)
+        self.assertAlmostEqual(lo, math.ceil((5.25 * 1.63 + 1.0) * 100) / 100)
+        self.assertAlmostEqual(hi, math.floor((19 * 1.47 - 1.0) * 100) / 100)
+
+    def test_ratio_bounds_over_corners_either_order(self):
+        a = (1.50, 0.01, 1.48, 1.53)
+        b = (1.56, 0.01, 1.54, 1.62)
+        for rec in ({"x": a, "y": b}, {"x": b, "y": a}):
+            lo, hi = post_quiet.ratio_bounds(rec, 4.0)
+            self.assertAlmostEqual(lo, 1.46)
+            self.assertAlmostEqual(hi, 1.62)
+
+    def test_recorded_limits_keep_the_band(self):
+        # the written constants: the least ratio's part at L_hi and the greatest's at L_lo stay inside the band
+        r_lo, r_hi = post_quiet.ratio_bounds()
+        l_lo, l_hi = post_quiet.production_limits()
+        e = post_quiet.READ_ERR_MV
+        self.assertGreaterEqual((l_lo - e) / r_hi, 5.25)
+        self.assertLessEqual((l_hi + e) / r_lo, 19.0)
+        self.assertGreater(r_lo, 1.3)
+        self.assertLess(r_hi, 1.8)
 
     def test_threshold_scales(self):
         with tempfile.TemporaryDirectory() as d:
