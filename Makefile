@@ -62,7 +62,7 @@ test: rtl layout
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff/$$n.log; \
 	    [ "$$(cat build/signoff/$$n.rc 2>/dev/null)" = 0 ] || status=1; done; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== margins, $$n (scripts/margins.py)"; \
-	    $(PYTHON) scripts/margins.py build/signoff/$$n/spec/table.md || status=1; done; \
+	    $(PYTHON) scripts/margins.py build/signoff/$$n/spec/table.md $$c || status=1; done; \
 	  echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 unit:

@@ -7,8 +7,8 @@ It writes four PNGs, 640 x 400 px, each titled with the view that its curves com
 core, model) and the corners. In the whole run of signoff/lofter.toml (a BUILD folder named "lofter")
 lofter_front is always extracted, so its "schematic" rows are titled "extracted core, other blocks schematic".
 
-  ds_threshold_hist.png  wake threshold over the 40 mismatch samples at ss_cold and ss_hot (row threshold_spread,
-                         from spec/values.csv), with the row's 5.25 and 19 mV limits
+  ds_threshold_hist.png  wake threshold over the 100 mismatch samples at ss_cold and ss_hot (own row
+                         threshold_100, from spec/values.csv), with the row's 5.25 and 19 mV limits
   ds_s11.png             S11 in dB over the s11 bench's 380 to 490 MHz sweep at each corner (spec/s11/CORNER/s11.txt),
                          with 433.92 MHz and the -10 dB limit
   ds_startup.png         bias core current, bias_ok and vdd against time at each corner
@@ -53,9 +53,9 @@ VIEWS = {"schematic": "schematic", "configured": "extracted core", "layout": "ex
 RECEIVER_RUN = "lofter"
 RECEIVER_VIEWS = {"schematic": "extracted core, other blocks schematic"}
 
-SPREAD_ROW = "threshold_spread"
+SPREAD_ROW = "threshold_100"
 SPREAD_CORNERS = ("ss_cold", "ss_hot")
-SPREAD_SAMPLES = 40
+SPREAD_SAMPLES = 100
 SPREAD_LIMITS_MV = (5.25, 19.0)
 
 S11_ROW = "s11"

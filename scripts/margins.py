@@ -6,10 +6,19 @@ row's unit, positive when met, and the same as a share of that limit where the l
 not in dB (a margin in dB is already a ratio). A row with
 both limits takes the nearer one. A row that was not measured gets no margin ("-").
 
-    python3 scripts/margins.py build/signoff/lofter/spec/table.md
+    python3 scripts/margins.py build/signoff/lofter/spec/table.md [signoff/lofter.toml]
 
-Exits 1, printing why, when the file is missing, holds no table, or a row's limit or figure cannot be read.
+Then, for each yield row (a row judged over mismatch samples), its distance to each limit in sigma, from
+values.csv beside the table (signoff's per-sample figures): for a "3sigma" row its two reported bounds give
+the mean and sigma (mean -+ 3 sigma); for a row judged sample by sample, the samples' own mean and sigma, at
+each corner with at least five samples.
+
+Exits 1, printing why, when the file is missing, holds no table, or a row's limit or figure cannot be read,
+or when a yield row's values are missing or garbled.
 """
+import csv
+import math
+import os
 import re
 import sys
 
@@ -112,14 +121,95 @@ def with_margins(text):
     return "\n".join(lines) + "\n"
 
 
+def config_limits(path):
+    """{row name: (min, max)} of a signoff configuration and the files that it includes."""
+    import tomllib
+    out = {}
+    todo = [path]
+    while todo:
+        p = todo.pop()
+        try:
+            with open(p, "rb") as f:
+                cfg = tomllib.load(f)
+        except (OSError, tomllib.TOMLDecodeError) as e:
+            raise TableError(f"configuration {p}: {e}")
+        inc = cfg.get("include", [])
+        todo += [inc] if isinstance(inc, str) else list(inc)
+        for spec in cfg.get("spec", []):
+            if "name" not in spec:
+                raise TableError(f"configuration {p}: a [[spec]] without a name")
+            out[spec["name"]] = (spec.get("min"), spec.get("max"))
+    return out
+
+
+def yield_rows(limits, values_path):
+    """Lines giving each yield row's mean, sigma and distance to its limits in sigma, per corner."""
+    try:
+        with open(values_path, newline="") as f:
+            recs = list(csv.DictReader(f))
+    except OSError as e:
+        raise TableError(f"yield rows need {values_path}: {e}")
+    if not recs or not {"row", "where", "value"} <= set(recs[0]):
+        raise TableError(f"{values_path}: no row, where and value columns")
+    # signoff's table names a row by its 'about' text; values.csv by its short name. Pair them through
+    # values.csv's rows that the table's Where column matches (corner and sample wording).
+    groups = {}
+    for r in recs:
+        m3 = re.fullmatch(r"(\S+), 3sigma of (\d+) samples", r["where"])
+        ms = re.fullmatch(r"(\S+) sample (\d+)", r["where"])
+        try:
+            v = float(r["value"])
+        except ValueError:
+            raise TableError(f"{values_path}: value not understood: {r['value']!r}")
+        if m3:
+            groups.setdefault((r["row"], m3.group(1), "3sigma", int(m3.group(2))), []).append(v)
+        elif ms:
+            groups.setdefault((r["row"], ms.group(1), "samples", 0), []).append(v)
+    lines = []
+    for (row, corner, kind, n), vals in sorted(groups.items()):
+        if kind == "3sigma":
+            if len(vals) != 2:
+                raise TableError(f"{values_path}: {row} at {corner}: {len(vals)} bounds, not 2")
+            lo, hi = min(vals), max(vals)
+            mean, sigma = (lo + hi) / 2, (hi - lo) / 6
+        else:
+            n = len(vals)
+            if n < 5:
+                continue
+            mean = sum(vals) / n
+            sigma = math.sqrt(sum((v - mean) ** 2 for v in vals) / (n - 1))
+        if row not in limits:
+            raise TableError(f"{values_path}: row {row} is not in the configuration")
+        low, high = limits[row]
+        if sigma < 0 or (sigma == 0 and kind == "3sigma"):
+            raise TableError(f"{row} at {corner}: sigma {sigma} over {n} samples")
+        if sigma == 0:
+            lines.append(f"{row} at {corner}: all {n} samples at {fmt(mean)} (no spread)")
+            continue
+        parts = [f"{row} at {corner}: mean {fmt(mean)}, sigma {fmt(sigma)} over {n} samples"]
+        if low is not None:
+            parts.append(f"{fmt((mean - low) / sigma)} sigma above {fmt(low)}")
+        if high is not None:
+            parts.append(f"{fmt((high - mean) / sigma)} sigma below {fmt(high)}")
+        lines.append("; ".join(parts))
+    return lines
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: margins.py TABLE.md")
+    if len(argv) not in (2, 3):
+        print("usage: margins.py TABLE.md [CONFIG.toml]")
         return 1
     try:
         with open(argv[1]) as f:
             text = f.read()
         sys.stdout.write(with_margins(text))
+        if len(argv) == 3:
+            values = os.path.join(os.path.dirname(argv[1]), "values.csv")
+            lines = yield_rows(config_limits(argv[2]), values)
+            if lines:
+                print("Yield rows, distance to each limit in sigma (mean and sigma over the samples):")
+                for ln in lines:
+                    print("  " + ln)
     except (OSError, TableError) as e:
         print(f"margins: {argv[1]}: {e}")
         return 1

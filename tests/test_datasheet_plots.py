@@ -71,18 +71,18 @@ class Values(unittest.TestCase):
         with self.assertRaises(MeasureError) as e:
             dp.threshold_samples(rows, samples=4)
         self.assertIn("samples 4 missing", str(e.exception))
-        # the script's own count: 40 samples, which the 3-sample case does not hold
+        # the script's own count: 100 samples, which the 3-sample case does not hold
         with self.assertRaises(MeasureError):
             dp.threshold_samples(rows)
 
     def test_threshold_duplicate_and_stray_corner_fail(self):
         rows = dp.read_values(case("values.csv"))
         with self.assertRaises(MeasureError):
-            dp.threshold_samples(rows + [("threshold_spread", "ss_hot sample 2", 9.0, "mV", "schematic")], samples=3)
+            dp.threshold_samples(rows + [("threshold_100", "ss_hot sample 2", 9.0, "mV", "schematic")], samples=3)
         with self.assertRaises(MeasureError):
-            dp.threshold_samples(rows + [("threshold_spread", "tt sample 1", 9.0, "mV", "schematic")], samples=3)
+            dp.threshold_samples(rows + [("threshold_100", "tt sample 1", 9.0, "mV", "schematic")], samples=3)
         with self.assertRaises(MeasureError):
-            dp.threshold_samples(rows + [("threshold_spread", "ss_hot", 9.0, "mV", "schematic")], samples=3)
+            dp.threshold_samples(rows + [("threshold_100", "ss_hot", 9.0, "mV", "schematic")], samples=3)
 
     def test_views(self):
         rows = dp.read_values(case("values_extracted.csv"))
@@ -264,14 +264,14 @@ class Script(unittest.TestCase):
             self.assertFalse(os.path.exists(out))
 
     def test_garbled_input_exits_nonzero_with_no_figure(self):
-        # the case folder's threshold_spread row holds 3 samples, not the 40 the script takes, and its
+        # the case folder's threshold_100 row holds 3 samples, not the 100 the script takes, and its
         # model_front.txt is garbled: both are named, nothing is drawn
         with tempfile.TemporaryDirectory() as d:
             out = os.path.join(d, "out")
             r = self.run_script(build_folder(os.path.join(d, "run"), front="model_front_garbled.txt"), out)
             self.assertNotEqual(r.returncode, 0)
             self.assertIn("model_front.txt:6", r.stderr)
-            self.assertIn("threshold_spread", r.stderr)
+            self.assertIn("threshold_100", r.stderr)
             self.assertFalse(os.path.exists(out))
 
 

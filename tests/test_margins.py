@@ -85,3 +85,53 @@ class Margins(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class YieldRows(unittest.TestCase):
+    """The yield section: mean, sigma and the distance to each limit in sigma, from values.csv."""
+
+    def write(self, text):
+        d = tempfile.mkdtemp()
+        p = os.path.join(d, "values.csv")
+        with open(p, "w") as f:
+            f.write(text)
+        return p
+
+    def test_3sigma_bounds_known_answer(self):
+        # mean 10, sigma 1: bounds 7 and 13; limits 5.25 and 19 -> 4.75 and 9 sigma
+        p = self.write("row,where,value,unit,netlist\n"
+                       'y,"ss_cold, 3sigma of 100 samples",7,mV,layout\n'
+                       'y,"ss_cold, 3sigma of 100 samples",13,mV,layout\n')
+        (line,) = margins.yield_rows({"y": (5.25, 19)}, p)
+        self.assertIn("mean 10, sigma 1 over 100 samples", line)
+        self.assertIn("4.75 sigma above 5.25", line)
+        self.assertIn("9 sigma below 19", line)
+
+    def test_bounds_in_either_order(self):
+        for a, b in ((7, 13), (13, 7)):
+            p = self.write("row,where,value,unit,netlist\n"
+                           f'y,"tt, 3sigma of 40 samples",{a},mV,layout\n'
+                           f'y,"tt, 3sigma of 40 samples",{b},mV,layout\n')
+            (line,) = margins.yield_rows({"y": (5.25, None)}, p)
+            self.assertIn("4.75 sigma above 5.25", line)
+
+    def test_samples_sigma(self):
+        # five samples 8, 9, 10, 11, 12: mean 10, sample sigma sqrt(2.5) = 1.581
+        rows = "".join(f"z,ss_hot sample {i},{v},mV,layout\n" for i, v in enumerate([12, 8, 10, 9, 11], 1))
+        p = self.write("row,where,value,unit,netlist\n" + rows)
+        (line,) = margins.yield_rows({"z": (None, 19)}, p)
+        self.assertIn("sigma 1.581 over 5 samples", line)
+        self.assertIn("5.692 sigma below 19", line)
+
+    def test_missing_and_garbled_fail(self):
+        with self.assertRaises(margins.TableError):
+            margins.yield_rows({"y": (1, 2)}, "/nonexistent/values.csv")
+        p = self.write("row,where,value,unit,netlist\n"
+                       'y,"tt, 3sigma of 40 samples",seven,mV,layout\n')
+        with self.assertRaises(margins.TableError):
+            margins.yield_rows({"y": (1, 2)}, p)
+        p = self.write("row,where,value,unit,netlist\n"
+                       'q,"tt, 3sigma of 40 samples",7,mV,layout\n'
+                       'q,"tt, 3sigma of 40 samples",9,mV,layout\n')
+        with self.assertRaises(margins.TableError):
+            margins.yield_rows({"y": (1, 2)}, p)

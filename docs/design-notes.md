@@ -198,6 +198,88 @@ configuration say so.
    reltol 1e-5, trtol 7, took 1,410 s of wall time and 1,391 s of processor time with up to seven other runs
    beside it.
 
+13. **The common-gate stage lost its headroom over mismatch at 1.62 V (design review B7).** cg_out =
+   vdd - R_L (I_M1 - I_MPL): R_L (16 kohm) carried the current errors of M1 (set by its replica MR1, a tenth of
+   it) and of MPL (a 110:1 mirror off minimum devices), so cg_out spread with a sigma of about 0.11 V. Bench
+   op_audit (signoff/lofter-op.toml, schematic, 40 fixed-seed samples) on the design as it stood: M2's least
+   saturation margin -158 mV at ss_hot (20 of 40 samples under 50 mV) and -4 mV at ss_cold. Fix: a servo holds
+   R_L's drop. A five-transistor amplifier (pair W 4 L 2 at 0.35 uA a side, mirror lvt W 2 L 4, tail from vb1)
+   compares a divided copy of R_L's middle point with a reference and drives MPL's gate; C_pb (1.8 pF) is its
+   dominant pole. Steps, each at the four corners (schematic unless named):
+   - Sense point. At cg_out itself a long resistor's distributed capacitance costs about 7% of the swing
+     (|Y| of an RC line, sqrt(w c / r), does not fall with its length); at R_L's middle rlm the carrier is
+     half, the load a quarter. At a quarter of R_L from vdd (rlq) it is a sixteenth: +1.3% of swing on the
+     schematic (36.15 against 35.68 mV at -40 dBm, tt), but the sense divider's pole fell to about 6 MHz and
+     lagged the compensated reference on a supply step: the step's excursion rose to 5.4 to 11.0 mV (limit
+     3.9). Kept: the middle, sense divider 0.25 / 1 Mohm.
+   - Reference. A pure ratio (cg_out = 0.66 vdd, reference a compensated divider, M4's C_c on it) held
+     cg_out within 8 mV sigma over ten samples at ss_hot, but above the loop's bandwidth cg_out follows vdd
+     one to one while the ratio node moves 0.66 of a step: +3.8 mV of excursion at tt. Kept: cref = 0.8 vdd
+     less a current through the divider's 0.56 Mohm, so that cg_out = vdd - V_D follows vdd at every
+     frequency and M4's C_c goes back to vdd. The current first came from vb1 (W 1 L 0.15, cascoded): at
+     L 0.15 and 1 V of drain its current spread so far that one sample of ten at ss_hot lost 0.37 V of cref
+     and the loop left MPL off (cg_out 0.30 V). Kept: 7/16 of a detector sink, W 1.75 L 20 on ib_det, whose
+     own sigma is about 1%; V_D then follows the bias core's current (PTAT): 0.58 V at tt, 0.44 at ss_cold,
+     0.63 at ss_hot, 0.75 at ff_hot. At W 2 (V_D 0.73 V at ss_hot) M2's least margin over 40 samples at
+     ss_hot was 41 mV (cg_out sigma about 35 mV, from the core current's mismatch).
+   - M1's current step. With ib_cg moving about 2% for about 1 us on a 50 mV supply step, M1's current
+     followed faster than the loop (vb1's filter was 18 ns): the detector difference moved 6.5 mV at ss_cold.
+     R_b1 0.3 Mohm: 2.3 mV; 0.5 Mohm (kept, 0.9 us with C_b1): 1.9 mV at ss_cold, 2.5 mV at x_ss_cold_rclow.
+   - Multi-finger devices. The extraction gives M1 as ten devices of w 10 and M2, MPL, M3 and M4 as two
+     each; the kit sets each instance's corner shift of Vt from its own width, so the schematic's nf devices
+     read cg_out 15 to 19 mV off the extraction at the slow and fast corners (found by the op_audit bench's
+     check against the extracted netlist). Fix: the schematic writes them as their fingers; it then agrees
+     with the extraction within 0.2 mV at the four corners.
+   Result: servo loop gain 41 to 43 dB, unity gain 0.6 to 1.3 MHz, phase margin 81 to 84 degrees (bench
+   servo_loop, own rows servo_loop_gain and servo_phase_margin); supply current 126.2 uA at tt on the
+   schematic (was 125.4 with the old supply-path copy). The cost: the extracted detector swing at -40 dBm, tt,
+   24.03 mV against 25.12 mV before (-4.3%; -2.8% on the schematic), from the sense network and from MPL's
+   larger share of M1's current at the lower V_D (gds 24 uS at 48 uA, against R_L's 62.5 uS).
+14. **The replica's supply path was tuned, not copied (design review B2).** cg_rep was MC1/MC2 under R_C with
+   R_C swept until four corners matched; at two crossings a 50 mV step moved det_out - rep_out by 5.02 and
+   4.44 mV. A true 1/30 copy (M1/30, M2/30, MPL/30 on pbl, R_C = 30 R_L) was worked out and not built: with
+   the servo on pbl, the copy's own current errors (MC1 W 3.3 L 0.15, about 13%; MPL/30 needs W 0.42 L 0.74)
+   times 30 R_L spread cg_rep's level by about 0.2 V sigma, out of the 0.7 to 1.47 V window where its devices
+   stay saturated at 1.62 V; a copy that holds its level needs a servo of its own, whose sense divider would
+   be 30 times the main one's (75 Mohm). With cg_out servoed to vdd less a fixed drop (item 13), cg_out
+   follows vdd by construction at every frequency, and M4's C_c hangs from vdd, which is the copy that needs
+   no tuning. Bench step: 0.89 to 1.92 mV over the four corners (schematic, a scratch configuration); on the
+   extracted core at the crossings 2.41 mV (x_ss_cold_rclow) and 1.78 mV (x_ss_hot_highv), and no wake edge over 40 samples at x_ss_cold_rclow
+   (signoff/lofter-cases.toml, own rows supply_step_excursion_crossings and supply_step_wake_mismatch_rclow).
+15. **Swing for the sensitivity margin (design review B5, own row sensitivity_margin at least 1.5).** The
+   margin before this part: 1.2734 (13.16 mV over a trip of 10.34 mV, extracted core, tt); 1.5 needs about
+   18% more swing at the same trip. Attempts, each with the extracted detector swing at -40 or -43 dBm, tt
+   (bench front_swing on signoff/lofter-front.toml, lofter_front extracted, lofter_bias schematic):
+   - Attempt 1: C_c as the kit's metal4-metal5 MIM (sky130_fd_pr__cap_mim_m3_2), bottom plate on cg_out,
+     the top plate taken up on metal5 and down through via4 and via3 onto g3's strap (Magic draws via4 1.18 um
+     wide; at 0.8 um no cut reached the GDS and lvs found the top plates open; the metal4 pads sit 1.34 um
+     from capm2, cap2m.11, with the island MIMs 0.15 um lower). drc and lvs clean: 23.87 mV at -40 dBm
+     against 23.94 mV with the metal3-metal4 MIM in the same placement. No gain: cg_out's extracted load is
+     6.6 fF to the substrate, 2.4 fF to n1, 1.3 fF to vdd and 1 fF to quiet nets, beside 13.5 fF of
+     coupling to g3 that adds to C_c itself; the bottom plate's share moved little. Not kept.
+   - Attempt 2: R_L's sense at a quarter from vdd (item 13): +1.3% on the schematic, step row lost. Not kept.
+   - Attempt 3: R_L's upper half and R_s out of the island, so that cg_out's strap spans only M2, MPL, R_L's
+     lower half and C_c3 (kept): 12.70 mV at -43 dBm against 12.60 mV with both halves in the island.
+   - The extracted-to-schematic ratio is about 0.67 (24.0 against 35.7 mV at -40 dBm, tt). What is left on
+     cg_out is device parasitics and the MIM's plate (P5's finding: a redraw alone passes about 80%).
+   sensitivity_margin stays missed (signoff/pending, best figure from the whole run), after three recorded
+   attempts; X stays near 10.0 mV at tt (the typical row's middle), since raising it costs the margin.
+16. **-50 dBm (stretch row burst_stretch; design review B6).** The square law gives the detector difference
+   about 1/5 of its -43 dBm value at -50 dBm: 2.75 mV extracted (whole run) against a trip of about 10.3 mV,
+   so it needs 3.7 times the swing, or 1.93 times the gate amplitude (5.7 dB). The gate amplitude is the
+   input current (about 1/sqrt(R_in) of the port's) times |Z| at cg_out times C_c's divider: the stage's
+   current raises it as about its square root (R_in falls), cg_out's capacitance lowers it as about its
+   inverse (w C_L R_L is 1.2 to 1.5). Attempts, front_swing at -50 dBm, tt, schematic (each the current
+   design with one change; trip taken as 10.7 mV):
+   - the design as built: 4.04 mV (0.38 of the trip);
+   - attempt 1, the common-gate stage at 130 uA, the whole supply budget (ib_cg W 72 to 104 um): 5.00 mV;
+   - attempt 2, half the detector's gate load (pair W 10 L 0.5, C_c 8.5 um square): 6.14 mV, with the pair's
+     offset sigma up by about 1.4 times (the spread rows then fail);
+   - attempt 3, both: 7.11 mV (0.66 of the trip), on the schematic; the drawn core keeps about two thirds.
+   Even with the supply budget spent and the threshold's spread given up, the swing stays under the trip:
+   out of reach in the specification's mode (a common-gate input of current gain 1 at X = 10 mV inside
+   130 uA). burst_stretch stays printed as missed (signoff/pending).
+
 ## Wake threshold against the spread row (threshold_spread, 5.25 to 19 mV over 40 samples, ss_cold and ss_hot)
 
 - **Attempt 1: offset I_x R_a through M3's gate network** (I_x = ib_det / 4 from the constant-gm core,
