@@ -25,7 +25,8 @@ run by ngspice in batch behind that header and netlist (one thread each); no res
    rising edge: rx_threshold_dbm. The deck's controller starts the ramp RAMP_BELOW_DB under a guess from the
    run's own idle X (GUESS_DBM, GUESS_X_MV); the ramp's start is read back from the table, and the model runs
    on the same ramp: model_threshold_dbm. threshold_error_db = |model_threshold_dbm - rx_threshold_dbm| (row
-   model_threshold).
+   model_threshold). Where the transistors' wake never rises over the ramp's span, those three figures are left
+   out with a comment line (row model_threshold then has no value, which fails it), and the rest is printed.
 4. The model with noise EN_NOISE (seed 1): NBITS bits of a fixed pattern at -43 dBm, wake sampled 8 us into
    each bit: bit_errors (row model_ber, a stretch). Beside it, wake's rising edges over the bits, which the
    sample once a bit cannot see and the test counter counts: wake_edges in total, sent_rises (the pattern's
@@ -77,7 +78,8 @@ RAMP_BELOW_DB = 1.5
 RAMP_SETTLE_US = 1.5     # an edge sooner than this after the ramp's start: it started at or above the threshold
 # The ramp's place (model_rx.sp's controller): the model's static threshold at tt (-44.40 dBm) with the X0 of
 # that run (9.569 mV), moved by 10 log10(X / 9.569 mV) for the run's own idle X. Only the ramp's start comes
-# from it; a guess more than RAMP_BELOW_DB high, or RAMP_SPAN_DB - RAMP_BELOW_DB low, fails the bench.
+# from it; a guess more than RAMP_BELOW_DB high fails the bench, one more than RAMP_SPAN_DB - RAMP_BELOW_DB low
+# leaves the comparison's figures out (item 3 above).
 GUESS_DBM = -44.40
 GUESS_X_MV = 9.569
 RAMP_SPAN_DB = 5.0       # the run ends RAMP_SPAN_DB / RAMP_DB_PER_US after the ramp starts
@@ -347,6 +349,16 @@ def ramp_start(t, pdb, t0, db_per_us):
     return pa - db_per_us * (ta - t0) * 1e6
 
 
+def never_wakes(t, cols, t0):
+    """True when wake stays under half the final supply from t0 to the run's end: the transistors' threshold lies
+    above the ramp's span (the run ends RAMP_SPAN_DB above its start)."""
+    half = cols["vdd"][-1] / 2
+    after = [w for ti, w in zip(t, cols["wake"]) if ti > t0]
+    if not after:
+        raise MeasureError("the table ends before the ramp")
+    return max(after) <= half
+
+
 def ramp_threshold(t, cols, t0, settle=RAMP_SETTLE_US * 1e-6):
     """pdb (dBm) at wake's first rising edge (half the final supply) after t0, with wake low before t0 and the
     edge at least settle after t0 (else the ramp started at or above the threshold)."""
@@ -509,15 +521,20 @@ def bench(folder, header, netlist, temp_c):
     static_dbm = static["threshold_dbm"]
 
     rt, rc = read_table(os.path.join(folder, "model_rx_raw.txt"), ["vdd", "wake", "pdb", "dd"])
-    rx_dbm = ramp_threshold(rt, rc, RAMP_T0)
     p0 = ramp_start(rt, rc["pdb"], RAMP_T0, RAMP_DB_PER_US)
-    ramp = run_model(folder, "model_ramp", dict(params, MODE=0, T0_US=5.0, P0_DBM=p0,
-                                                SLOPE_DB_PER_US=RAMP_DB_PER_US,
-                                                STOP_US=5.0 + RAMP_SPAN_DB / RAMP_DB_PER_US))
+    rx_dbm = None if never_wakes(rt, rc, RAMP_T0) else ramp_threshold(rt, rc, RAMP_T0)
+    # With no edge on the transistors' ramp there is nothing to hold the model's ramp against: neither runs
+    # further, and the comparison's figures stay unprinted (row model_threshold then has no value: it fails).
+    ramp = None
+    if rx_dbm is not None:
+        ramp = run_model(folder, "model_ramp", dict(params, MODE=0, T0_US=5.0, P0_DBM=p0,
+                                                    SLOPE_DB_PER_US=RAMP_DB_PER_US,
+                                                    STOP_US=5.0 + RAMP_SPAN_DB / RAMP_DB_PER_US))
     bits = run_model(folder, "model_bits", dict(params, EN_NOISE=en, MODE=1, NBITS=NBITS, P_BIT_DBM=P_BIT_DBM))
     check_bits(bits)
     return {"front": front, "law": law, "bb": bb, "trips": trips, "en": en, "v_rms": v_rms, "ut": ut,
-            "static_dbm": static_dbm, "rx_dbm": rx_dbm, "model_dbm": ramp["threshold_dbm"], "p0": p0,
+            "static_dbm": static_dbm, "rx_dbm": rx_dbm, "p0": p0,
+            "model_dbm": None if ramp is None else ramp["threshold_dbm"],
             "bits": bits}
 
 
@@ -547,15 +564,20 @@ def report(r):
             ("vout_hi_mv", r["bb"]["hi"] * 1e3), ("vout_lo_mv", r["bb"]["lo"] * 1e3),
             ("trip_up_mv", r["trips"]["trip_up"] * 1e3), ("trip_dn_mv", r["trips"]["trip_dn"] * 1e3),
             ("en_nv_rthz", r["en"] * 1e9),
-            ("model_static_threshold_dbm", r["static_dbm"]),
-            ("model_threshold_dbm", r["model_dbm"]),
-            ("rx_threshold_dbm", r["rx_dbm"]),
-            ("threshold_error_db", abs(r["model_dbm"] - r["rx_dbm"])),
-            ("model_bits", r["bits"]["bits"], "{:.0f}"),
-            ("bit_errors", r["bits"]["bit_errors"], "{:.0f}"),
-            ("wake_edges", r["bits"]["wake_edges"], "{:.0f}"),
-            ("sent_rises", r["bits"]["sent_rises"], "{:.0f}"),
-            ("edges_per_bit_max", r["bits"]["edges_per_bit_max"], "{:.0f}")]
+            ("model_static_threshold_dbm", r["static_dbm"])]
+    if r["rx_dbm"] is None:
+        lines.append(f"# the transistors' wake did not rise on the ramp from {r['p0']:.3f} dBm over its "
+                     f"{RAMP_SPAN_DB:g} dB: their threshold lies above it; model_threshold_dbm, rx_threshold_dbm "
+                     f"and threshold_error_db are not printed")
+    else:
+        figs += [("model_threshold_dbm", r["model_dbm"]),
+                 ("rx_threshold_dbm", r["rx_dbm"]),
+                 ("threshold_error_db", abs(r["model_dbm"] - r["rx_dbm"]))]
+    figs += [("model_bits", r["bits"]["bits"], "{:.0f}"),
+             ("bit_errors", r["bits"]["bit_errors"], "{:.0f}"),
+             ("wake_edges", r["bits"]["wake_edges"], "{:.0f}"),
+             ("sent_rises", r["bits"]["sent_rises"], "{:.0f}"),
+             ("edges_per_bit_max", r["bits"]["edges_per_bit_max"], "{:.0f}")]
     lines += [figure_line(*f) for f in figs]
     return lines
 

@@ -12,12 +12,13 @@ Prints
   bias_ok_us          time at which bias_ok first crosses half the settled supply, rising
 
 A core that has not started by the run's end (its settled current under half the design value: it sits on
-leakage, which looks steady) gets t_start_us = the run's length, a lower bound that fails the start-up row, and its
-core_ua; startup_branch_pct and bias_ok_us are then left out (a share of leakage means nothing, and bias_ok never
-rose). Without this a core that stays off sits on leakage and t_start would come out early.
+leakage, which looks steady), or whose current still moves by more than 1% over the last 5 us (it is still
+starting, or creeping, when the run ends), gets t_start_us = the run's length, a lower bound that fails the
+start-up row, and its core_ua; startup_branch_pct and bias_ok_us are then left out (a share of a current that
+has not settled means nothing). Without this a core that stays off sits on leakage and t_start would come out
+early, and a core that starts late by leakage alone would give no figure at all.
 It refuses (exit 1, no figure) when the run cannot show a start either way: bias_ok never rose with the core
-current in its band, the settled core current lies above the band, or the core current still moves by more than
-1% over the last 5 us.
+current in its band, or the settled core current lies above the band.
 """
 import math
 import os
@@ -83,8 +84,10 @@ def measure(path=TABLE):
                            f"({BAND[0]:g} to {BAND[1]:g} times the design value): above the band")
     swing = max(core[k] for k in last) - min(core[k] for k in last)
     if swing > STEADY * settled:
-        raise MeasureError(f"core current still moves by {100 * swing / settled:.3g}% over the last "
-                           f"{WINDOW_S * 1e6:g} us (limit {100 * STEADY:g}%): not settled, run longer")
+        print(f"# the core current still moves by {100 * swing / settled:.3g}% over the last {WINDOW_S * 1e6:g} us "
+              f"(limit {100 * STEADY:g}%): it has not settled within the run; t_start is at least the run's "
+              f"{t_end * 1e6:g} us")
+        return {"t_start_us": t_end * 1e6, "core_ua": settled * 1e6}
     t_ok = first_rise(t, ok, v_settled / 2)
     if t_ok is None:
         raise MeasureError(f"bias_ok never rose past {v_settled / 2:.3g} V within the run ({t_end * 1e6:g} us)")

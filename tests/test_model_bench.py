@@ -289,6 +289,30 @@ class BitFigures(unittest.TestCase):
         names = [ln.split(" = ")[0] for ln in figs]
         k = names.index("bit_errors")
         self.assertEqual(figs[k + 1:k + 4], ["wake_edges = 258", "sent_rises = 252", "edges_per_bit_max = 2"])
+        self.assertIn("threshold_error_db = 0.31", figs)
+
+    def test_no_edge_on_the_transistors_ramp(self):
+        # the transistors never woke over the ramp's span: the model's own figures stay, the comparison's go
+        r = {"front": {"g": 24.0, "x0": -16.9e-3, "levels": [(-47.0, 0.03, 0.002)]},
+             "law": {"det_lni0": 1, "k": 4.0, "n": 1.4, "rms": 1e-4, "rms_other": 4e-4},
+             "bb": {"a": 76.0, "fp": 184e3, "vos": 0.0, "hi": 0.75, "lo": -0.69},
+             "trips": {"trip_up": 0.0197, "trip_dn": -0.0201}, "en": 284e-9, "v_rms": 0.0116, "ut": UT,
+             "static_dbm": -38.24, "rx_dbm": None, "model_dbm": None, "p0": -45.9, "bits": dict(self.GOOD)}
+        lines = mb.report(r)
+        names = [ln.split(" = ")[0] for ln in lines if not ln.startswith("#")]
+        self.assertIn("model_static_threshold_dbm", names)
+        for gone in ("model_threshold_dbm", "rx_threshold_dbm", "threshold_error_db"):
+            self.assertNotIn(gone, names)
+        self.assertTrue(any("did not rise" in ln for ln in lines if ln.startswith("#")))
+
+    def test_never_wakes(self):
+        t = [0.0, 10e-6, 20e-6, 25e-6, 30e-6]
+        quiet = {"vdd": [1.8] * 5, "wake": [0.0] * 5}
+        self.assertTrue(mb.never_wakes(t, quiet, 20e-6))
+        woke = {"vdd": [1.8] * 5, "wake": [0.0, 0.0, 0.0, 1.7, 1.8]}
+        self.assertFalse(mb.never_wakes(t, woke, 20e-6))
+        with self.assertRaises(MeasureError):
+            mb.never_wakes(t, quiet, 40e-6)
 
 
 def pattern(nbits=1000):

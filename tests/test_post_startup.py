@@ -135,10 +135,20 @@ class PostStartup(unittest.TestCase):
         self.assertGreater(f["startup_branch_pct"], 1)
 
     def test_creeping_current(self):
-        # still rising by 0.4% per us at the end: 2% over the last 5 us
+        # still rising by 0.4% per us at the end: 2% over the last 5 us. Not settled within the run: t_start is the
+        # run's length (a bound that fails the 20 us row), never an early figure
         def core(t):
             return clean_core(t) * (1 + 0.004 * max(t - 10 * US, 0) / US)
-        self.assert_refused(table(80 * US, core, kick, ok_at(15 * US)), "still moves")
+        code, f, err = self.run_post(table(80 * US, core, kick, ok_at(15 * US)))
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(f["t_start_us"], 80.0, delta=1e-6)
+        self.assertNotIn("startup_branch_pct", f)
+
+    def test_start_still_rising_at_the_end(self):
+        # a core starting by leakage late in the run: in band on average over the last 5 us, but rising through it
+        code, f, err = self.run_post(table(80 * US, lambda t: clean_core(t, start=76 * US), kick, ok_at(78 * US)))
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(f["t_start_us"], 80.0, delta=1e-6)
 
     def test_missing_file(self):
         self.assert_refused(None, "cannot read")

@@ -21,8 +21,9 @@ against the transistors' wake threshold. The datasheet is `docs/datasheet.md`.
 ```
  50 ohm port ── series C ──┬── rf_in ─────────────────────────────── lofter_front ─────────────────────────┐
  (board)                  shunt L (Q 30)   M1 common gate ─ M2 cascode ─ R_L ∥ PMOS source ─ cg_out      │
-                           │               cg_out ─C_c─ M3 follower (weak inv.) ─ det_out ──┐            │
-                          gnd              cg_rep ─C_c─ M4 replica, no RF        ─ rep_out ─┤            │
+                           │               servo: R_L's middle ─► amplifier ─► MPL's gate            │
+                          gnd              cg_out ─C_c─ M3 follower (weak inv.) ─ det_out ──┐            │
+                                           vdd    ─C_c─ M4 replica, no RF        ─ rep_out ─┤            │
                                                                                             │            │
  lofter_bias: constant-gm core + start-up ─ ib_cg ib_det ib_bb ib_cmp ib_mux, vg_det, bias_ok│            │
                                                                                             ▼            │
@@ -33,8 +34,10 @@ against the transistors' wake threshold. The datasheet is `docs/datasheet.md`.
  lofter_test (SystemVerilog): tclk tcs_n tsi ─► tso; mux_en, mux_sel[1:0]; 12-bit gated wake-edge counter
 ```
 
-cg_rep is a 1/30 copy of the common-gate stage's supply path, so that a supply step reaches both detector
-gates alike; bias_ok also waits for the supply to reach about 1.47 V.
+A servo holds the common-gate stage's output cg_out a fixed drop V_D below vdd (0.44 to 0.75 V over the
+corners), so that its devices keep their headroom over mismatch at 1.62 V and cg_out follows a supply step at
+every frequency; M4's C_c therefore hangs from vdd, and a step reaches both detector gates alike. bias_ok also
+waits for the supply to reach about 1.47 V.
 
 Cells: `cells/lofter_bias.spice`, `cells/lofter_front.spice`, `cells/lofter_bb.spice`,
 `cells/lofter_cmp.spice`, `cells/lofter_mux.spice`; `cells/lofter_rx.spice` wires them. Logic: `rtl/`.
