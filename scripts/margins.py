@@ -68,6 +68,17 @@ def fmt(x):
     return f"{x:.4g}"
 
 
+def split_cells(line):
+    """The cells of one markdown table line: split on '|', but not on an escaped '\\|' (signoff escapes a '|'
+    inside a row's description), which stays in its cell as it is written."""
+    body = line.strip()
+    if body.startswith("|"):
+        body = body[1:]
+    if body.endswith("|") and not body.endswith("\\|"):
+        body = body[:-1]
+    return [c.strip() for c in re.split(r"(?<!\\)\|", body)]
+
+
 def rows_of(text):
     """The first markdown table: its column names as written and lower-cased, the limit and figure columns
     indices, and the cells of each data row."""
@@ -79,7 +90,7 @@ def rows_of(text):
             if header is not None and out:
                 break
             continue
-        cells = [c.strip() for c in ln.strip("|").split("|")]
+        cells = split_cells(ln)
         if header is None:
             names, header = cells, [c.lower() for c in cells]
             continue

@@ -135,3 +135,17 @@ class YieldRows(unittest.TestCase):
                        'q,"tt, 3sigma of 40 samples",9,mV,layout\n')
         with self.assertRaises(margins.TableError):
             margins.yield_rows({"y": (1, 2)}, p)
+
+
+class EscapedPipe(unittest.TestCase):
+    def test_escaped_pipe_stays_in_its_cell(self):
+        text = HEAD + "| own row: Vsd - \\|Vdsat\\| least | at least 50 | 87.25 | mV | ss_cold | 87.25 | 121.31 | met |\n"
+        out = margins.with_margins(text).splitlines()[-1]
+        cells = margins.split_cells(out)
+        self.assertEqual(cells[0], "own row: Vsd - \\|Vdsat\\| least")
+        self.assertEqual(cells[3], "37.25 mV (74.5% of 50)")
+
+    def test_unescaped_extra_pipe_fails(self):
+        text = HEAD + "| a | b | at least 50 | 87.25 | mV | ss_cold | 87.25 | 121.31 | met |\n"
+        with self.assertRaises(margins.TableError):
+            margins.with_margins(text)

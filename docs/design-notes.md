@@ -389,6 +389,30 @@ configuration say so.
     lesser note on the start-up branch), run for startup and bias_loop only: t_start 6.57 us, startup_branch
     0.367%, core 3.46 uA, bias_loop -11.41 dB.
 
+15. **The threshold's spread: the bias core's current sigma (design review B1).** The core current's sigma
+   (8.4% at ss_cold over 40 samples, bench startup) moved X through I_e / I_sink (about 7.6 mV per unit of
+   ln ib_det). Fix: Na as four units of W 4 L 0.15 (two in parallel over two in parallel: one unit's W/L at
+   four times its gate), Nb as 64 such units (K = 16), each written out; every PMOS on pb at L 8 and twice its
+   width (the core's mirror and ib_det's source at four times their area; the other sourced outputs with
+   them, since an output left at L 4 beside the L 8 diode read 13 to 15% high); R 29.5 kohm (ib_det back at
+   its tt value). Attempts: (1) Na as one W 8 L 0.3 device, Nb 16 of them: the core current fell only 23%
+   from tt to ss_cold against the 26% that M1's L 0.15 density needs (not kept); (2) L 8 on the core's mirror
+   and ib_det's source alone: the outputs left at L 4 read 13 to 15% high (not kept); (3) with Psd at W 2.4
+   L 8 the supply trip on the 200 us ramp fell 28 mV (1.44 V at tt): W 2.7 restores 1.465 V; (4) xpcg W 143.4
+   (ib_cg read 0.4% high after R's trim). Figures (scratch runs of `signoff sim signoff/lofter.toml BENCH
+   --corner C --samples 0`, lofter_front as drawn before this part, tt / ss_cold / ss_hot / ff_hot):
+   t_start 8.50 / 9.31 / 9.36 / 7.70 us (was 7.77 / 8.94 / 8.37 / 6.77: pb now carries about 10 pF),
+   bias_loop -10.8 / -10.7 / -10.9 / -10.9 dB, supply_ok_level 1.465 / 1.477 / 1.502 / 1.471 V, core current
+   sigma 3.9% at ss_cold (was 8.4%) and 3.2% at tt (was 6.8%). Sigma budget of X at ss_cold, before and after
+   (quiet over 40 samples with lofter_front on its schematic, one source's mismatch switched off at a time by
+   `mult=1e12` on its instances, which the kit's models use in the mismatch term alone; kit constants where
+   named): total 1.767 and 1.518 mV; all but the detector pair 0.941 and 0.427 mV; the detector pair (from the
+   two) 1.50 and 1.46 mV; lofter_bias alone 0.673 and 0.282 mV, of which the core current 0.64 and 0.30 mV
+   (measured sigma of ln I times 7.6 mV) and ib_det's source 0.21 and 0.10 mV (kit constant 10.89 mV um);
+   lofter_bb alone 0.469 and 0.313 mV (its pair 0.37 and 0.26 mV, kit constant 4.75 mV um; its mirror load
+   0.19 mV, unchanged). The remaining blocks (sinks, R_e, comparator, mux) are inside the sampling error.
+   Supply current at tt 124.39 uA with the front end as drawn before this part.
+
 ## Baseband, comparator, test mux
 
 1. Mirror-load headroom: a long-L pfet_01v8 mirror needs 1.2 to 1.4 V of Vsg, leaving ref near 0.3 V at
@@ -478,6 +502,13 @@ configuration say so.
     (`signoff sim signoff/lofter.toml bb_ac --corner C`, crossings with crossings/lofter-crossings.toml;
     schematic, lofter_front extracted).
 
+18. **Baseband pair at twice its gate area (design review B1).** Each side is two W 28.3 L 5.66 devices
+   (W/L 10 as before, 320 um2 a side) drawn as a cross-coupled quad. Its drains' added capacitance and
+   output resistance lowered the pole to 176.7 kHz at tt and 153.3 kHz at ss_hot with the output capacitor at
+   W 11.5; W 10.9 gave 160.6 kHz at ss_hot; W 10.7 (kept) 188.0 / 177.9 / 163.1 / 206.4 kHz over tt, ss_cold,
+   ss_hot, ff_hot; gain 37.7 / 37.0 / 37.5 / 38.2 dB; hysteresis referred to the detector 0.52 / 0.44 / 0.59 /
+   0.63 mV (scratch runs as in bias item 15).
+
 ## Test logic
 
 1. Bit counters stayed unknown after reset: they were cleared by `tcs_n | ~rst_n`, which had no edge when
@@ -539,6 +570,41 @@ flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed toge
    8.65e-05 uA at ss_cold); the refusals stay for a core above its band, one still moving, and one in band
    without bias_ok.
 
+9. **Operating-point audit (design review B7; bench op_audit, signoff/lofter-op.toml).** Device paths exist
+   only on the schematic (signoff renumbers extracted devices), so the audit runs there; a capacitance-only
+   extraction changes no DC point, and with the multi-finger devices written as their fingers (front end,
+   item 13) the schematic agreed with the extraction within 0.2 mV at the four corners. Attempts: `stop when
+   time > 35u` fired again on `resume` (fixed by `delete all` before `resume`). On the design before the servo
+   the audit found M2 in triode in 20 of 40 samples at ss_hot (least margin -158 mV).
+10. **Production limits per part (design review B3).** The gate-referred limits are guarded by the ratio's
+   spread over a recorded 40-sample run (4 sigma where wider than the extremes) and by the tester's read error
+   (1 mV, the bound of row tester_start_error): 9.54 to 25.45 mV (was 8.18 to 29.2 mV from one nominal ratio).
+   The PMU's current error (0.5 nA on a 1 uA range) and the pad's leakage (2 nA, hot) stand in quiet.sp at the
+   sign that moves the read further (first tried at the other sign: the read moved 0.49 to 0.58 mV up, across
+   zero). The ratio over 100 samples of the design with the servo lies inside that run's guard band (whole run,
+   README), so the limits stand; they were derived before the servo.
+11. **Chatter (design review B4; bench chatter).** The tester's force channel carries seeded noise (three
+   trrandom sequences, one chosen by nseed: signoff refused a deck's own `setseed`) sized from the baseband's
+   .noise (284 nV/sqrt(Hz) at the detector, carried by the force path's measured gain 0.624); the run confirms
+   11.3 to 11.8 mV rms at out - ref against 11.6 mV predicted. In an ngspice B-source `(nseed == 3)` read
+   false where 1 and 2 worked: the sequence is chosen by `abs(nseed - k) < 0.5`. One edge in each of the six
+   slow crossings at tt, and at ss_cold (least hysteresis) in a run outside CI; with 1.5 times the noise one
+   crossing of six gave two edges, with twice the noise five: the margin is under 1.5 times in noise. The
+   hysteresis was not raised (each step costs about 0.2 dB of the sensitivity row, which is already missed).
+12. **lna_ac's resistances inside the servo's band.** R at each node is read where the node capacitors are
+   open; at 2 MHz the servo of cg_out's level (unity gain 1.2 to 2.8 MHz) still acted on cg_out, and the
+   zero-value estimate read 30 to 39% low against .ac (row cg_bandwidth_estimate, at most 25%). R is read at
+   20 MHz, seven times above the servo's unity gain: 9 to 14% (F_R 5 and 10 MHz gave 24 to 33% and 17 to 19%).
+13. **Two planted faults were no longer caught by value (whole CI run of d90d1e0).** startup_kick_off: with
+   pb's 10 pF the kick-less core at ss_hot starts on leakage late in the run and was still rising over its
+   last 5 us, which post_startup refused (no figure: "no item went from pass to fail"); fix: a core still
+   moving at the run's end gets t_start = the run's length, like a core that never started (80 us on a
+   patched copy at ss_hot and tt). det_bias_half: with ib_det halved the transistors' threshold moved above
+   the model bench's carrier ramp (5 dB from its guess), and the bench exited on "no rising crossing" before
+   printing the model's own threshold; fix: with no edge on the transistors' ramp the bench prints the
+   model's figures and leaves the comparison's three out (row model_threshold then has no value and fails),
+   so model_wake_level fails by value (-38.24 dBm against -43 in that run).
+
 ## Model (model/lofter_rx_model.sv, bench "model")
 
 1. The model's parameters come from block runs that the model bench makes at its own corner (benches/
@@ -584,6 +650,16 @@ flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed toge
    the whole CI run of 5a0890e.
 8. Wall time of the bench at tt: 142 s with its four ngspice runs side by side (the transistors' ramp the
    longest, then the model runs, 10 s), other runs beside it.
+
+9. **Wake edges in the noisy bit run (design review B4).** The bit run counts wake's rising edges in all and
+   per bit beside the pattern's own rising edges (wake_edges, sent_rises, edges_per_bit_max; a test runs it
+   with no noise, 252 and 252, and at the threshold with three times the noise, where extra edges show): at
+   -43 dBm, tt, 252 edges for 252 rises, at most one a bit. The model's comparator switches at once where the
+   transistors' needs 0.3 to 0.5 us of overdrive, so on slow ramps the model overstates chatter (a scratch
+   rerun of its equations at 0.02 mV/us gave extra edges in about half the crossings); the transistors' bench
+   chatter is the row (Benches, item 11). Item 5's reading of the noise is corrected here: 11.46 of the
+   11.59 mV rms lies above 10 kHz, and the input-referred density is 190 to 250 nV/sqrt(Hz) from 10 kHz to
+   1 MHz, so the 284 nV/sqrt(Hz) white figure is close to the noise itself, not a folded 1/f estimate.
 
 ## Layout (lofter_front)
 
