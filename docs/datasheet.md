@@ -21,6 +21,10 @@ It is built for a sensor chip that sleeps while Lofter listens, on at most 130 u
   Lofter architecture, measured against the plan), is matched to 50 ohm by an off-core L-match (section 7). There is
   no Miller capacitance at the input, and a constant-gm (beta-multiplier) bias with start-up holds that 1/gm over
   process, supply and temperature.
+- Load of the input stage: R_L with a PMOS current source whose gate a servo drives, so that the stage's output
+  sits a fixed drop below vdd (0.44 to 0.75 V over the corners) whatever the devices' mismatch, and follows a
+  supply step at every frequency (loop gain 38 to 44 dB, phase margin 74 to 80 degrees; rows servo_loop_gain,
+  servo_phase_margin).
 - Detector: a source follower in weak inversion (nfet W 20 L 0.5) with a matched replica that sets the reference.
   With no carrier det_out sits a designed X (10 mV by design) below rep_out, an offset held flat over temperature;
   the carrier lifts det_out by its square-law term, and wake rises when det_out - rep_out crosses zero. X, referred
@@ -33,7 +37,7 @@ It is built for a sensor chip that sleeps while Lofter listens, on at most 130 u
   in synthesisable SystemVerilog.
 
 ```
- 50 ohm port -- series C --+-- rf_in --> lofter_front: common gate M1 + cascode M2 + R_L || PMOS source
+ 50 ohm port -- series C --+-- rf_in --> lofter_front: common gate M1 + cascode M2 + R_L || PMOS source (servo)
  (board)          shunt L (Q 30)                      detector M3 / replica M4 --> det_out, rep_out
                            |                          --> lofter_bb --> lofter_cmp (en = bias_ok) --> wake
                           gnd         lofter_bias: constant-gm core + start-up, sourced currents, vg_det, bias_ok
@@ -43,7 +47,7 @@ It is built for a sensor chip that sleeps while Lofter listens, on at most 130 u
 
 Circuits: hand-written transistor-level SPICE on the kit's devices (lofter_bias, lofter_front, lofter_bb,
 lofter_cmp, lofter_mux, wired by lofter_rx). lofter_front is also drawn (Magic Tcl from the kit's device
-generators, 271.9 x 105.4 um) and the receiver is judged on its extracted netlist. Test logic: lofter_test
+generators, 414.8 x 108.1 um) and the receiver is judged on its extracted netlist. Test logic: lofter_test
 (SystemVerilog). Behavioural model: real-number SystemVerilog (section 9).
 
 ## 2. Pins and levels
@@ -277,12 +281,20 @@ The ratio is larger than the detector's slope factor alone (1.394 from the model
 forced step also lifts vg_det, and with it the replica's gate, by about a fifth (R_f against vg_det's source
 resistance; Lofter design notes, front end, item 4). It includes the tester's own start error.
 
-**Production limit, gate-referred:** 8.18 mV to 29.2 mV of atest ramp from the held idle vgd to the first wake
-edge, at 1.8 V and room temperature. It is the specification's detector-referred band, 5.25 to 19 mV (Lofter
-specification, section 2: 0.5 to 2 times its typical value, locked as 5.25 to 19 mV with the typical value held to
-9.5 to 10.5 mV; Lofter design review of the plan, R6), times the ratio taken at its least favourable end over the
-four corners: 5.25 mV x 1.557 (tt) and 19 mV x 1.537 (ss_cold). Typical reading: 15.56 mV. The ratio was measured
-on the nominal circuit at each corner; its spread over mismatch was not run.
+**Production limit, gate-referred:** 9.54 mV to 25.45 mV of atest ramp from the held idle vgd to the first wake
+edge. It is the specification's detector-referred band, 5.25 to 19 mV (Lofter specification, section 2: 0.5 to
+2 times its typical value, locked as 5.25 to 19 mV with the typical value held to 9.5 to 10.5 mV; Lofter design
+review of the plan, R6), scaled by each part's own ratio r (the gate step against the detector's) at the least
+favourable end of its spread and widened by the tester's read error e (at most 1 mV, own row
+tester_start_error): L_lo = 5.25 mV x R_hi + 1 mV, L_hi = 19 mV x R_lo - 1 mV, with R_lo 1.3925 and R_hi
+1.6253, each corner's mean less and plus 4 sigma of r over a recorded 40-sample run at ss_cold and ss_hot
+(benches/post_quiet.py gives the run; 40 samples reach about 2.2 sigma). A part passes when L_lo <= G <= L_hi,
+so every part that passes lies inside 5.25 to 19 mV: the own rows prod_limit_low and prod_limit_high hold each
+sample's limits over its own ratio, with the PMU's current error (0.5 nA on a 1 uA range) and the pad's leakage
+(2 nA, hot) as stated sources in the bench: 5.87 to 6.13 mV and 15.65 to 16.34 mV over the 80 samples of the
+whole run (README), none rejected. The recorded run was made before the front end's servo; the ratio of the
+design as built (first 40 samples of the whole run at each corner) lies at 1.46 to 1.53 (ss_cold) and 1.51 to
+1.55 (ss_hot), inside R_lo to R_hi, so the limits stand (wider than they need be by about 0.3 mV at L_lo).
 
 ## 7. Board: the L-match
 
@@ -305,7 +317,8 @@ ds_s11.png (section 8).
 Drawn by `make datasheet` (scripts/datasheet_plots.py) from the same whole run's folder as the table; each
 figure's title names its view and corners.
 
-- Wake threshold over mismatch, 40 samples at ss_cold and ss_hot, with the 5.25 and 19 mV limits:
+- Wake threshold over mismatch, 100 samples at ss_cold and ss_hot (own row threshold_100), with the 5.25 and
+  19 mV limits:
   ![wake threshold over mismatch](ds_threshold_hist.png)
 - Input S11 over 380 to 490 MHz at each corner, with 433.92 MHz and the -10 dB limit:
   ![input S11](ds_s11.png)
@@ -314,9 +327,10 @@ figure's title names its view and corners.
 - Detector swing against input power at tt, the transistors' points and the model's fit, with the typical
   wake threshold: ![detector swing](ds_detector.png)
 
-Layout of lofter_front (271.9 x 105.4 um, `make layout-png`): the RF island (M1, M2, the PMOS source, R_L,
-C_c and R_g of each side) and the detector pair as an ABBA common-centroid row with dummies, the large MIM
-capacitors above:
+Layout of lofter_front (414.8 x 108.1 um, `make layout-png`): the RF island (M1, M2, the PMOS source, R_L's
+lower half, C_c and R_g of each side) and the detector pair as an ABBA common-centroid row with dummies; the
+servo's amplifier, its sense resistor and R_L's upper half to the left, its long resistors to the right; the
+large MIM capacitors above:
 
 ![lofter_front layout](lofter_front_layout.png)
 
@@ -353,8 +367,13 @@ through d_cosim, the kit's buffers as loads on the bridges) recovering a 1011 bu
 over the test port; false wakes through start-up, on supply steps and on slow ramps; the threshold by a slow DC
 ramp through the tester's own path; S11; idle current; bias start-up and the bias loop's gain; the baseband,
 comparator and mux in the receiver. `signoff run signoff/lofter-cases.toml` counts the burst with bb out on
-the test mux (the design review's listed case). `signoff run signoff/lofter-front.toml` checks lofter_front
-alone: drc (KLayout and Magic), lvs, pex and its own swing row on its extracted netlist. Planted faults, each a patch on a
+the test mux (the design review's listed case). `signoff run signoff/lofter-cases.toml` also holds the supply-step rows at two crossings of
+passives against transistors. `signoff run signoff/lofter-front.toml` checks lofter_front
+alone: drc (KLayout and Magic), lvs, pex and its own swing rows on its extracted netlist, one of them over four
+mismatch samples at ss_hot. `signoff run signoff/lofter-op.toml` audits the saturation margin of the signal
+and bias paths' devices over 40 samples at ss_cold and ss_hot (schematic). The receiver's configuration also
+runs the servo's loop gain and phase margin, the threshold over 100 samples at ss_cold and ss_hot with each
+sample's production limits, and wake edges on a noisy slow ramp through the threshold (chatter). Planted faults, each a patch on a
 copy, must fail: the start-up's kick device off (row bias_startup), the detector's bias source drawn at half
 its ratio (row model_wake_level, through the model's parameters), the wake counter saturating one short of full
 (row logic_bench), and one half of M4 wired to M3's gate net (lvs). The test logic also runs through its
@@ -363,40 +382,39 @@ corners with a 5% derate. The figures and the run of each row are those of the t
 
 ## 11. What is not verified, and why
 
-Missed or open in the last whole run (whole CI run of commit 845340e; each stands in the pending list,
+Missed or open in the last whole run (whole CI run of commit 31aa3bc; each stands in the pending list,
 signoff/pending, with its reason):
 
-- **threshold_3sigma** (own row, missed): the wake threshold's mean less three sigma over 40 samples at ss_cold
-  is 5.01 mV (mean 10.31, sigma 1.77 mV) against the 5.25 mV floor: 2.86 sigma from the floor, where the row
-  asks 3 and the architecture's budget rule 3.5; ss_hot 5.36 mV (met). Three recorded attempts: raising X
-  to meet it misses the sensitivity row (Lofter design notes, wake threshold). The locked spread row itself
-  (each of the 80 samples within 5.25 to 19 mV) is met, lowest sample 6.45 mV.
-- **burst_stretch** (stretch, missed; gates nothing): 3 bit errors of 1011 at -50 dBm, tt; detector swing 2.75
-  mV against a 10.00 mV threshold. The wake threshold is -44.19 dBm (bench sens, tt), 5.8 dB above the stretch
-  level.
-- **Crossings** (outside CI): the own row supply_step_excursion (at most 3.9 mV) misses at two crossings, 5.02
-  mV (slow, cold, passives low) and 4.44 mV (slow, hot, 1.98 V), with no wake edge; the cause is not yet
-  separated by a run. Every other crossing run met its rows. The crossings ran once each, nominal, and the
-  burst at only two of them (Lofter design notes, front end, item 11; bias, item 14; baseband, items 16 and
-  17).
-Met with little room in that run: the own row sensitivity_margin, 1.2734 against 1.26 (1 dB) at tt, 1.1%; the
-extracted wiring takes about a third of the schematic's detector swing (Lofter design notes, layout, items 5 to
-7).
+- **sensitivity_margin** (own row at 1.5, missed after three recorded attempts): 1.21 at tt (swing 12.42 mV
+  over a trip of 10.26 mV at -43 dBm, extracted core); the wake threshold is -43.88 dBm, 0.88 dB below the
+  -43 dBm row, about 1.3 sigma of the threshold's spread. The servo that holds the input stage's headroom over
+  mismatch costs 4% of the swing, and the redraws tried gained none back (Lofter design notes, front end,
+  items 13 and 15).
+- **burst_stretch** (stretch, missed; gates nothing; out of reach in the specification's mode): 3 bit errors of
+  1011 at -50 dBm, tt; about 3.7 times the detector swing would be needed (Lofter design notes, front end,
+  item 16).
+- **CI time**: the whole CI run took 41.2 min against the 30-minute aim.
+Met with little room: the threshold's 3-sigma band at ss_cold sits 3.49 sigma above the 5.25 mV floor (100
+samples), against the architecture's 3.5-sigma aim; the chatter bench shows one wake edge per crossing, but
+with 1.5 times the estimated noise one crossing of six gave two (outside CI).
 
 Not verified by construction of the checks:
 
 - **Extraction covers lofter_front only**, and capacitance only (no wire resistance). lofter_bias, lofter_bb,
   lofter_cmp and lofter_mux are simulated on their schematics with estimated wire capacitors, and have no
-  layout, drc or lvs. The test logic has no layout beyond the flow's.
-- **No noise in any transient.** ngspice's devices are silent in transient, so the burst, sensitivity and
-  threshold figures on transistors are noiseless. The only noise figure is the model's input noise, an estimate
-  from .noise of the baseband (1/f folded into a white equivalent over 1 kHz to 10 MHz), used by the model's
-  stretch row at tt. No bit error rate on transistors is claimed.
+  layout, drc or lvs. The servo's loop gain and the operating-point audit run on lofter_front's schematic (an
+  opened loop and device paths cannot come from its extraction). The test logic has no layout beyond the flow's.
+- **No device noise in any transient.** ngspice's devices are silent in transient, so the burst, sensitivity
+  and threshold figures on transistors are noiseless. The chatter bench adds a seeded noise on the tester's
+  force channel, sized from .noise of the baseband (284 nV/sqrt(Hz) at the detector), at tt; the model's bit
+  run uses the same figure. No bit error rate on transistors is claimed.
 - **The model is compared at tt only**, on one figure (the wake threshold on a carrier ramp).
-- **Mismatch** is sampled where the specification asks: 40 fixed seeds at ss_cold and ss_hot for the threshold
-  and false wakes, 5 at tt for the mux, 10 (outside CI) for the bias_ok trip. A sigma from 40 samples carries
-  about 11% of standard error. The extracted core draws each detector half as two W 10 devices, the schematic
-  as one W 20; whether the kit's mismatch treats them alike was not checked.
+- **Mismatch** is sampled where the specification asks and where this design's yield rows need it: 40 fixed
+  seeds at ss_cold and ss_hot for false wakes, the spread row, the supply step and the operating-point audit,
+  100 for the threshold's 3-sigma band, 40 at one crossing for the supply step, 4 at ss_hot for the front
+  end's swing, 5 at tt for the mux, 10 (outside CI, former sizing) for the bias_ok trip. A sigma from 100
+  samples carries about 7% of standard error. The schematic writes the multi-finger devices as their fingers,
+  as the extraction draws them.
 - **Not simulated at all**: interferers and blocking (no out-of-band rejection is characterised), the antenna's
   impedance other than 50 ohm, supply ramps other than 10 and 200 us, supply steps other than 50 mV, ESD and
   the pad itself (200 fF estimated), ageing.

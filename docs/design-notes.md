@@ -230,11 +230,21 @@ configuration say so.
      read cg_out 15 to 19 mV off the extraction at the slow and fast corners (found by the op_audit bench's
      check against the extracted netlist). Fix: the schematic writes them as their fingers; it then agrees
      with the extraction within 0.2 mV at the four corners.
-   Result: servo loop gain 41 to 43 dB, unity gain 0.6 to 1.3 MHz, phase margin 81 to 84 degrees (bench
-   servo_loop, own rows servo_loop_gain and servo_phase_margin); supply current 126.2 uA at tt on the
-   schematic (was 125.4 with the old supply-path copy). The cost: the extracted detector swing at -40 dBm, tt,
-   24.03 mV against 25.12 mV before (-4.3%; -2.8% on the schematic), from the sense network and from MPL's
-   larger share of M1's current at the lower V_D (gds 24 uS at 48 uA, against R_L's 62.5 uS).
+   - Slow supply ramp. With the amplifier's tail at 0.7 uA, a 200 us ramp at ss_cold gave a 2 us wake pulse at
+     1.49 V (bench ramp): M1's current arrives only near 1.45 V there (ib_cg's headroom) while MPL is still
+     off, pbl slewed onto C_pb for about 4 us, cg_out moved 0.2 V meanwhile, and C_c carried it onto g3 just as
+     bias_ok rose. Fix: the tail at 1.4 uA (MND W 4): the detector difference then stays 7.6 mV or more below
+     the trip while bias_ok is high, at every corner (a scratch copy of the ramp deck with the inner nodes
+     saved, schematic).
+   Result (whole CI run of 31aa3bc): servo loop gain 38.3 to 43.8 dB, unity gain 1.2 to 2.8 MHz, phase margin
+   74.2 to 80.0 degrees (bench servo_loop, schematic; own rows servo_loop_gain and servo_phase_margin); least
+   saturation margin over 40 samples at ss_cold and ss_hot 87.3 mV (the baseband tail), M2 at least 196 mV at
+   ss_hot (bench op_audit); supply current 127.16 uA at tt (was 124.5). The cost: the extracted detector swing
+   at -40 dBm, tt, 24.03 mV against 25.12 mV before (-4.3%; -2.8% on the schematic; single-bench runs of
+   front_swing), from the sense network and from MPL's larger share of M1's current at the lower V_D (gds
+   24 uS at 48 uA, against R_L's 62.5 uS). front_swing over mismatch at ss_hot: 4 samples in CI (own row
+   front_swing_mismatch: 1.83 to 2.03 over the trip); the 40-sample run outside CI was started and not
+   finished: it stands in signoff/pending.
 14. **The replica's supply path was tuned, not copied (design review B2).** cg_rep was MC1/MC2 under R_C with
    R_C swept until four corners matched; at two crossings a 50 mV step moved det_out - rep_out by 5.02 and
    4.44 mV. A true 1/30 copy (M1/30, M2/30, MPL/30 on pbl, R_C = 30 R_L) was worked out and not built: with
@@ -785,6 +795,18 @@ um2, signoff's lofter_front.area_um2; the first placement was 304.0 x 109.6 um, 
    mV at ss_cold).
 
 ## Speed (wall time of one run at one corner, this machine, other runs beside it)
+
+Whole CI run of cce87a3 on a clean clone (`.ci/run`, 8 cores): 2,469 s (41.2 min), 271 min of processor time,
+over the 30-minute aim (and the run of 31aa3bc, which changed only scripts/margins.py, alike). The receiver's
+spec stage took 2,028 s and its faults 396 s (the model bench's rerun for det_bias_half, 5.4 min). The four
+configurations share the eight cores; the bursts (each 12 to 17 min alone) ran 20 to 30 min of wall time beside
+the 204 quiet runs (100 samples at ss_cold and ss_hot for the threshold's 3-sigma band, about 13 s each alone),
+the 84 step runs, the three chatter runs (168 s each alone), the listed case and the crossing step runs (42),
+the audit's 84 runs and the front end's swing runs (about 2 min each alone). In an earlier run of d90d1e0 the
+front end's configuration, at a lower priority, timed its swing runs out at 20 minutes: their time-out is 45.
+Not yet tried: a lighter deck for the threshold samples beyond the locked 40 (the tester's procedure is the
+fixed cost of each run), reltol 3e-5 for the -40 and -43 dBm bursts (-0.30% and -0.04% against reltol 1e-6 in
+front end item 12, about 25% fewer points). The CI time stands in signoff/pending.
 
 Whole CI run of 5a0890e on a clean clone (`.ci/run`, 8 cores): 2,215 s (36.9 min), over the 30-minute budget:
 the spec stage of lofter.toml 1,917 s, its faults 214 s. signoff starts a configuration's runs in the order
