@@ -135,7 +135,26 @@ Yield rows (mean and sigma over the samples, distance to each limit in sigma):
 - threshold_spread at ss_cold: mean 10.12, sigma 1.429 over 40 samples; 3.409 sigma above 5.25; 6.215 sigma below 19
 - threshold_spread at ss_hot: mean 10.31, sigma 1.376 over 40 samples; 3.677 sigma above 5.25; 6.317 sigma below 19
 
-PRINTED_BESIDE
+Printed beside the rows by the same run (lofter_front extracted): detector swing det_out - rep_out in the
+burst 12.66 mV at -43 dBm, tt; at -40 dBm 23.73 (tt), 22.75 (ss_cold), 20.27 (ss_hot) and 22.84 mV (ff_hot);
+2.60 mV at -50 dBm, tt. At ss_hot the -40 dBm swing is 1.35 times the threshold's 3-sigma-high end there
+(15.06 mV over 100 samples). Bench sens at tt: swing 12.41 mV over a measured trip of 10.26 mV (1.2102) and
+the **wake threshold -43.88 dBm** of input power, 0.88 dB below the -43 dBm row. Wake threshold at tt
+10.047 mV detector-referred (16.11 mV at the detector gate, ratio 1.603). Supply step excursion 2.00 to
+2.33 mV over the corners; idle supply current 127.16 uA at tt; bias start 7.70 to 9.35 us and bias_ok 13.0
+to 18.6 us after a 10 us ramp's start. The listed case: wake 1.91 us into the burst with bb out on atest.
+
+Model bench at tt (labelled **model** where the figure is the model's): block parameters from its own runs
+(lofter_front extracted, the rest schematic) G 23.61, X0 -9.657 mV, detector ln I0 form with n 1.388, baseband
+A 76.99 and pole 188.0 kHz, comparator trips +19.64 / -19.98 mV at out - ref, input noise 150 nV/sqrt(Hz)
+(from .noise of the baseband referred to its input, white over 1 kHz to 10 MHz). **Model** static wake
+threshold -44.09 dBm; on one 0.5 dB/us ramp the **model** -43.67 dBm against the transistors' -43.39 dBm,
+threshold_error_db 0.28 (limit 2); **model** bit errors 0 in 1000 bits at -43 dBm with that noise, 252 wake
+edges for the pattern's 252 rising edges. Test logic: logic bench 0 failures, reset test 0 unknown outputs;
+stock flow 0 route violations, worst setup slack 3.32 ns and hold 0.12 ns over the slow and fast corners with
+a 5% derate. Planted faults caught: startup_kick_off (bias_startup), det_bias_half (model_wake_level),
+counter_saturates_at_4094 (logic_bench) and, in lofter-front, the layout fault that wires one half of M4 to
+M3's gate net (lvs).
 
 ### Listed cases and crossings (signoff/lofter-cases.toml): verdict SIGNOFF PASS
 
@@ -155,7 +174,12 @@ PRINTED_BESIDE
 
 ### Operating-point audit (signoff/lofter-op.toml, schematic): verdict SIGNOFF PASS
 
-OP_TABLE
+| Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| own row: least saturation margin Vds - Vdsat (PMOS: Vsd - \|Vdsat\|) of the common-gate stage (M1, M2, MPL, each finger), the detector pair and its sinks, the servo amplifier of the stage's level (its pair, tail and output device) and the baseband tail, 40 mismatch samples at 1.62 V, slow, hot and cold | at least 50 | 87.25 | 37.25 mV (74.5% of 50) | mV | ss_cold sample 40 | 87.25 | 121.31 | met on the schematic |
+| own row: least saturation margin Vds - Vdsat (PMOS: Vsd - \|Vdsat\|) of the same devices, nominal, every corner | at least 50 | 93.67 | 43.67 mV (87.34% of 50) | mV | ss_cold | 93.67 | 118.32 | met on the schematic |
+
+Yield rows: sat_margin_mismatch at ss_cold: mean 93.36, sigma 2.271 over 40 samples; 19.09 sigma above 50; sat_margin_mismatch at ss_hot: mean 116, sigma 2.416 over 40 samples; 27.33 sigma above 50.
 
 Layout of lofter_front (414.8 x 108.1 um, `make layout-png`, from the GDS that `make layout` draws):
 

@@ -601,6 +601,9 @@ flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed toge
    slow crossings at tt, and at ss_cold (least hysteresis) in a run outside CI; with 1.5 times the noise one
    crossing of six gave two edges, with twice the noise five: the margin is under 1.5 times in noise. The
    hysteresis was not raised (each step costs about 0.2 dB of the sensitivity row, which is already missed).
+   The noise was sized before the baseband pair's doubling (bias item 15, baseband item 18); the model bench
+   of the whole run of 31aa3bc reads 150 nV/sqrt(Hz), so the bench adds about 1.9 times the present estimate
+   and the chatter seen at 1.5 times its noise lies near 2.8 times it.
 12. **lna_ac's resistances inside the servo's band.** R at each node is read where the node capacitors are
    open; at 2 MHz the servo of cg_out's level (unity gain 1.2 to 2.8 MHz) still acted on cg_out, and the
    zero-value estimate read 30 to 39% low against .ac (row cg_bandwidth_estimate, at most 25%). R is read at
