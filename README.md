@@ -60,8 +60,8 @@ table is that run's `build/signoff/NAME/spec/table.md` with the margin column th
 sigma and distance to its limits in sigma, as `make test` prints them. Rows read as the locked limits describe
 them; rows of the project's own are marked "own row". signoff's status reads "on the schematic" wherever any
 block of a run is on its schematic; in lofter.toml and lofter-cases.toml lofter_front is its extracted
-netlist. The whole `.ci/run` took 41.2 min of wall time on 8 cores (over the 30-minute aim; in the pending
-list). The datasheet's electrical table (`docs/datasheet.md`, section 4) gives each row's min, typ and max
+netlist. The whole `.ci/run` took 39.2 min of wall time on 8 cores (2,355 s; the run of cce87a3 41.2 min),
+over the 30-minute aim, in the pending list. The datasheet's electrical table (`docs/datasheet.md`, section 4) gives each row's min, typ and max
 over the corners from the same run. The commits after 31aa3bc change documents only.
 
 ### Receiver (signoff/lofter.toml): verdict SIGNOFF OPEN (not signed off)
@@ -187,7 +187,7 @@ Layout of lofter_front (414.8 x 108.1 um, `make layout-png`, from the GDS that `
 
 Still open, each in `signoff/pending` with its reason and best figure: the own row sensitivity_margin (1.21
 against 1.5 at tt, after three recorded attempts), the stretch row at -50 dBm (missed and out of reach in the
-specification's mode, gates nothing), the CI time (41.2 min against 30) and the 40-sample recorded run of
+specification's mode, gates nothing), the CI time (39.2 min against 30) and the 40-sample recorded run of
 front_swing at ss_hot (not finished). Every part of the specification
 is built. The design review's findings and their status: `docs/review.md`. The datasheet: `docs/datasheet.md`.
 

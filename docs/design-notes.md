@@ -800,7 +800,8 @@ um2, signoff's lofter_front.area_um2; the first placement was 304.0 x 109.6 um, 
 ## Speed (wall time of one run at one corner, this machine, other runs beside it)
 
 Whole CI run of cce87a3 on a clean clone (`.ci/run`, 8 cores): 2,469 s (41.2 min), 271 min of processor time,
-over the 30-minute aim (and the run of 31aa3bc, which changed only scripts/margins.py, alike). The receiver's
+over the 30-minute aim; the run of 31aa3bc (which changed only scripts/margins.py) took 2,355 s (39.2 min),
+255 min of processor time. The receiver's
 spec stage took 2,028 s and its faults 396 s (the model bench's rerun for det_bias_half, 5.4 min). The four
 configurations share the eight cores; the bursts (each 12 to 17 min alone) ran 20 to 30 min of wall time beside
 the 204 quiet runs (100 samples at ss_cold and ss_hot for the threshold's 3-sigma band, about 13 s each alone),
