@@ -48,9 +48,10 @@ demo: rtl layout
 # into its own log (build/signoff/NAME.log, printed once all have ended), so that the listed cases' long
 # runs start with the receiver's first ones rather than after its last.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# lofter-front is short (about 2 min): at a lower priority it takes the cores that the receiver's long
-# bursts leave rather than slowing them.
-NICE_CONFIGS := lofter-front
+# lofter-front (drc, lvs, pex and seven RF runs of about a minute and a quarter each) and lofter-op (84 runs of
+# a few seconds) run at a lower priority: they take the cores that the receiver's long bursts leave rather
+# than slowing them.
+NICE_CONFIGS := lofter-front lofter-op
 
 test: rtl layout
 	$(PYTHON) tests/run.py

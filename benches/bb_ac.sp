@@ -10,7 +10,7 @@ Lofter bb_ac: lofter_bb gain, output pole and offset, biased by lofter_bias, fed
 * A DC sweep of vp (+-1 mV about balance) gives out - ref at inp = inn; .ac (100 Hz to 100 MHz, the two sides in
 * antiphase) gives (out - ref) / (inp - inn). Figures (benches/post_bb_ac.py): gain_db, pole_khz, dc_offset_mv,
 * and, printed only: gain_dc_db, bb_idd_ua, cmp_idd_ua, ib_bb_ua. bb_wide.txt and bb_noise.txt are the model
-* bench's (it runs this deck as one of its block runs).
+* bench's (it runs this deck as one of its block runs, with model_runs = 1; see the end of the deck).
 
 * Board supply through 2 ohm with 1 nF of decoupling, as in the start-up bench.
 vsup sup 0 {vdd}
@@ -62,6 +62,8 @@ ratest atest 0 10meg
 * refuses a high one.
 .nodeset v(xcmp.x)={vdd} v(xcmp.comp)=0 v(wake)=0
 
+.param model_runs=0
+.csparam model_runs={model_runs}
 .control
 op
 * the balance point: vp = rep_out - det_out puts inp = inn
@@ -78,16 +80,20 @@ let comp_op = v(xcmp.comp)
 ac dec 20 100 100meg
 let comp = 0 * v(out) + op2.comp_op
 wrdata bb_ac.txt v(inp) v(inn) v(out) v(ref) comp
-* For the model bench (benches/model_bench.py, which runs this deck too): the DC transfer over +-25 mV about
-* balance (out - ref to its limits both ways), and the output noise density of out - ref from 1 kHz to 10 MHz
-* about balance (.noise; the comparator low, as above).
-let wlo = $x0v - 25m
-let whi = $x0v + 25m
-dc vp $&wlo $&whi 0.1m
-wrdata bb_wide.txt v(inp) v(inn) v(out) v(ref)
-alter vp dc = $x0v
-noise v(out,ref) vp dec 20 1k 10meg
-setplot previous
-wrdata bb_noise.txt onoise_spectrum
+* For the model bench only (benches/model_bench.py runs this deck with model_runs = 1): the DC transfer over
+* +-25 mV about balance (out - ref to its limits both ways), and the output noise density of out - ref from
+* 1 kHz to 10 MHz about balance (.noise; the comparator low, as above). The bb_ac bench's rows read neither,
+* and under the sign-off's HSPICE compatibility (ngbehavior hsa) the 501-point sweep took 140 to 190 s of the
+* bench's run at each corner (about 5 s without it): the bench leaves both out.
+if model_runs > 0
+  let wlo = $x0v - 25m
+  let whi = $x0v + 25m
+  dc vp $&wlo $&whi 0.1m
+  wrdata bb_wide.txt v(inp) v(inn) v(out) v(ref)
+  alter vp dc = $x0v
+  noise v(out,ref) vp dec 20 1k 10meg
+  setplot previous
+  wrdata bb_noise.txt onoise_spectrum
+end
 .endc
 .end

@@ -32,9 +32,14 @@ Cbias_ok bias_ok 0 10f
 * A rectified carrier needs a converged solve: reltol 1e-5 gives the detector output within 1% of 1e-6 and
 * 1e-7 whatever the step (Lofter design notes, front end, item 2).
 .options reltol=1e-5
+* Step: at most 20 ns (tran's fourth argument; the print step, 1 ns, bounded it before): the 30 us before the
+* tone need no finer step, and at the tone the envelope's breakpoints and the solver's truncation-error
+* control take the RF time points. The seven runs that CI makes (tt, ss_cold, ff_hot; four samples at ss_hot)
+* read det_swing_mv within 0.05% of the 1 ns bound (19.539 against 19.549 mV the most apart), in 23% less
+* processor time (`signoff sim signoff/lofter-front.toml front_swing`, against the whole CI run of 31aa3bc).
 .save v(det_out) v(rep_out) v(env)
 .control
-tran 1n 34u
+tran 1n 34u 0 20n
 let dd = v(det_out) - v(rep_out)
 meas tran dd_idle avg dd from=28u to=30u
 meas tran dd_tone avg dd from=33u to=34u

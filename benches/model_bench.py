@@ -484,7 +484,8 @@ def bench(folder, header, netlist, temp_c):
         ("model_front", compose(read_deck("model_front.sp"), BENCHES, header, netlist,
                                 {"PDB_PWL": pdb_pwl(), "TSTOP_US": f"{stop_front * 1e6:.6g}u"}),
          ["model_front_raw.txt"]),
-        ("bb_ac", compose(read_deck("bb_ac.sp"), BENCHES, header, netlist),
+        ("bb_ac", compose(read_deck("bb_ac.sp"), BENCHES, header, netlist,
+                          {".param model_runs=0": ".param model_runs=1"}),
          ["bb_ac.txt", "bb_wide.txt", "bb_noise.txt"]),
         ("cmp_hyst", compose(read_deck("cmp_hyst.sp"), BENCHES, header, netlist), ["cmp_hyst.txt"]),
     ])

@@ -36,6 +36,10 @@ Ratest atest 0 10meg
 Catest atest 0 10p
 Rwake wake 0 1meg
 Cwake wake 0 10p
+* Step: at most 200 ns (tran's fourth argument; without it the print step, 20 ns, bounds it): the figures are
+* DC levels once start-up is over. Two samples at ss_cold read every margin the same to its printed 0.01 mV at
+* 20 and 200 ns, in half the processor time (scratch runs of `signoff sim signoff/lofter-op.toml op_audit
+* --corner ss_cold --samples 2`).
 .save v(vdd) v(bias_ok) v(wake)
 .control
 set devices = ( xfront.xm1_1.msky130_fd_pr__nfet_01v8 xfront.xm1_2.msky130_fd_pr__nfet_01v8 xfront.xm1_3.msky130_fd_pr__nfet_01v8 xfront.xm1_4.msky130_fd_pr__nfet_01v8 xfront.xm1_5.msky130_fd_pr__nfet_01v8 xfront.xm1_6.msky130_fd_pr__nfet_01v8 xfront.xm1_7.msky130_fd_pr__nfet_01v8 xfront.xm1_8.msky130_fd_pr__nfet_01v8 xfront.xm1_9.msky130_fd_pr__nfet_01v8 xfront.xm1_10.msky130_fd_pr__nfet_01v8
@@ -48,7 +52,7 @@ set devices = ( xfront.xm1_1.msky130_fd_pr__nfet_01v8 xfront.xm1_2.msky130_fd_pr
 + xfront.xmnd.msky130_fd_pr__nfet_01v8 xfront.xmpo.msky130_fd_pr__pfet_01v8_lvt
 + xbb.xmt1.msky130_fd_pr__nfet_01v8 xbb.xmt2.msky130_fd_pr__nfet_01v8 xbb.xmt3.msky130_fd_pr__nfet_01v8 )
 stop when time > 35u
-tran 20n 40u
+tran 20n 40u 0 200n
 echo "* time path vds vdsat" > op_audit.txt
 let n = length(time) - 1
 let t = time[n]

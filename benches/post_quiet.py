@@ -93,17 +93,18 @@ def wake_edges(times, wake, vth, t_end=WATCH_END):
     return len(crossings(t, w, vth, True)) + len(crossings(t, w, vth, False))
 
 
-def threshold(times, wake, dd, vth, atest=None):
-    """(threshold, idle, gate threshold or None), all in V."""
+def threshold(times, wake, dd, vth, atest=None, ramp_start=RAMP_START):
+    """(threshold, idle, gate threshold or None), all in V: dd's change from its idle mean to wake's first
+    rising edge after the force ramp's start, and atest's over the same span."""
     idle = mean_between(times, dd, *IDLE)
-    if value_at(times, wake, RAMP_START) > vth:
+    if value_at(times, wake, ramp_start) > vth:
         raise MeasureError("wake is already high when the force ramp starts: no threshold")
-    ups = [t for t in crossings(times, wake, vth, True) if t > RAMP_START]
+    ups = [t for t in crossings(times, wake, vth, True) if t > ramp_start]
     if not ups:
         raise MeasureError("wake never rises on the force ramp: no threshold")
     gate = None
     if atest is not None:
-        gate = value_at(times, atest, ups[0]) - value_at(times, atest, RAMP_START)
+        gate = value_at(times, atest, ups[0]) - value_at(times, atest, ramp_start)
     return (value_at(times, dd, ups[0]) - idle), idle, gate
 
 
