@@ -42,11 +42,12 @@ demo: rtl layout
 	$(SIGNOFF) sim signoff/lofter.toml burst --corner tt --at prf_dbm=-43
 	@grep -h '^# received' $(DEMO_RUN)*/post.log || { echo "demo: no result in $(DEMO_RUN)"; exit 1; }
 
-# test: what CI runs. The measurement tests, then signoff on every configuration in signoff/ (whole), each
-# row's margin from its results table (scripts/margins.py), then the pending list. The verdict of signoff
-# is the result; the pending list is printed whatever it was. The configurations run side by side, each
-# into its own log (build/signoff/NAME.log, printed once all have ended), so that the listed cases' long
-# runs start with the receiver's first ones rather than after its last.
+# test: what CI runs. The measurement tests and signoff on every configuration in signoff/ (whole), side by
+# side, then each row's margin from its results table (scripts/margins.py), then the pending list. The
+# measurement tests' result and signoff's verdicts are the result; the pending list is printed whatever it
+# was. Each runs into its own log (build/signoff/NAME.log, and unit.log for the tests; printed once all have
+# ended), so that the listed cases' long runs start with the receiver's first ones rather than after its
+# last, and the tests (about 40 s) take no time of their own.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # lofter-front (drc, lvs, pex and seven RF runs of about a minute and a quarter each) and lofter-op (84 runs of
 # a few seconds) run at a lower priority: they take the cores that the receiver's long bursts leave rather
@@ -54,12 +55,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NICE_CONFIGS := lofter-front lofter-op
 
 test: rtl layout
-	$(PYTHON) tests/run.py
 	@mkdir -p build/signoff; status=0; pids=""; \
+	  ( $(PYTHON) tests/run.py > build/signoff/unit.log 2>&1; echo $$? > build/signoff/unit.rc ) & pids="$$!"; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	    nice=""; case " $(NICE_CONFIGS) " in *" $$n "*) nice="nice -n 10";; esac; \
 	    ( $$nice $(SIGNOFF) run $$c > build/signoff/$$n.log 2>&1; echo $$? > build/signoff/$$n.rc ) & pids="$$pids $$!"; done; \
 	  wait $$pids; \
+	  echo "== measurement tests (tests/run.py)"; cat build/signoff/unit.log; \
+	  [ "$$(cat build/signoff/unit.rc 2>/dev/null)" = 0 ] || status=1; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff/$$n.log; \
 	    [ "$$(cat build/signoff/$$n.rc 2>/dev/null)" = 0 ] || status=1; done; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== margins, $$n (scripts/margins.py)"; \

@@ -21,9 +21,18 @@ burst: the whole receiver with its test logic, a 1011 burst at 100 kb/s and {prf
 * swing at reltol 1e-5 and trtol 28 is +0.08% (-40 dBm), +1.1% (-43 dBm) and -0.5% (-50 dBm) from reltol 1e-6
 * at tt, and +0.3% at ss_cold -40 dBm (trtol 7: +1.4% at tt and +1.7% at ss_cold, -40 dBm); at reltol 1e-6,
 * trtol 7, 14 and 28 agree within 0.05% (convergence runs in the design notes, front end item 12).
+* Device bypass (a device whose terminal voltages moved less than the tolerances since its last evaluation is
+* not evaluated again) at -40 and -43 dBm: about 18% less processor time, the detector swing 0.19 to 0.65%
+* under the same deck without it, the same bits and count (all five runs; design notes, front end, item 17).
+* At -50 dBm it read the swing 4.6% low (2.483 against 2.604 mV), outside the 2% that the tool notes allow
+* for a converged figure: the stretch run goes without it.
 .options reltol=1e-5 xtrtol=28
+.csparam pdbm_run={pdbm}
 .save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env)
 .control
+if pdbm_run > -45
+  option bypass=1
+end
 tran 10n 72u
 let dd = v(xdut.det_out) - v(xdut.rep_out)
 linearize v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(env) dd

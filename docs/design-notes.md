@@ -243,8 +243,11 @@ configuration say so.
    at -40 dBm, tt, 24.03 mV against 25.12 mV before (-4.3%; -2.8% on the schematic; single-bench runs of
    front_swing), from the sense network and from MPL's larger share of M1's current at the lower V_D (gds
    24 uS at 48 uA, against R_L's 62.5 uS). front_swing over mismatch at ss_hot: 4 samples in CI (own row
-   front_swing_mismatch: 1.83 to 2.03 over the trip); the 40-sample run outside CI was started and not
-   finished: it stands in signoff/pending.
+   front_swing_mismatch: 1.83 to 2.03 over the trip). The recorded run over 40 samples outside CI (`signoff
+   sim signoff/lofter-front.toml front_swing --corner ss_hot --samples 40 --at prf_dbm=-40`, commit b281819,
+   2026-12-26, lofter_front extracted, 9.9 min of wall time on 8 cores): swing over the trip 1.687 to 2.155,
+   mean 1.894, sigma 0.104 (det_swing_mv 18.05 to 23.06); the least, sample 9, lies 4.1 sigma of that spread
+   above the row's 1.26, and its first four samples read as in CI (1.827, 1.827, 1.830, 2.026).
 14. **The replica's supply path was tuned, not copied (design review B2).** cg_rep was MC1/MC2 under R_C with
    R_C swept until four corners matched; at two crossings a 50 mV step moved det_out - rep_out by 5.02 and
    4.44 mV. A true 1/30 copy (M1/30, M2/30, MPL/30 on pbl, R_C = 30 R_L) was worked out and not built: with
@@ -289,6 +292,22 @@ configuration say so.
    Even with the supply budget spent and the threshold's spread given up, the swing stays under the trip:
    out of reach in the specification's mode (a common-gate input of current gain 1 at X = 10 mV inside
    130 uA). burst_stretch stays printed as missed (signoff/pending).
+17. **Device bypass for the bursts at -40 and -43 dBm (whole CI over its 30-minute aim, speed).** The ss_cold
+   burst at -40 dBm is the whole run's critical path (1,713 s in the whole CI run of a69225d). Its time points
+   are already few: on the burst deck cut after the first bit's fourth microsecond (tt, -40 dBm, lofter_front
+   extracted, logic included; scratch copies of that run's deck, one at a time), reltol 1e-5 and trtol 28 took
+   52,935 points (184 s); capping the step at a fraction of the carrier period with trtol raised took 4 to 7
+   times as many (the cap holds before the carrier too), gear at 1e-5 72,000 (277 s), and reltol 1e-6 108,000
+   (340 s, the reference: 23.558 mV). Device bypass (`option bypass=1`: a device whose terminal voltages moved
+   less than the tolerances is not evaluated again) took the same 52,938 points in 151 s, reading 23.683 mV
+   against 23.731 without it. Whole bursts (`signoff sim signoff/lofter.toml burst`, all six runs side by
+   side, 2026-12-26), against the whole CI run of a69225d without bypass: det_swing_mv 12.576 against 12.658
+   (-0.65%) at -43 dBm, tt; at -40 dBm 23.688 against 23.733 (tt, -0.19%), 22.634 against 22.749 (ss_cold,
+   -0.51%), 20.197 against 20.269 (ss_hot, -0.36%), 22.779 against 22.838 (ff_hot, -0.26%); the same bits and
+   counts. At -50 dBm 2.483 against 2.604 mV (-4.6%, outside the tool notes' 2%), and in other decks it moved
+   more: sens (reltol 3e-5) read the swing 4.5% low (11.859 against 12.412 mV), burst_bbsel (3e-5) 1.8% low with
+   the wake 0.25 us earlier. Kept: bypass in burst.sp at -40 and -43 dBm only (the deck sets it from the input
+   level); the stretch run, sens, burst_bbsel, front_swing and the model bench's decks run without it.
 
 ## Wake threshold against the spread row (threshold_spread, 5.25 to 19 mV over 40 samples, ss_cold and ss_hot)
 
@@ -617,6 +636,25 @@ flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed toge
    printing the model's own threshold; fix: with no edge on the transistors' ramp the bench prints the
    model's figures and leaves the comparison's three out (row model_threshold then has no value and fails),
    so model_wake_level fails by value (-38.24 dBm against -43 in that run).
+14. **det_bias_half aimed at the locked row that it breaks (whole CI over its 30-minute aim, speed).** The
+   fault ran the model bench once more after the spec stage (5.4 min of wall time, about 9 min of processor
+   time, at the end of the run). Halving ib_det raises the detector's idle imbalance X = k ln(1 + I_e /
+   I_sink), which the locked row threshold_typical (9.5 to 10.5 mV at tt, bench quiet) bounds directly: on a
+   patched copy (`signoff sim signoff/lofter.toml quiet --corner tt --samples 0`, 2026-12-26) threshold_mv
+   reads 17.31 mV, in one 22 s run. The fault now names spec:threshold_typical; the model bench's own
+   figures under the same fault are in the model section, item 7 (not rerun in CI).
+15. **Bench threshold for the 100-sample threshold rows (speed).** The own rows threshold_3sigma and
+   threshold_100 took 200 runs of quiet (about 20 s of processor time each), two thirds of whose time points
+   are the production tester's way to its ramp (the frame through the test logic, the three compensated reads
+   of vgd). benches/threshold.sp keeps quiet's receiver, loads, idle window and ramp (0.15 mV/us at the gate,
+   0.1 mV/us at the detector) and replaces the tester's procedure by bench-driven mux controls and an ideal
+   tester that holds the true idle vgd (probed inside) and ramps from it at 125 us, once the mux's follower
+   has powered up: about 4.6 s of processor time a run. Its figure is quiet's: the receiver stands first in
+   both decks, so sample k draws the same mismatch in both. The first four samples (`signoff sim
+   signoff/lofter.toml threshold --corner C --samples 4`) against quiet in the whole CI run of 31aa3bc:
+   ss_cold 7.6742, 10.8032, 11.3198, 9.7218 mV against 7.6767, 10.8015, 11.3257, 9.7267; ss_hot (step at
+   most 100 ns) 8.1026, 10.9401, 11.5256, 9.8285 against 8.1075, 10.9440, 11.5313, 9.8286: within 0.006 mV.
+   The locked 40-sample rows (threshold_spread, no_false_wake) and the production-limit rows stay on quiet.
 
 ## Model (model/lofter_rx_model.sv, bench "model")
 
@@ -660,7 +698,8 @@ flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed toge
    (`signoff sim signoff/lofter.toml model --corner tt`, 2026-12-25) X0 goes to -15.52 mV, the model's static
    threshold to -42.29 dBm, and own row model_wake_level (at most -43 dBm) fails by value; the model still
    follows the transistors (-41.88 against -41.73 dBm, 0.15 dB) and its bit run loses all 502 ones. Caught in
-   the whole CI run of 5a0890e.
+   the whole CI run of 5a0890e. Since commit a69225d the fault names the locked row threshold_typical, which
+   one quiet run at tt checks (benches, item 14), in place of this bench's rerun.
 8. Wall time of the bench at tt: 142 s with its four ngspice runs side by side (the transistors' ramp the
    longest, then the model runs, 10 s), other runs beside it.
 
@@ -673,6 +712,13 @@ flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed toge
    chatter is the row (Benches, item 11). Item 5's reading of the noise is corrected here: 11.46 of the
    11.59 mV rms lies above 10 kHz, and the input-referred density is 190 to 250 nV/sqrt(Hz) from 10 kHz to
    1 MHz, so the 284 nV/sqrt(Hz) white figure is close to the noise itself, not a folded 1/f estimate.
+10. **bb_ac's wide sweep took most of the bench's time under the sign-off's settings.** The ngspice setup that
+   signoff writes (ngbehavior hsa) makes each point of a DC sweep of this deck take about 450 iterations; the
+   501-point sweep over +-25 mV took 140 to 190 s at each corner in the bb_ac bench, whose rows never read
+   it (about 5 s without the hs setting, scratch runs). The deck now runs the wide sweep and .noise only when
+   this bench sets model_runs = 1; the bb_ac bench's four corners take 18 s of processor time in all, with
+   the same gain and pole to the printed digits as the whole CI run of 31aa3bc, and this bench's parameters
+   read the same (`signoff sim signoff/lofter.toml model --corner tt`, 2026-12-26: 208 s of wall time).
 
 ## Layout (lofter_front)
 

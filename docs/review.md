@@ -76,5 +76,5 @@ its tables), lofter_front **extracted** and every other block on its schematic, 
 | B4 | comparator chatter near the threshold is seen by no row | bench chatter: the tester's force channel with seeded noise sized from .noise (284 nV/sqrt(Hz) at the detector), six slow crossings in three seeds; the model's noisy bit run counts wake edges (design notes, benches, item 11; model, item 9) | closed: exactly one rising edge in each crossing (own rows chatter_max, chatter_min); the model 252 edges for 252 rises at -43 dBm. The margin is thin: with 1.5 times the noise one crossing of six gave two edges (run outside CI); the hysteresis was not raised, since each step costs the sensitivity row about 0.2 dB |
 | B5 | the typical part's sensitivity margin is about 1.8 sigma of the threshold's spread | own row sensitivity_margin at 1.5 (was 1.26); three recorded attempts at the swing (design notes, front end, item 15: the metal4-metal5 MIM for C_c, drawn clean and no gain; the servo's sense at a quarter of R_L; R_L's upper half and R_s out of the RF island) | open: 1.2102 (swing 12.42 mV over a trip of 10.26 mV, wake threshold -43.88 dBm, 0.88 dB below the -43 dBm row), in signoff/pending. The servo of B7 costs 4% of the swing; the extracted swing is 0.67 of the schematic's. The -40 dBm burst's swing at ss_hot over the 3-sigma-high threshold there (15.06 mV): README, printed figures |
 | B6 | -50 dBm is out of reach in the specification's mode | analysis and three recorded attempts in the design notes (front end, item 16): the stage at the whole 130 uA budget, half the detector's gate load, both | out of reach: at most 0.66 of the trip on the schematic; burst_stretch stays printed as missed (3 bit errors) and named in signoff/pending |
-| B7 | the common-gate stage's DC level spreads with mismatch and loses its headroom at 1.62 V | a servo holds R_L's drop (five-transistor amplifier on R_L's middle point, reference from ib_det, C_pb its dominant pole; design notes, front end, item 13); bench servo_loop (own rows servo_phase_margin, servo_loop_gain); bench op_audit (signoff/lofter-op.toml, schematic, where device paths exist) over 40 samples at ss_hot and ss_cold; own row front_swing_mismatch (4 samples at ss_hot in CI) | closed: least saturation margin 87.3 mV over the 80 samples (the baseband tail at ss_cold; M2 at least 196 mV at ss_hot, was -158 mV); servo phase margin 74.2 to 80.0 degrees, loop gain 38.3 to 43.8 dB; swing over trip at -40 dBm at ss_hot 1.83 to 2.03 over the 4 samples. Open: the 40-sample front_swing run outside CI was not finished (signoff/pending, front_swing_40) |
+| B7 | the common-gate stage's DC level spreads with mismatch and loses its headroom at 1.62 V | a servo holds R_L's drop (five-transistor amplifier on R_L's middle point, reference from ib_det, C_pb its dominant pole; design notes, front end, item 13); bench servo_loop (own rows servo_phase_margin, servo_loop_gain); bench op_audit (signoff/lofter-op.toml, schematic, where device paths exist) over 40 samples at ss_hot and ss_cold; own row front_swing_mismatch (4 samples at ss_hot in CI) | closed: least saturation margin 87.3 mV over the 80 samples (the baseband tail at ss_cold; M2 at least 196 mV at ss_hot, was -158 mV); servo phase margin 74.2 to 80.0 degrees, loop gain 38.3 to 43.8 dB; swing over trip at -40 dBm at ss_hot 1.83 to 2.03 over the 4 samples in CI, and 1.687 to 2.155 (mean 1.894, sigma 0.104: the least 4.1 sigma above 1.26) over 40 samples in a recorded run outside CI (design notes, front end, item 13) |
 | P5 | 85% of the schematic's swing is not reachable by a redraw, nor 3.5 sigma by sigma cuts alone | absolute targets (sensitivity_margin 1.5; threshold_3sigma at 3 sigma with the distance printed); X held near 10.0 mV at tt | open for the swing (B5); the spread reached 3.49 and 3.70 sigma with X at 10.05 mV at tt (the typical row's middle), without the raise of X that P5 proposed, which the missed sensitivity row does not allow |
