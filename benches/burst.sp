@@ -23,7 +23,9 @@ burst: the whole receiver with its test logic, a 1011 burst at 100 kb/s and {prf
 * trtol 7, 14 and 28 agree within 0.05% (convergence runs in the design notes, front end item 12).
 * Device bypass (a device whose terminal voltages moved less than the tolerances since its last evaluation is
 * not evaluated again) at -40 and -43 dBm: about 18% less processor time, the detector swing 0.19 to 0.65%
-* under the same deck without it, the same bits and count (all five runs; design notes, front end, item 17).
+* under the same deck without it, the same bits and count (all five runs), and on the deck cut after the first
+* bit's fourth microsecond 0.5% above reltol 1e-6 without it (23.683 against 23.558 mV, tt, -40 dBm; design
+* notes, front end, item 17).
 * At -50 dBm it read the swing 4.6% low (2.483 against 2.604 mV), outside the 2% that the tool notes allow
 * for a converged figure: the stretch run goes without it.
 .options reltol=1e-5 xtrtol=28

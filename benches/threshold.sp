@@ -8,8 +8,8 @@ threshold: the wake threshold, detector-referred, on a slow DC ramp through the 
 * two thirds of quiet's time points. Here:
 *   mux      mux_en, mux_sel0 and mux_sel1 are driven by the bench (no test logic): low, as the logic holds
 *            them after reset, until 57 us, when quiet's frame sets them (code 3, force vgd); then high.
-*   force    an ideal tester with an inner probe: until 54 us its source follows vgd (probed inside, v(vgd));
-*            at 54 us it holds that value and forces it on atest through 1 kohm, so the T-switch closes
+*   force    an ideal tester with an inner probe: it drives atest through 1 kohm from a source that follows
+*            vgd (probed inside, v(vgd)) until 54 us and then holds that value, so the T-switch closes
 *            (57 to 68 us) onto vgd's own idle level, and from 125 us (once the mux's follower has powered up,
 *            25 to 60 us after en) it ramps at quiet's slope until wake rises. No start error: the ramp starts
 *            at the true idle vgd.

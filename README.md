@@ -45,9 +45,8 @@ Benches: `benches/` (plain ngspice decks, each with a post script that turns its
 
 ## Results
 
-Figures from one run of `make test` by `.ci/run` on a clean clone of commit 31aa3bc, on 2026-12-26 (the run
-before it, of cce87a3, gave the same tables and verdicts; its `make test` stopped at scripts/margins.py, which
-could not read a '|' in one row's description). It runs four configurations side by side: `signoff run
+Figures from one run of `make test` by `.ci/run` on a clean clone of commit 4d5ba7a, on 2026-12-26. It runs the
+measurement tests and four configurations side by side: `signoff run
 signoff/lofter.toml` (the receiver, with **lofter_front extracted** from its drawn layout, capacitance only,
 and every other block on its **schematic**; the model bench's rows are the **model**'s, the logic rows
 **logic simulation** in Icarus and the flow rows the kit's **stock OpenROAD flow**), `signoff run
@@ -60,9 +59,10 @@ table is that run's `build/signoff/NAME/spec/table.md` with the margin column th
 sigma and distance to its limits in sigma, as `make test` prints them. Rows read as the locked limits describe
 them; rows of the project's own are marked "own row". signoff's status reads "on the schematic" wherever any
 block of a run is on its schematic; in lofter.toml and lofter-cases.toml lofter_front is its extracted
-netlist. The whole `.ci/run` took 39.2 min of wall time on 8 cores (2,355 s; the run of cce87a3 41.2 min),
-over the 30-minute aim, in the pending list. The datasheet's electrical table (`docs/datasheet.md`, section 4) gives each row's min, typ and max
-over the corners from the same run. The commits after 31aa3bc change documents only.
+netlist. The whole `.ci/run` took 27.0 min of wall time on 8 cores (1,622 s, 212 min of processor time),
+within the 30-minute aim. The datasheet's electrical table (`docs/datasheet.md`, section 4) gives each row's
+min, typ and max over the corners from the same run. The commits after 4d5ba7a change documents and comments
+only.
 
 ### Receiver (signoff/lofter.toml): verdict SIGNOFF OPEN (not signed off)
 
@@ -87,10 +87,10 @@ over the corners from the same run. The commits after 31aa3bc change documents o
 | test logic worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.3197 | 3.32 ns | ns | tt | 3.3197 | 3.3197 | met |
 | test logic worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1234 | 0.1234 ns | ns | tt | 0.1234 | 0.1234 | met |
 | own row: detector swing at -43 dBm over the trip that the signal meets on a slow carrier ramp, on the extracted core (1.5 puts the typical part's threshold about 3 sigma of the threshold's spread below the -43 dBm row), typical | at least 1.5 | 1.2102 | -0.2898 ratio (-19.32% of 1.5) | ratio | tt | 1.2102 | 1.2102 | missed on the schematic |
+| own row: rising wake edges in one crossing of the wake threshold up and back, on a slow force ramp (0.02 mV/us at the detector) with the receiver's noise (.noise, detector-referred) added, most over six crossings: exactly one | at most 1 | 1 | 0 edges (0% of 1) | edges | tt nseed=1 | 1 | 1 | met on the schematic |
+| own row: rising wake edges in one crossing of the wake threshold up and back, on a slow force ramp with the receiver's noise added, fewest over six crossings: every crossing wakes | at least 1 | 1 | 0 edges (0% of 1) | edges | tt nseed=1 | 1 | 1 | met on the schematic |
 | own row: the test counter returns the -40 dBm burst's rising-edge count at every corner (burst_corners samples wake at one instant a bit; an extra wake edge would pass it unseen) | at most 0 | 0 | 0 edges | edges | tt prf_dbm=-40 | 0 | 0 | met on the schematic |
 | own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated | at most 0 | 0 | 0 edges | edges | tt | 0 | 0 | met on the schematic |
-| own row: wake threshold over 100 fixed-seed mismatch samples at 1.62 V, slow, hot and cold: its mean less and plus three sigma inside the spread row's 5.25 to 19 mV (the low-voltage yield; the locked 40-sample rows take the first 40 of these samples) | at least 5.25, at most 19 | 5.9807 | 0.7307 mV (13.92% of 5.25) | mV | ss_cold, 3sigma of 100 samples | 5.9807 | 15.054 | met on the schematic |
-| own row: wake threshold, detector-referred, slow DC ramp, each of 100 fixed-seed mismatch samples at 1.62 V, slow, hot and cold, inside the spread row's 5.25 to 19 mV (the locked 40-sample row takes the first 40) | at least 5.25, at most 19 | 7.3909 | 2.141 mV (40.78% of 5.25) | mV | ss_cold sample 87 | 7.3909 | 14.54 | met on the schematic |
 | own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated, 40 mismatch samples at 1.62 V, slow, hot and cold (where the threshold is least) | at most 0 | 0 | 0 edges | edges | ss_cold sample 1 | 0 | 0 | met on the schematic |
 | own row: largest move of det_out - rep_out on a 50 mV supply step, at most three quarters of the least threshold that the spread row allows (5.25 mV) | at most 3.9 | 2.3335 | 1.567 mV (40.17% of 3.9) | mV | ss_hot | 2.0012 | 2.3335 | met on the schematic |
 | own row: start-up branch current once the bias is up, as a share of the core current | at most 1 | 0.13371 | 0.8663 % (86.63% of 1) | % | ff_hot | 4.066e-07 | 0.13371 | met on the schematic |
@@ -112,10 +112,10 @@ over the corners from the same run. The commits after 31aa3bc change documents o
 | own row: test logic through its d_cosim bridge, outputs between the rails after reset (smoke test) | at most 0 | 0 | 0 outputs | outputs | tt | 0 | 0 | met on the schematic |
 | own row: test logic through its d_cosim bridge, mux_en and mux_sel follow the written frame (smoke test, 1 = yes) | at least 1 | 1 | 0 flag (0% of 1) | flag | tt | 1 | 1 | met on the schematic |
 | own row: the model's static wake threshold from the block figures that the model bench measures (slow ramp on the model), no higher than the -43 dBm burst level, typical | at most -43 | -44.089 | 1.089 dBm | dBm | tt | -44.089 | -44.089 | met on the schematic |
-| own row: rising wake edges in one crossing of the wake threshold up and back, on a slow force ramp (0.02 mV/us at the detector) with the receiver's noise (.noise, detector-referred) added, most over six crossings: exactly one | at most 1 | 1 | 0 edges (0% of 1) | edges | tt nseed=1 | 1 | 1 | met on the schematic |
-| own row: rising wake edges in one crossing of the wake threshold up and back, on a slow force ramp with the receiver's noise added, fewest over six crossings: every crossing wakes | at least 1 | 1 | 0 edges (0% of 1) | edges | tt nseed=1 | 1 | 1 | met on the schematic |
 | own row: the production test's gate-referred lower limit (9.54 mV of atest ramp) over each part's own ratio of gate- to detector-referred threshold, 40 mismatch samples at 1.62 V, slow, hot and cold: no part under the spread row's 5.25 mV passes | at least 5.25 | 5.8669 | 0.6169 mV (11.75% of 5.25) | mV | ss_hot sample 11 | 5.8669 | 6.1259 | met on the schematic |
 | own row: the production test's gate-referred upper limit (25.45 mV of atest ramp) over each part's own ratio, 40 mismatch samples at 1.62 V, slow, hot and cold: no part over the spread row's 19 mV passes | at most 19 | 16.342 | 2.658 mV (13.99% of 19) | mV | ss_cold sample 23 | 15.651 | 16.342 | met on the schematic |
+| own row: wake threshold over 100 fixed-seed mismatch samples at 1.62 V, slow, hot and cold: its mean less and plus three sigma inside the spread row's 5.25 to 19 mV (the low-voltage yield; bench threshold, the same figure as quiet's without the tester's procedure: its first 40 samples are the same parts as the locked 40-sample rows') | at least 5.25, at most 19 | 5.9764 | 0.7264 mV (13.84% of 5.25) | mV | ss_cold, 3sigma of 100 samples | 5.9764 | 15.051 | met on the schematic |
+| own row: wake threshold, detector-referred, slow DC ramp, each of 100 fixed-seed mismatch samples at 1.62 V, slow, hot and cold, inside the spread row's 5.25 to 19 mV (bench threshold; its first 40 samples are the locked 40-sample row's parts) | at least 5.25, at most 19 | 7.3905 | 2.141 mV (40.77% of 5.25) | mV | ss_cold sample 87 | 7.3905 | 14.543 | met on the schematic |
 
 Yield rows (mean and sigma over the samples, distance to each limit in sigma):
 
@@ -128,17 +128,17 @@ Yield rows (mean and sigma over the samples, distance to each limit in sigma):
 - prod_limit_low at ss_hot: mean 5.925, sigma 0.03563 over 40 samples; 18.94 sigma above 5.25
 - supply_step_wake_mismatch at ss_cold: all 40 samples at 0 (no spread)
 - supply_step_wake_mismatch at ss_hot: all 40 samples at 0 (no spread)
-- threshold_100 at ss_cold: mean 10.49, sigma 1.502 over 100 samples; 3.487 sigma above 5.25; 5.669 sigma below 19
-- threshold_100 at ss_hot: mean 10.67, sigma 1.463 over 100 samples; 3.703 sigma above 5.25; 5.698 sigma below 19
-- threshold_3sigma at ss_cold: mean 10.49, sigma 1.502 over 100 samples; 3.487 sigma above 5.25; 5.669 sigma below 19
-- threshold_3sigma at ss_hot: mean 10.67, sigma 1.463 over 100 samples; 3.703 sigma above 5.25; 5.698 sigma below 19
+- threshold_100 at ss_cold: mean 10.48, sigma 1.503 over 100 samples; 3.483 sigma above 5.25; 5.667 sigma below 19
+- threshold_100 at ss_hot: mean 10.66, sigma 1.463 over 100 samples; 3.701 sigma above 5.25; 5.7 sigma below 19
+- threshold_3sigma at ss_cold: mean 10.48, sigma 1.503 over 100 samples; 3.483 sigma above 5.25; 5.667 sigma below 19
+- threshold_3sigma at ss_hot: mean 10.66, sigma 1.463 over 100 samples; 3.701 sigma above 5.25; 5.7 sigma below 19
 - threshold_spread at ss_cold: mean 10.12, sigma 1.429 over 40 samples; 3.409 sigma above 5.25; 6.215 sigma below 19
 - threshold_spread at ss_hot: mean 10.31, sigma 1.376 over 40 samples; 3.677 sigma above 5.25; 6.317 sigma below 19
 
 Printed beside the rows by the same run (lofter_front extracted): detector swing det_out - rep_out in the
-burst 12.66 mV at -43 dBm, tt; at -40 dBm 23.73 (tt), 22.75 (ss_cold), 20.27 (ss_hot) and 22.84 mV (ff_hot);
-2.60 mV at -50 dBm, tt. At ss_hot the -40 dBm swing is 1.35 times the threshold's 3-sigma-high end there
-(15.06 mV over 100 samples). Bench sens at tt: swing 12.41 mV over a measured trip of 10.26 mV (1.2102) and
+burst 12.58 mV at -43 dBm, tt; at -40 dBm 23.69 (tt), 22.63 (ss_cold), 20.20 (ss_hot) and 22.78 mV (ff_hot)
+(these five runs with device bypass: design notes, front end, item 17); 2.60 mV at -50 dBm, tt. At ss_hot the
+-40 dBm swing is 1.34 times the threshold's 3-sigma-high end there (15.05 mV over 100 samples). Bench sens at tt: swing 12.41 mV over a measured trip of 10.26 mV (1.2102) and
 the **wake threshold -43.88 dBm** of input power, 0.88 dB below the -43 dBm row. Wake threshold at tt
 10.047 mV detector-referred (16.11 mV at the detector gate, ratio 1.603). Supply step excursion 2.00 to
 2.33 mV over the corners; idle supply current 127.16 uA at tt; bias start 7.70 to 9.35 us and bias_ok 13.0
@@ -152,7 +152,7 @@ threshold -44.09 dBm; on one 0.5 dB/us ramp the **model** -43.67 dBm against the
 threshold_error_db 0.28 (limit 2); **model** bit errors 0 in 1000 bits at -43 dBm with that noise, 252 wake
 edges for the pattern's 252 rising edges. Test logic: logic bench 0 failures, reset test 0 unknown outputs;
 stock flow 0 route violations, worst setup slack 3.32 ns and hold 0.12 ns over the slow and fast corners with
-a 5% derate. Planted faults caught: startup_kick_off (bias_startup), det_bias_half (model_wake_level),
+a 5% derate. Planted faults caught: startup_kick_off (bias_startup), det_bias_half (threshold_typical),
 counter_saturates_at_4094 (logic_bench) and, in lofter-front, the layout fault that wires one half of M4 to
 M3's gate net (lvs).
 
@@ -169,8 +169,12 @@ M3's gate net (lvs).
 
 | Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| own row: detector swing det_out - rep_out of the extracted lofter_front at -40 dBm through the board's L-match, biased by the lofter_bias schematic that the bench includes, at least 1.3 times the 10.4 mV trip | at least 13.5 | 22.408 | 8.908 mV (65.99% of 13.5) | mV | ff_hot prf_dbm=-40 | 22.408 | 23.508 | met |
-| own row: detector swing of the extracted lofter_front at -40 dBm over the wake trip (10.7 mV at ss_hot), 4 fixed-seed mismatch samples at ss_hot (40 in a recorded run outside CI), at least 1.26 (1 dB) | at least 1.26 | 1.827 | 0.567 ratio (45% of 1.26) | ratio | ss_hot prf_dbm=-40 sample 2 | 1.827 | 2.0262 | met |
+| own row: detector swing det_out - rep_out of the extracted lofter_front at -40 dBm through the board's L-match, biased by the lofter_bias schematic that the bench includes, at least 1.3 times the 10.4 mV trip | at least 13.5 | 22.408 | 8.908 mV (65.99% of 13.5) | mV | ff_hot prf_dbm=-40 | 22.408 | 23.51 | met |
+| own row: detector swing of the extracted lofter_front at -40 dBm over the wake trip (10.7 mV at ss_hot), 4 fixed-seed mismatch samples at ss_hot (40 in a recorded run outside CI), at least 1.26 (1 dB) | at least 1.26 | 1.8261 | 0.5661 ratio (44.93% of 1.26) | ratio | ss_hot prf_dbm=-40 sample 2 | 1.8261 | 2.0261 | met |
+
+front_swing_mismatch over 40 samples at ss_hot, a recorded run outside CI (`signoff sim
+signoff/lofter-front.toml front_swing --corner ss_hot --samples 40 --at prf_dbm=-40`, commit b281819, whose
+deck bounded the step at 1 ns): 1.687 to 2.155 (mean 1.894, sigma 0.104; the least 4.1 sigma above 1.26).
 
 ### Operating-point audit (signoff/lofter-op.toml, schematic): verdict SIGNOFF PASS
 
@@ -187,9 +191,7 @@ Layout of lofter_front (414.8 x 108.1 um, `make layout-png`, from the GDS that `
 
 Still open, each in `signoff/pending` with its reason and best figure: the own row sensitivity_margin (1.21
 against 1.5 at tt, after three recorded attempts), the stretch row at -50 dBm (missed and out of reach in the
-specification's mode, gates nothing), the CI time (39.2 min against 30) and the 40-sample recorded run of
-front_swing at ss_hot (not finished). Every part of the specification
-is built. The design review's findings and their status: `docs/review.md`. The datasheet: `docs/datasheet.md`.
+specification's mode, gates nothing). Every part of the specification is built. The design review's findings and their status: `docs/review.md`. The datasheet: `docs/datasheet.md`.
 
 ## Tools
 
@@ -203,8 +205,8 @@ not that the design is done.
 ```
 make demo     # the typical burst (1011, 100 kb/s, -43 dBm, 1.8 V, 27 C) on the whole receiver with its test
               # logic: prints the recovered bits and the count read back over the test port
-make test     # what CI runs (.ci/run): build the logic and the layout, run the measurement tests, signoff run
-              # on every configuration in signoff/, print each row's margin and signoff/pending
+make test     # what CI runs (.ci/run): build the logic and the layout, run the measurement tests and signoff
+              # run on every configuration in signoff/ side by side, print each row's margin and signoff/pending
 ```
 
 Parts on their own: `make model` (the model bench at tt), `make logic` (the logic bench and reset test),
@@ -214,7 +216,7 @@ own).
 
 Both build what they need first (`make rtl`, `make layout`). `make layout` draws lofter_front into
 build/layout/ (Magic, batch); `make layout-png` redraws docs/lofter_front_layout.png from it. A whole
-`make test` takes about 20 minutes of wall time on 8 cores (design notes, speed).
+`make test` takes about 27 minutes of wall time on 8 cores (design notes, speed).
 
 While designing, one bench at one corner: `signoff sim signoff/lofter.toml BENCH --corner tt`
 (`--samples 0` skips the mismatch samples; `--at prf_dbm=-40` sets the input level of the burst;

@@ -845,6 +845,26 @@ um2, signoff's lofter_front.area_um2; the first placement was 304.0 x 109.6 um, 
 
 ## Speed (wall time of one run at one corner, this machine, other runs beside it)
 
+Whole CI run of 4d5ba7a on a clean clone (`.ci/run`, 8 cores, 2026-12-26): 1,622 s (27.0 min), 212 min of
+processor time, within the 30-minute aim; the unit tests beside the configurations, the receiver's spec stage
+1,591 s and its faults 28 s. From each deck's start to its last file: the bursts at -40 and -43 dBm 1,235 to
+1,393 s (ss_cold the longest), the -50 dBm burst (no bypass) 1,283 s, all started at the stage's start; the
+model bench 311 s; sens, the first own row, started only once the locked rows' runs were all under way (19 min
+in) and took 423 s, the last long run; the 200 threshold runs filled the last 2 minutes and ended 15 s after it.
+The last long run to end is now sens, which waits for the locked rows' runs (among them 84 of quiet) to be
+under way; the ss_cold burst ended 3 minutes before it.
+
+Whole CI run of a69225d on a clean clone (`.ci/run`, 8 cores, 2026-12-26): 1,830 s (30.5 min), 236 min of
+processor time, 30 s over the aim. Changes against 31aa3bc: det_bias_half caught by the locked threshold_typical
+row in one quiet run (faults 19 s, were 396 s; benches, item 14); the 100-sample threshold rows on bench
+threshold (benches, item 15); bb_ac without the model bench's wide sweep (model, item 10); op_audit's step at
+most 200 ns and front_swing's at most 20 ns (each deck's comment gives the comparison); the own rows with the
+longest runs first; lofter-op at the lower priority. The cores were busy throughout (7.7 of 8 on average): the ss_cold burst at
+-40 dBm ended 1,713 s after the stage's start (about 1,000 s alone), and the 200 threshold runs, started last,
+2 minutes before it, ended 52 s after it; the spec stage took 1,767 s. Then: device bypass for
+the bursts at -40 and -43 dBm (front end, item 17), and the measurement tests (42 s) beside the sign-off
+configurations in place of before them.
+
 Whole CI run of cce87a3 on a clean clone (`.ci/run`, 8 cores): 2,469 s (41.2 min), 271 min of processor time,
 over the 30-minute aim; the run of 31aa3bc (which changed only scripts/margins.py) took 2,355 s (39.2 min),
 255 min of processor time. The receiver's
@@ -856,7 +876,7 @@ the audit's 84 runs and the front end's swing runs (about 2 min each alone). In 
 front end's configuration, at a lower priority, timed its swing runs out at 20 minutes: their time-out is 45.
 Not yet tried: a lighter deck for the threshold samples beyond the locked 40 (the tester's procedure is the
 fixed cost of each run), reltol 3e-5 for the -40 and -43 dBm bursts (-0.30% and -0.04% against reltol 1e-6 in
-front end item 12, about 25% fewer points). The CI time stands in signoff/pending.
+front end item 12, about 25% fewer points). The CI time stood in signoff/pending until the run of 4d5ba7a (above).
 
 Whole CI run of 5a0890e on a clean clone (`.ci/run`, 8 cores): 2,215 s (36.9 min), over the 30-minute budget:
 the spec stage of lofter.toml 1,917 s, its faults 214 s. signoff starts a configuration's runs in the order

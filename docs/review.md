@@ -65,16 +65,16 @@ Lesser notes of that review:
 
 ## Review of the built receiver
 
-Figures from the whole CI run of commit 31aa3bc (`.ci/run` on a clean clone; the README's results tables copy
-its tables), lofter_front **extracted** and every other block on its schematic, unless a line names another run.
+Figures from the whole CI run of commit 4d5ba7a (`.ci/run` on a clean clone, 27.0 min on 8 cores; the README's
+results tables copy its tables), lofter_front **extracted** and every other block on its schematic, unless a line names another run.
 
 | id | finding | answered by | status |
 |---|---|---|---|
-| B1 | the threshold's low-voltage yield is thinner than its row says (2.86 sigma at ss_cold over 40 samples) | the bias core's ratio devices as units at four times the gate area (Na 4, Nb 64), every PMOS on pb at L 8 (the core's mirror and ib_det's source at four times their area), the baseband pair at twice (design notes, bias, item 15; baseband, item 18: the sigma budget before and after, one source's mismatch at a time); own row threshold_3sigma judged on 100 fixed-seed samples at ss_cold and ss_hot, its distance to each limit printed in sigma by scripts/margins.py; own row threshold_100 (each of the 100 samples in the band) | closed for the rows: band 5.98 to 15.05 mV at ss_cold (mean 10.49, sigma 1.50 mV over 100 samples: 3.49 sigma above 5.25 mV, 5.67 below 19), ss_hot mean 10.67, sigma 1.46 (3.70 and 5.70 sigma); lowest of the 200 samples 7.39 mV. The 3.5-sigma aim is met at ss_hot and missed by 0.01 sigma at ss_cold. Sigma of the non-pair part 0.43 mV (was 0.94), scratch runs with one source's mismatch at a time |
+| B1 | the threshold's low-voltage yield is thinner than its row says (2.86 sigma at ss_cold over 40 samples) | the bias core's ratio devices as units at four times the gate area (Na 4, Nb 64), every PMOS on pb at L 8 (the core's mirror and ib_det's source at four times their area), the baseband pair at twice (design notes, bias, item 15; baseband, item 18: the sigma budget before and after, one source's mismatch at a time); own row threshold_3sigma judged on 100 fixed-seed samples at ss_cold and ss_hot (bench threshold, quiet's figure without the tester's procedure, the same parts as quiet's first 40 samples: design notes, benches, item 15), its distance to each limit printed in sigma by scripts/margins.py; own row threshold_100 (each of the 100 samples in the band) | closed for the rows: band 5.98 to 14.99 mV at ss_cold (mean 10.48, sigma 1.50 mV over 100 samples: 3.48 sigma above 5.25 mV, 5.67 below 19), 6.28 to 15.05 mV at ss_hot (mean 10.66, sigma 1.46: 3.70 and 5.70 sigma); lowest of the 200 samples 7.39 mV. The 3.5-sigma aim is met at ss_hot and missed by 0.02 sigma at ss_cold. Sigma of the non-pair part 0.43 mV (was 0.94), scratch runs with one source's mismatch at a time |
 | B2 | the replica's supply path is tuned, not copied | cg_out servoed to vdd less a fixed drop, so that it follows vdd at every frequency, and M4's C_c back on vdd (design notes, front end, items 13 and 14: why a 1/30 copy with MPL/30 on the servo's pbl was worked out and not built); own rows supply_step_excursion (every corner), supply_step_excursion_crossings and supply_step_wake_mismatch_rclow (signoff/lofter-cases.toml) | closed: 2.00 to 2.33 mV over the four corners, 1.68 and 2.90 mV at the two crossings (were 5.02 and 4.44 mV), no wake edge over 40 samples at x_ss_cold_rclow nor at ss_cold and ss_hot; the pending key crossings is retired |
 | B3 | the production limit ignores each part's gate-to-detector ratio | gate-referred limits guarded by the ratio's spread over a recorded 40-sample run (4 sigma) and the 1 mV read-error bound: 9.54 to 25.45 mV (datasheet, section 6); the PMU's current error (0.5 nA) and the pad's leakage (2 nA) as stated sources in quiet.sp; own rows prod_limit_low and prod_limit_high (each sample's limits over its own ratio, 40 samples at ss_cold and ss_hot) | closed: 5.87 to 6.13 mV (at least 5.25) and 15.65 to 16.34 mV (at most 19); no sample rejected; tester_start_error 0.57 to 0.88 mV with the error sources (limit 1 mV). No design change for a detector-side read was made (the force and the reads share atest) |
 | B4 | comparator chatter near the threshold is seen by no row | bench chatter: the tester's force channel with seeded noise sized from .noise (284 nV/sqrt(Hz) at the detector), six slow crossings in three seeds; the model's noisy bit run counts wake edges (design notes, benches, item 11; model, item 9) | closed: exactly one rising edge in each crossing (own rows chatter_max, chatter_min); the model 252 edges for 252 rises at -43 dBm. The margin is thin: with 1.5 times the noise one crossing of six gave two edges (run outside CI); the hysteresis was not raised, since each step costs the sensitivity row about 0.2 dB |
-| B5 | the typical part's sensitivity margin is about 1.8 sigma of the threshold's spread | own row sensitivity_margin at 1.5 (was 1.26); three recorded attempts at the swing (design notes, front end, item 15: the metal4-metal5 MIM for C_c, drawn clean and no gain; the servo's sense at a quarter of R_L; R_L's upper half and R_s out of the RF island) | open: 1.2102 (swing 12.42 mV over a trip of 10.26 mV, wake threshold -43.88 dBm, 0.88 dB below the -43 dBm row), in signoff/pending. The servo of B7 costs 4% of the swing; the extracted swing is 0.67 of the schematic's. The -40 dBm burst's swing at ss_hot over the 3-sigma-high threshold there (15.06 mV): README, printed figures |
+| B5 | the typical part's sensitivity margin is about 1.8 sigma of the threshold's spread | own row sensitivity_margin at 1.5 (was 1.26); three recorded attempts at the swing (design notes, front end, item 15: the metal4-metal5 MIM for C_c, drawn clean and no gain; the servo's sense at a quarter of R_L; R_L's upper half and R_s out of the RF island) | open: 1.2102 (swing 12.42 mV over a trip of 10.26 mV, wake threshold -43.88 dBm, 0.88 dB below the -43 dBm row), in signoff/pending. The servo of B7 costs 4% of the swing; the extracted swing is 0.67 of the schematic's. The -40 dBm burst's swing at ss_hot over the 3-sigma-high threshold there (15.05 mV; 1.34 times): README, printed figures |
 | B6 | -50 dBm is out of reach in the specification's mode | analysis and three recorded attempts in the design notes (front end, item 16): the stage at the whole 130 uA budget, half the detector's gate load, both | out of reach: at most 0.66 of the trip on the schematic; burst_stretch stays printed as missed (3 bit errors) and named in signoff/pending |
 | B7 | the common-gate stage's DC level spreads with mismatch and loses its headroom at 1.62 V | a servo holds R_L's drop (five-transistor amplifier on R_L's middle point, reference from ib_det, C_pb its dominant pole; design notes, front end, item 13); bench servo_loop (own rows servo_phase_margin, servo_loop_gain); bench op_audit (signoff/lofter-op.toml, schematic, where device paths exist) over 40 samples at ss_hot and ss_cold; own row front_swing_mismatch (4 samples at ss_hot in CI) | closed: least saturation margin 87.3 mV over the 80 samples (the baseband tail at ss_cold; M2 at least 196 mV at ss_hot, was -158 mV); servo phase margin 74.2 to 80.0 degrees, loop gain 38.3 to 43.8 dB; swing over trip at -40 dBm at ss_hot 1.83 to 2.03 over the 4 samples in CI, and 1.687 to 2.155 (mean 1.894, sigma 0.104: the least 4.1 sigma above 1.26) over 40 samples in a recorded run outside CI (design notes, front end, item 13) |
-| P5 | 85% of the schematic's swing is not reachable by a redraw, nor 3.5 sigma by sigma cuts alone | absolute targets (sensitivity_margin 1.5; threshold_3sigma at 3 sigma with the distance printed); X held near 10.0 mV at tt | open for the swing (B5); the spread reached 3.49 and 3.70 sigma with X at 10.05 mV at tt (the typical row's middle), without the raise of X that P5 proposed, which the missed sensitivity row does not allow |
+| P5 | 85% of the schematic's swing is not reachable by a redraw, nor 3.5 sigma by sigma cuts alone | absolute targets (sensitivity_margin 1.5; threshold_3sigma at 3 sigma with the distance printed); X held near 10.0 mV at tt | open for the swing (B5); the spread reached 3.48 and 3.70 sigma with X at 10.05 mV at tt (the typical row's middle), without the raise of X that P5 proposed, which the missed sensitivity row does not allow |
