@@ -354,7 +354,7 @@ def draw_threshold(data, out, build):
     ax.set_xlabel("wake threshold, det_out - rep_out from idle to the wake edge (mV)")
     ax.set_ylabel("samples per 0.5 mV bin")
     ax.yaxis.get_major_locator().set_params(integer=True)
-    ax.set_title(f"Wake threshold over mismatch, {view}: {', '.join(corners)}")
+    ax.set_title(f"Wake threshold over mismatch, {view}:\n{', '.join(corners)}", fontsize=10)
     ax.legend(loc="upper right", bbox_to_anchor=(0.97, 0.88))
     ax.grid(True, axis="y", alpha=0.3)
     fig.tight_layout()
