@@ -84,7 +84,7 @@ wrdata bb_ac.txt v(inp) v(inn) v(out) v(ref) comp
 * +-25 mV about balance (out - ref to its limits both ways), and the output noise density of out - ref from
 * 1 kHz to 10 MHz about balance (.noise; the comparator low, as above). The bb_ac bench's rows read neither,
 * and under the sign-off's HSPICE compatibility (ngbehavior hsa) the 501-point sweep took 140 to 190 s of the
-* bench's run at each corner (about 5 s without it): the bench leaves both out.
+* bench's run at each corner (about 5 s under plain ngspice settings, scratch runs): the bench leaves both out.
 if model_runs > 0
   let wlo = $x0v - 25m
   let whi = $x0v + 25m

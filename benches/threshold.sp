@@ -15,7 +15,8 @@ threshold: the wake threshold, detector-referred, on a slow DC ramp through the 
 *            at the true idle vgd.
 * The sampled rows whose figure is this bench's (threshold_3sigma, threshold_100) draw their mismatch from the
 * same seeds as quiet's sampled rows, with the receiver first in the netlist as there, so that sample k is
-* the same part in both (design notes, benches, item 15: the first four samples at ss_cold and ss_hot).
+* the same part in both (design notes, benches, item 15: over the 80 samples that both run, the two figures
+* lie within 0.013 mV).
 .include ../cells/lofter_rx.spice
 .include board.inc
 .param tramp=125u slope=150 rsrc=1k

@@ -653,7 +653,10 @@ flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed toge
    both decks, so sample k draws the same mismatch in both. The first four samples (`signoff sim
    signoff/lofter.toml threshold --corner C --samples 4`) against quiet in the whole CI run of 31aa3bc:
    ss_cold 7.6742, 10.8032, 11.3198, 9.7218 mV against 7.6767, 10.8015, 11.3257, 9.7267; ss_hot (step at
-   most 100 ns) 8.1026, 10.9401, 11.5256, 9.8285 against 8.1075, 10.9440, 11.5313, 9.8286: within 0.006 mV.
+   most 100 ns) 8.1026, 10.9401, 11.5256, 9.8285 against 8.1075, 10.9440, 11.5313, 9.8286: within 0.006 mV. In
+   the whole CI run of 4d5ba7a (step at most 200 ns), over all 80 samples that both benches run (the first 40
+   at ss_cold and at ss_hot), threshold less quiet lies within -0.013 to +0.009 mV (mean -0.002 mV at ss_cold,
+   -0.003 mV at ss_hot), against a sigma of 1.4 to 1.5 mV.
    The locked 40-sample rows (threshold_spread, no_false_wake) and the production-limit rows stay on quiet.
 
 ## Model (model/lofter_rx_model.sv, bench "model")
