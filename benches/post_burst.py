@@ -9,6 +9,14 @@ swing_over_x   det_swing_mv over X, the idle imbalance -(det_out - rep_out) of t
                (the trip adds the baseband's and comparator's offsets and half the hysteresis to X, about 0.3
                to 0.5 mV at typical, so this reads a few percent above the swing over the trip); an idle
                difference that is not negative (no designed imbalance) is refused
+wake_interval_err_us  the largest |wake interval - envelope interval| over the burst, us: each interval
+               between consecutive wake edges (rising or falling, at vdd/2) against the interval between the
+               same two edges of the envelope (at half its height), the k-th wake edge taken as the k-th
+               envelope edge's. The correlator classifies these intervals (design notes, the signature's
+               timing budget: +-1.5 us). Printed only when wake has as many edges as the envelope and each
+               lies after its own envelope edge and before the next; otherwise a '#' line says why and no
+               figure is printed (a row that reads it then fails)
+wake_lag_rise_us, wake_lag_fall_us  the largest delay of a rising (falling) wake edge after its envelope edge
 The sent pattern and its timing are the deck's (.param tb, b0..b3); the envelope in the table must show the
 same bits, or the measurement refuses. Exits non-zero, printing nothing, on a missing or garbled table.
 """
@@ -17,7 +25,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from wrdata import MeasureError, figure, mean_between, read_table  # noqa: E402
-from frames import count_from_frame, decode_read_frame, value_at  # noqa: E402
+from frames import count_from_frame, crossings, decode_read_frame, value_at  # noqa: E402
 
 TABLE = "burst.txt"
 NAMES = ["vdd", "wake", "tclk", "tcs_n", "tsi", "tso", "env", "dd"]
@@ -81,6 +89,32 @@ def measure(times, c, tb=TB):
             "word": word}
 
 
+def edge_list(times, values, level):
+    """[(time, +1 rising / -1 falling)] of values crossing level, in time order."""
+    up = [(t, 1) for t in crossings(times, values, level, True)]
+    down = [(t, -1) for t in crossings(times, values, level, False)]
+    return sorted(up + down)
+
+
+def wake_timing(times, wake, env, vdd):
+    """(interval error, rising lag, falling lag) in s, or (None, reason) when wake's edges do not pair one to
+    one with the envelope's."""
+    w = edge_list(times, wake, vdd / 2)
+    e = edge_list(times, env, 0.5)
+    if not e:
+        return None, "the envelope has no edge"
+    if len(w) != len(e):
+        return None, f"wake has {len(w)} edges where the envelope has {len(e)}"
+    for k, ((tw, sw), (te, se)) in enumerate(zip(w, e)):
+        nxt = e[k + 1][0] if k + 1 < len(e) else times[-1]
+        if sw != se or not te <= tw < nxt:
+            return None, f"wake's edge {k} at {tw * 1e6:.2f} us does not follow the envelope's at {te * 1e6:.2f} us"
+    err = max((abs((w[k + 1][0] - w[k][0]) - (e[k + 1][0] - e[k][0])) for k in range(len(e) - 1)), default=0.0)
+    lag_r = max((tw - te for (tw, sw), (te, _) in zip(w, e) if sw > 0), default=0.0)
+    lag_f = max((tw - te for (tw, sw), (te, _) in zip(w, e) if sw < 0), default=0.0)
+    return err, lag_r, lag_f
+
+
 def main(folder="."):
     times, c = read_table(os.path.join(folder, TABLE), NAMES)
     m = measure(times, c)
@@ -91,6 +125,13 @@ def main(folder="."):
     figure("count_error", m["count_error"], "{:d}")
     figure("det_swing_mv", m["det_swing_mv"], "{:.3f}")
     figure("swing_over_x", m["swing_over_x"], "{:.4f}")
+    timing = wake_timing(times, c["wake"], c["env"], supply_level(times, c["vdd"]))
+    if timing[0] is None:
+        print(f"# wake_interval_err_us not measured: {timing[1]}")
+    else:
+        figure("wake_interval_err_us", timing[0] * 1e6, "{:.3f}")
+        figure("wake_lag_rise_us", timing[1] * 1e6, "{:.3f}")
+        figure("wake_lag_fall_us", timing[2] * 1e6, "{:.3f}")
 
 
 if __name__ == "__main__":

@@ -47,16 +47,23 @@ def frame_waves(times, word_out, read_at=70e-6, write_at=20e-6, write_word=0x400
     return tclk, tcs, tsi, tso
 
 
+def lagged(times, bits, rise_lag, fall_lag):
+    """A wake line that follows bits (from TB, TBIT each) with its rising edges rise_lag and its falling edges
+    fall_lag late."""
+    edges, prev = [], 0
+    for k, b in enumerate(list(bits) + [0]):
+        if b != prev:
+            edges.append(TB + k * TBIT + (rise_lag if b else fall_lag))
+        prev = b
+    return [VDD if sum(1 for e in edges if e <= t) % 2 else 0.0 for t in times]
+
+
 def case(folder, wake_bits=(1, 0, 1, 1), count=2, env_bits=(1, 0, 1, 1), det=(-0.010, 0.004), garble=False,
-         wake_level=None):
+         wake_level=None, rise_lag=1e-6, fall_lag=1e-6):
     n = int(T_END / DT) + 1
     times = [k * DT for k in range(n)]
     env = [float(env_bits[int((t - TB) / TBIT)]) if TB <= t < TB + 4 * TBIT else 0.0 for t in times]
-    wake = []
-    for t in times:
-        k = int((t - TB - 1e-6) / TBIT)   # wake follows each bit 1 us late
-        on = 0 <= k < 4 and wake_bits[k] and t >= TB + 1e-6
-        wake.append(VDD if on else 0.0)
+    wake = lagged(times, wake_bits, rise_lag, fall_lag)   # wake follows each bit, 1 us late unless told
     if wake_level is not None:
         wake = [wake_level if abs(t - (TB + 8e-6)) < 1e-6 else w for t, w in zip(times, wake)]
     dd = [det[1] if TB + 1e-6 <= t < TB + TBIT else det[0] for t in times]
@@ -122,6 +129,37 @@ class PostBurst(unittest.TestCase):
             case(d, env_bits=(1, 1, 1, 1))
             with self.assertRaises(MeasureError):
                 figures(post_burst, d)
+
+    def test_wake_interval_error(self):
+        # rising edges 1.7 us and falling edges 0.7 us late: each high run 1 us short, each low run 1 us long
+        with tempfile.TemporaryDirectory() as d:
+            case(d, rise_lag=1.7e-6, fall_lag=0.7e-6)
+            got = figures(post_burst, d)
+        self.assertAlmostEqual(got["wake_interval_err_us"], 1.0, delta=0.02)
+        self.assertAlmostEqual(got["wake_lag_rise_us"], 1.7, delta=0.02)
+        self.assertAlmostEqual(got["wake_lag_fall_us"], 0.7, delta=0.02)
+
+    def test_wake_interval_error_other_order(self):
+        # the lags swapped: high runs 0.8 us long; the lags follow their own edges
+        with tempfile.TemporaryDirectory() as d:
+            case(d, rise_lag=0.5e-6, fall_lag=1.3e-6)
+            got = figures(post_burst, d)
+        self.assertAlmostEqual(got["wake_interval_err_us"], 0.8, delta=0.02)
+        self.assertAlmostEqual(got["wake_lag_rise_us"], 0.5, delta=0.02)
+        self.assertAlmostEqual(got["wake_lag_fall_us"], 1.3, delta=0.02)
+
+    def test_equal_lags_no_interval_error(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d)
+            got = figures(post_burst, d)
+        self.assertLess(got["wake_interval_err_us"], 0.02)
+
+    def test_missing_wake_edge_gives_no_interval_figure(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d, wake_bits=(1, 1, 1, 1))
+            got = figures(post_burst, d)
+        self.assertNotIn("wake_interval_err_us", got)
+        self.assertEqual(got["bit_errors"], 1)
 
     def test_garbled_table_fails(self):
         with tempfile.TemporaryDirectory() as d:
