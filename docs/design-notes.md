@@ -846,6 +846,70 @@ um2, signoff's lofter_front.area_um2; the first placement was 304.0 x 109.6 um, 
    not checked. The spread row is met on both; the own row threshold_3sigma misses on both (4.80 and 5.01
    mV at ss_cold).
 
+## Manchester preamble correlator (a mode): the signature and its budgets
+
+The mode adds a second wake line, wake_valid, that rises only on the IP's own signature, so that ordinary
+433 MHz traffic (remotes, weather stations, peer nodes) does not wake the host. It is enabled by the test
+register's bit pre_en; with pre_en low (the value after rst_n) the oscillator never starts, the correlator stays
+in reset, and the receiver and its wake line are as the specification has them. The plan is the architecture's
+"Beyond the specification", part 5, as its review corrects it (P1 to P4).
+
+**Signature.** Chips of 10 us, each one OOK symbol at the rated 100 kb/s (1: carrier on, 0: off), sent in this
+order:
+
+| part | chips | why |
+|---|---|---|
+| lead-in | `1010` | its first rising edge starts the oscillator; the correlator, released two clocks after the oscillator's first edge, takes the first falling edge as its first reference |
+| sync word W | `11100011010010110110011011` (26) | runs 3,3,2,1,1,2,1,1,2,1,2,2,2,1,2: a run of three ones and one of three zeros, Manchester code violations that no valid Manchester stream holds (its runs are one or two chips) |
+| end | carrier off | the falling edge after the last `11` completes the match |
+
+The whole signature is 30 chips, 300 us. W was chosen by a seeded search (runs of one to three chips, both
+violations, first and last chip 1) for distance: W differs in at least 11 chips from every other 26-chip window
+of idle, lead-in, W and idle (so the signature matches at one place only, and one inverted chip never
+matches), and in at least 5 chips from every window of a valid Manchester chip stream of either alignment
+(with the edge that completes the match counted).
+
+**False-alarm budget: at most one an hour at 10% occupancy of the channel.** An hour at 10% occupancy holds
+0.1 x 3600 s x 10^5 chips/s = 3.6 x 10^7 chip positions.
+- Random 100 kb/s OOK (each chip 1 or 0 with equal chance): a match needs the 26 chips of W and a level change
+  after the last one, 2^-27 a position: 3.6 x 10^7 / 1.34 x 10^8 = **0.27 an hour** (budget 1). A 25-chip word
+  would give 0.54 and a 24-chip one 1.07: 26 is the shortest with a factor of about 4 below the budget.
+- 50 kb/s Manchester payloads of peer nodes (a bit is two 10 us chips, 10 or 01): received without error they
+  hold no run of three chips and **never match** (rate 0). A match needs at least 5 wrong chips in the window
+  (distance 5; 32 windows of a Manchester stream lie at that distance, each about 2^-14 likely): at a chip
+  error probability pe the rate is about 3.6 x 10^7 x 32 x 2^-14 x pe^5 an hour, 7 x 10^-6 an hour even at
+  pe = 10^-2 (a receiver at its sensitivity makes far fewer).
+The model bench counts false alarms on long seeded records of both kinds against these rates, and checks the
+rate computation itself on a short word whose rate a record can measure (model with the correlator, below).
+
+**Timing budget.** The correlator counts clk_osc clocks between consecutive wake edges (rising or falling) and
+classifies each interval as one, two or three chips.
+- Clock: 800 kHz, 8 clocks a chip, trimmed within +-10% (0.72 to 0.88 clocks a microsecond). Within one
+  signature (300 us) temperature and supply do not move; the 10% is the trimmed tolerance over the corners,
+  temperature and mismatch (lofter_osc's rows).
+- Synchroniser: both edges of an interval pass the same two-flop synchroniser, so its delay cancels; the count
+  is the number of clock edges between the two detections, floor or ceil of T x f (one clock of quantisation;
+  a metastable first flop moves a detection by one clock, which is the same floor or ceil).
+- Wake's interval error: each interval between wake edges within +-1.5 us of its chip multiple, guarded by the
+  own rows wake_interval_error (-40 dBm, every corner) and wake_interval_error_typical (-43 dBm, typical) on the
+  burst bench. In the whole CI run of 4d5ba7a (read again from its burst.txt files with the new measurement):
+  0.03 to 0.17 us at -40 dBm over the four corners; 1.01 us at -43 dBm, tt, where the rising edge lags 1.73 us
+  and the falling 0.72 us (the rising edge lags most near the threshold, so high runs come out short).
+- Classes (clocks): one chip 4 to 11, two chips 12 to 19, three chips 20 to 28; 3 or fewer restart (a
+  glitch; the edge that ended it is the new reference); reaching 29 with no edge restarts and times out (the
+  start latch clears and the oscillator stops, 33 to 40 us after the last edge).
+- The classes do not overlap at the budget's ends: one chip [floor(8.5 x 0.72), ceil(11.5 x 0.88)] = [6, 11];
+  two chips [floor(18.5 x 0.72), ceil(21.5 x 0.88)] = [13, 19]; three chips [floor(28.5 x 0.72),
+  ceil(31.5 x 0.88)] = [20, 28]. The tightest: a two-chip interval 1.5 us long on the fastest clock reaches
+  18.92 clocks of 19, and a three-chip interval 1.5 us short on the slowest 20.52 of 20.
+- Strong inputs: at -10 dBm the wake line's falling edge lags the envelope by up to 2.4 us and a high run
+  comes out up to 1.8 us long (the design review's run, extracted core, ff_hot and ss_cold). A two-chip run
+  then stays in its class while the clock is at most 8.9% fast (21.8 x f <= 19 clocks), and a three-chip run
+  while it is at most 10.0% fast; the oscillator's trimmed figures (its rows) show how far inside 10% it lands.
+- Start: osc_en rises on wake's first rising edge; the first clock edge comes within 2 us (lofter_osc's row),
+  the correlator leaves reset two clock edges later (at most 2.8 us on the slowest clock) and its synchroniser
+  two more, all within the lead-in's first chip.
+
 ## Speed (wall time of one run at one corner, this machine, other runs beside it)
 
 Whole CI run of 4d5ba7a on a clean clone (`.ci/run`, 8 cores, 2026-12-26): 1,622 s (27.0 min), 212 min of
