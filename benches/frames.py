@@ -141,12 +141,11 @@ def write_frames(times, tclk, tcs_n, tsi, vth):
 
 
 def frame_fields(word):
-    """{bias_ok, wake, cnt_en, count} of a frame out; bit 12 must be the fixed 0."""
+    """{bias_ok, wake, cnt_en, wake_valid, count} of a frame out (bits 15, 14, 13, 12 and 11:0)."""
     if not isinstance(word, int) or not 0 <= word <= 0xFFFF:
         raise MeasureError(f"{word!r} is not a 16-bit frame")
-    if word & 0x1000:
-        raise MeasureError(f"frame {word:#06x} has bit 12 set, which the port always sends as 0")
-    return {"bias_ok": word >> 15 & 1, "wake": word >> 14 & 1, "cnt_en": word >> 13 & 1, "count": word & 0xFFF}
+    return {"bias_ok": word >> 15 & 1, "wake": word >> 14 & 1, "cnt_en": word >> 13 & 1,
+            "wake_valid": word >> 12 & 1, "count": word & 0xFFF}
 
 
 def count_from_frame(word):

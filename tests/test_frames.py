@@ -83,8 +83,12 @@ class KnownWords(unittest.TestCase):
     def test_count_is_low_twelve_bits(self):
         self.assertEqual(frames.count_from_frame(0xA006), 6)
         self.assertEqual(frames.count_from_frame(0x8FFF), 4095)
-        self.assertEqual(frames.frame_fields(0xE001), {"bias_ok": 1, "wake": 1, "cnt_en": 1, "count": 1})
-        self.assertEqual(frames.frame_fields(0x2000), {"bias_ok": 0, "wake": 0, "cnt_en": 1, "count": 0})
+        self.assertEqual(frames.frame_fields(0xE001),
+                         {"bias_ok": 1, "wake": 1, "cnt_en": 1, "wake_valid": 0, "count": 1})
+        self.assertEqual(frames.frame_fields(0x2000),
+                         {"bias_ok": 0, "wake": 0, "cnt_en": 1, "wake_valid": 0, "count": 0})
+        self.assertEqual(frames.frame_fields(0x1800),
+                         {"bias_ok": 0, "wake": 0, "cnt_en": 0, "wake_valid": 1, "count": 0x800})
 
 
 class WhichFrame(unittest.TestCase):
@@ -159,7 +163,7 @@ class Failures(unittest.TestCase):
                 frames.decode_read_frame(t, ww["tclk"], ww["tcs_n"], ww["tso"], vth)
 
     def test_frame_word_checks(self):
-        for word in (0x1000, 0xB003, -1, 0x10000, 3.0):
+        for word in (-1, 0x10000, 3.0, "0x1000"):
             with self.assertRaises(MeasureError):
                 frames.count_from_frame(word)
 
