@@ -95,13 +95,22 @@ module lofter_rx_model #(
         wake = 1'b0;
     end
 
+    // The detector's output depends on p_w alone: it is worked out again only when p_w has changed since the
+    // last step (the series of ln_i0 is most of a step's time, and p_w holds over many steps).
+    real  p_seen;
+    logic seen = 1'b0;
+
     always #(DT * 1.0e9) begin
-        a   = G * $sqrt(2.0 * R0 * (p_w > 0.0 ? p_w : 0.0));
-        if (a > 0.0)
-            dv = detector(a);
-        else
-            dv = 0.0;
-        v_d = X0 + dv;
+        if (!seen || p_w != p_seen) begin
+            seen   = 1'b1;
+            p_seen = p_w;
+            a   = G * $sqrt(2.0 * R0 * (p_w > 0.0 ? p_w : 0.0));
+            if (a > 0.0)
+                dv = detector(a);
+            else
+                dv = 0.0;
+            v_d = X0 + dv;
+        end
         if (EN_NOISE > 0.0)
             v_n = SIGMA_N * $dist_normal(seed, 0, NSCALE) / NSCALE;
         else
