@@ -44,6 +44,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from wrdata import MeasureError, read_table  # noqa: E402
@@ -384,14 +385,15 @@ MODEL_FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 MODEL_FINISH = re.compile(r"^\S+:[0-9]+: \$finish called at [0-9]+ \([0-9]*[munpf]?s\)$")
 
 
-def parse_model_log(text):
-    """{figure: float} of one model run; the run must reach its end line, and every line must parse."""
+def parse_model_log(text, top="lofter_rx_model_tb"):
+    """{figure: float} of one model run of the bench top; the run must reach its end line, and every line must
+    parse."""
     got, ended = {}, False
     for k, line in enumerate(text.split("\n"), 1):
         if not line.strip() or MODEL_FINISH.match(line):
             continue
         if line.startswith("#"):
-            if line.strip() == "# lofter_rx_model_tb: end":
+            if line.strip() == f"# {top}: end":
                 ended = True
             elif line.strip() == "# no wake edge":
                 raise MeasureError("the model's wake did not rise on the ramp")
@@ -407,13 +409,12 @@ def parse_model_log(text):
     return got
 
 
-def run_model(folder, name, params):
-    vvp = os.path.join(folder, name + ".vvp")
-    cmd = [IVERILOG, "-g2012", "-Wall", "-s", "lofter_rx_model_tb", "-o", vvp]
+def run_model(folder, name, params, top="lofter_rx_model_tb", sources=MODEL_SOURCES):
+    vvp = os.path.abspath(os.path.join(folder, name + ".vvp"))
+    cmd = [IVERILOG, "-g2012", "-Wall", "-s", top, "-o", vvp]
     for key, value in params.items():
-        cmd += ["-P", f"lofter_rx_model_tb.{key}={value!r}" if isinstance(value, float)
-                else f"lofter_rx_model_tb.{key}={value}"]
-    cmd += [os.path.join(ROOT, s) for s in MODEL_SOURCES]
+        cmd += ["-P", f"{top}.{key}={value!r}" if isinstance(value, float) else f"{top}.{key}={value}"]
+    cmd += [os.path.join(ROOT, s) for s in sources]
     try:
         done = subprocess.run(cmd, capture_output=True, text=True)
         if done.returncode != 0 or (done.stdout + done.stderr).strip():
@@ -425,7 +426,10 @@ def run_model(folder, name, params):
         f.write(" ".join(cmd) + "\n" + run.stdout + run.stderr)
     if run.returncode != 0 or run.stderr.strip():
         raise MeasureError(f"{name}: vvp failed (exit {run.returncode}): {run.stderr.strip()[:200]}")
-    return parse_model_log(run.stdout)
+    try:
+        return parse_model_log(run.stdout, top)
+    except MeasureError as e:
+        raise MeasureError(f"{name}: {e}") from e
 
 
 BIT_FIGURES = ("bits", "ones", "bit_errors", "wake_edges", "sent_rises", "edges_per_bit_max")
@@ -452,6 +456,169 @@ def model_params(front, law, bb, trips, ut, en_noise):
             "X0": front["x0"], "A": bb["a"], "FP": bb["fp"], "VOS": bb["vos"], "VOUT_HI": bb["hi"],
             "VOUT_LO": bb["lo"], "TRIP_UP": trips["trip_up"], "TRIP_DN": trips["trip_dn"],
             "EN_NOISE": en_noise, "SEED": SEED}
+
+
+# -- the model with the correlator ------------------------------------------------------------------------
+PRE_TOP = "lofter_pre_model_tb"
+PRE_SOURCES = ["model/lofter_pre_model_tb.sv", "model/lofter_rx_model.sv", "model/lofter_osc_model.sv",
+               "rtl/lofter_corr.sv", "rtl/lofter_sync2.sv"]
+W_PRODUCT = "11100011010010110110011011"   # the sync word, first chip first (lofter_corr's default)
+MAX_RUN = 3              # the longest run the classes take; a longer one times out (at the nominal clock)
+TRIM_SLOW, TRIM_FAST = -0.10, 0.10
+CLOCKS = ("slow", "nom", "fast")
+ICARUS_JOBS = 2          # Icarus runs at once
+# Signatures: near the sensitivity, with the bit run's noise and a finer step than the traffic's.
+NSIG = 1000
+P_SIG_DBM = -43.0
+SIG_IDLE_US = 70.0       # after the word's end: the timeout (at most 40.3 us on the slowest clock) and margin
+SIG_DT = 100e-9
+# Traffic: 3 dB over the sensitivity, with the same noise; a coarser step (a chip is 20 steps).
+P_TRAFFIC_DBM = -40.0
+TRAFFIC_DT = 500e-9
+GAP_CHIPS = 6            # off after each burst or packet: the correlators time out (6 chips > 4)
+OOK_BURSTS, OOK_BURST_CHIPS = 80, 1000
+MAN_PACKETS, MAN_PACKET_CHIPS = 160, 256   # 128 bits a packet
+DATA_SEED = 1
+SHORT_LEN = 8            # the rate check's word: the product word's last 8 chips
+CHIPS_AN_HOUR = 0.1 * 3600 * 1e5           # chip positions in an hour of a channel at 10% occupancy
+FA_TAIL = 1e-3           # a false-alarm bound: exceeded with at most this probability at the computed rate
+
+
+def capture_fraction(word, max_run=MAX_RUN):
+    """The share of the places where random chips (1 or 0 with probability 1/2 each) hold the word and a
+    level change after it at which the correlator matches: it needs a reference edge at the start of the run
+    that holds the word's first chip. That run, with the chips before the word equal to its first, is at
+    most max_run long (a longer one times out); so is the run before it (one that times out stops the
+    oscillator, and the edge after it is not counted); and where the word starts with a 1 (its first edge
+    rising), the run of ones before that one too: an oscillator stopped there stays off through the zeros and
+    is started by the word's own rising edge, which the correlator does not take as a reference. A random
+    run is k chips long with probability 2^-k."""
+    if not word or set(word) - {"0", "1"}:
+        raise MeasureError(f"not a chip word: {word!r}")
+    r0 = len(word) - len(word.lstrip(word[0]))
+    if r0 > max_run:
+        return 0.0
+    fits = 1.0 - 2.0 ** -max_run                 # a random run of at most max_run chips
+    first = 1.0 - 2.0 ** -(max_run - r0 + 1)     # at most max_run - r0 chips equal to the first before the word
+    return first * fits * (fits if word[0] == "1" else 1.0)
+
+
+def formula_rate(word):
+    """The design's false-alarm rate a chip position of random OOK: the word's chips and a level change."""
+    return 2.0 ** -(len(word) + 1)
+
+
+def poisson_bound(lam, tail=FA_TAIL):
+    """The smallest count c that a Poisson count of mean lam exceeds with probability at most tail."""
+    if lam < 0 or math.isnan(lam):
+        raise MeasureError(f"no Poisson mean {lam!r}")
+    term = math.exp(-lam)
+    below, c = term, 0
+    while 1.0 - below > tail:
+        c += 1
+        term *= lam / c
+        below += term
+    return c
+
+
+def z_score(count, lam):
+    """(count - lam) / sqrt(lam): a Poisson count against its mean."""
+    if not lam > 0:
+        raise MeasureError(f"no expected count to hold {count:g} against")
+    return (count - lam) / math.sqrt(lam)
+
+
+SIG_FIGURES = ("sig_sent",) + tuple(f"sig_detected_{c}" for c in CLOCKS) + \
+    tuple(f"sig_extra_{c}" for c in CLOCKS) + ("osc_on_at_start", "interval_err_us", "glitches")
+TRAFFIC_FIGURES = ("chip_positions",) + tuple(f"false_alarms_{c}" for c in CLOCKS) + \
+    ("short_windows", "short_matches", "interval_err_us", "glitches")
+
+
+def _counts(run, names, what):
+    missing = [k for k in names if k not in run]
+    if missing:
+        raise MeasureError(f"the {what} run printed no " + ", ".join(missing))
+    counts = [k for k in names if k != "interval_err_us"]
+    if any(run[k] != int(run[k]) or run[k] < 0 for k in counts):
+        raise MeasureError(f"the {what} run printed a count that is not a whole number")
+    if run["interval_err_us"] < 0:
+        raise MeasureError(f"the {what} run printed a negative interval error")
+
+
+def signature_figures(run, nsig=NSIG):
+    """The signature run's figures, checked: detected is the fewest signatures that one clock's correlator
+    detected, missed the signatures that it missed, extra every other rise of wake_valid on any clock."""
+    _counts(run, SIG_FIGURES, "signature")
+    if run["sig_sent"] != nsig:
+        raise MeasureError(f"the signature run sent {run['sig_sent']:g} signatures, not {nsig}")
+    det = {c: int(run[f"sig_detected_{c}"]) for c in CLOCKS}
+    if max(det.values()) > nsig:
+        raise MeasureError("the signature run detected more signatures than it sent")
+    if run["osc_on_at_start"]:
+        raise MeasureError(f"{run['osc_on_at_start']:.0f} signatures began with an oscillator still running: "
+                           "the idle between signatures is too short")
+    worst = min(det.values())
+    return {"sent": nsig, "detected": worst, "missed": nsig - worst,
+            "extra": sum(int(run[f"sig_extra_{c}"]) for c in CLOCKS), "by_clock": det,
+            "interval_err_us": run["interval_err_us"], "glitches": int(run["glitches"])}
+
+
+def traffic_figures(run, chips, kind):
+    """A traffic record's figures, checked: false_alarms is the most rises of the product word's wake_valid on
+    one clock; the record maps to chips / CHIPS_AN_HOUR hours of a channel at 10% occupancy."""
+    _counts(run, TRAFFIC_FIGURES, kind)
+    if run["chip_positions"] != chips:
+        raise MeasureError(f"the {kind} record holds {run['chip_positions']:g} chip positions, not {chips}")
+    fa = {c: int(run[f"false_alarms_{c}"]) for c in CLOCKS}
+    return {"chips": chips, "hours": chips / CHIPS_AN_HOUR, "false_alarms": max(fa.values()), "by_clock": fa,
+            "short_windows": int(run["short_windows"]), "short_matches": int(run["short_matches"]),
+            "interval_err_us": run["interval_err_us"], "glitches": int(run["glitches"])}
+
+
+def false_alarm_budget(chips, word=W_PRODUCT):
+    """{expected, bound}: the design's rate for the product word over a record of random OOK chips, and the
+    count it exceeds with probability FA_TAIL at most."""
+    lam = chips * formula_rate(word)
+    return {"expected": lam, "bound": poisson_bound(lam)}
+
+
+def rate_check(ook, short_len=SHORT_LEN):
+    """The short word's count on the random OOK record against the design's formula (2^-(N+1) a position)
+    and against it with the correlator's restarts (capture_fraction)."""
+    word = W_PRODUCT[-short_len:]
+    lam_formula = ook["chips"] * formula_rate(word)
+    lam = lam_formula * capture_fraction(word)
+    m = ook["short_matches"]
+    return {"word": word, "windows": ook["short_windows"], "matches": m, "expected_formula": lam_formula,
+            "expected": lam, "z_formula": z_score(m, lam_formula), "z": z_score(m, lam)}
+
+
+def pre_params(params, en_noise):
+    """The correlator runs' parameters: the model's (with the bit run's noise), and each run's own."""
+    base = dict(params, EN_NOISE=en_noise, TRIM_SLOW=TRIM_SLOW, TRIM_FAST=TRIM_FAST, SHORT_LEN=SHORT_LEN)
+    return {
+        "model_sig": dict(base, MODE=0, NSIG=NSIG, P_SIG_DBM=P_SIG_DBM, SIG_IDLE_US=SIG_IDLE_US, DT=SIG_DT),
+        "model_ook": dict(base, MODE=1, NBURST=OOK_BURSTS, BURST_CHIPS=OOK_BURST_CHIPS, GAP_CHIPS=GAP_CHIPS,
+                          P_TRAFFIC_DBM=P_TRAFFIC_DBM, DATA_SEED=DATA_SEED, DT=TRAFFIC_DT),
+        "model_man": dict(base, MODE=2, NBURST=MAN_PACKETS, BURST_CHIPS=MAN_PACKET_CHIPS, GAP_CHIPS=GAP_CHIPS,
+                          P_TRAFFIC_DBM=P_TRAFFIC_DBM, DATA_SEED=DATA_SEED, DT=TRAFFIC_DT),
+    }
+
+
+def run_models(folder, jobs, workers=ICARUS_JOBS):
+    """Run {name: (params, top, sources)} in Icarus, workers at a time: {name: figures}; raise on any failure."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run_model, folder, name, params, top, sources)
+                   for name, (params, top, sources) in jobs.items()}
+        out, errors = {}, []
+        for name, fut in futures.items():
+            try:
+                out[name] = fut.result()
+            except MeasureError as e:
+                errors.append(str(e))
+    if errors:
+        raise MeasureError("; ".join(errors))
+    return out
 
 
 # -- the bench --------------------------------------------------------------------------------------------
@@ -531,12 +698,20 @@ def bench(folder, header, netlist, temp_c):
         ramp = run_model(folder, "model_ramp", dict(params, MODE=0, T0_US=5.0, P0_DBM=p0,
                                                     SLOPE_DB_PER_US=RAMP_DB_PER_US,
                                                     STOP_US=5.0 + RAMP_SPAN_DB / RAMP_DB_PER_US))
-    bits = run_model(folder, "model_bits", dict(params, EN_NOISE=en, MODE=1, NBITS=NBITS, P_BIT_DBM=P_BIT_DBM))
+    # The noisy runs: the bit run, and the model with the correlator (the longest first).
+    jobs = {name: (p, PRE_TOP, PRE_SOURCES) for name, p in pre_params(params, en).items()}
+    jobs["model_bits"] = (dict(params, EN_NOISE=en, MODE=1, NBITS=NBITS, P_BIT_DBM=P_BIT_DBM),
+                          "lofter_rx_model_tb", MODEL_SOURCES)
+    runs = run_models(folder, jobs)
+    bits = runs["model_bits"]
     check_bits(bits)
+    ook = traffic_figures(runs["model_ook"], OOK_BURSTS * OOK_BURST_CHIPS, "random OOK")
+    man = traffic_figures(runs["model_man"], MAN_PACKETS * MAN_PACKET_CHIPS, "Manchester")
     return {"front": front, "law": law, "bb": bb, "trips": trips, "en": en, "v_rms": v_rms, "ut": ut,
             "static_dbm": static_dbm, "rx_dbm": rx_dbm, "p0": p0,
             "model_dbm": None if ramp is None else ramp["threshold_dbm"],
-            "bits": bits}
+            "bits": bits, "sig": signature_figures(runs["model_sig"]), "ook": ook, "man": man,
+            "ook_budget": false_alarm_budget(ook["chips"]), "rate": rate_check(ook)}
 
 
 def figure_line(name, value, fmt="{:.6g}"):
@@ -579,8 +754,48 @@ def report(r):
              ("wake_edges", r["bits"]["wake_edges"], "{:.0f}"),
              ("sent_rises", r["bits"]["sent_rises"], "{:.0f}"),
              ("edges_per_bit_max", r["bits"]["edges_per_bit_max"], "{:.0f}")]
+    figs += pre_figures(r)
+    lines += pre_comments(r)
     lines += [figure_line(*f) for f in figs]
     return lines
+
+
+def pre_comments(r):
+    sig, ook, man, rate = r["sig"], r["ook"], r["man"], r["rate"]
+    return [
+        "# the model with the correlator (model/lofter_pre_model_tb.sv, rtl/lofter_corr.sv): three correlators of the "
+        f"product word on clocks {TRIM_SLOW:+.0%}, 0 and {TRIM_FAST:+.0%} from 800 kHz, each record into all three",
+        f"#   {NSIG} signatures at {P_SIG_DBM:g} dBm, noise as the bit run's, step {SIG_DT * 1e9:g} ns: detected by "
+        + ", ".join(f"{c} {n}" for c, n in sig["by_clock"].items()),
+        f"#   random OOK: {OOK_BURSTS} bursts of {OOK_BURST_CHIPS} chips at {P_TRAFFIC_DBM:g} dBm, step "
+        f"{TRAFFIC_DT * 1e9:g} ns; false alarms " + ", ".join(f"{c} {n}" for c, n in ook["by_clock"].items()),
+        f"#   Manchester: {MAN_PACKETS} packets of {MAN_PACKET_CHIPS // 2} bits at {P_TRAFFIC_DBM:g} dBm; false "
+        "alarms " + ", ".join(f"{c} {n}" for c, n in man["by_clock"].items()) + " (rate 0 without chip errors)",
+        f"#   hours: chip positions / {CHIPS_AN_HOUR:.3g} (an hour of a channel at 10% occupancy); expected: "
+        f"2^-27 a position; bound: exceeded with probability {FA_TAIL:g} at that rate",
+        f"#   rate check: word {rate['word']} (the last {len(rate['word'])} chips) on the random OOK record, nominal "
+        f"clock; expected_formula {len(rate['word']) + 1} given chips a position, expected with the restarts "
+        f"(a fraction {capture_fraction(rate['word']):.4g} of the places)",
+    ]
+
+
+def pre_figures(r):
+    sig, ook, man, rate = r["sig"], r["ook"], r["man"], r["rate"]
+    n = "{:.0f}"
+    return [("sig_sent", sig["sent"], n), ("sig_detected", sig["detected"], n), ("sig_missed", sig["missed"], n),
+            ("sig_extra", sig["extra"], n)] + \
+        [(f"sig_detected_{c}", sig["by_clock"][c], n) for c in CLOCKS] + \
+        [("sig_interval_err_us", sig["interval_err_us"], "{:.4g}"), ("sig_glitches", sig["glitches"], n),
+         ("ook_chips", ook["chips"], n), ("ook_hours", ook["hours"], "{:.4g}"),
+         ("ook_false_alarms", ook["false_alarms"], n), ("ook_expected", r["ook_budget"]["expected"], "{:.4g}"),
+         ("ook_bound", r["ook_budget"]["bound"], n),
+         ("man_chips", man["chips"], n), ("man_hours", man["hours"], "{:.4g}"),
+         ("man_false_alarms", man["false_alarms"], n),
+         ("rate_check_chips", len(rate["word"]), n), ("rate_check_windows", rate["windows"], n),
+         ("rate_check_matches", rate["matches"], n),
+         ("rate_check_expected_formula", rate["expected_formula"], "{:.4g}"),
+         ("rate_check_expected", rate["expected"], "{:.4g}"),
+         ("rate_check_z_formula", rate["z_formula"], "{:.3f}"), ("rate_check_z", rate["z"], "{:.3f}")]
 
 
 def main():

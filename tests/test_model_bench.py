@@ -254,6 +254,14 @@ class ModelLog(unittest.TestCase):
             mb.parse_model_log("bits = 1\nbits = 1\n# lofter_rx_model_tb: end\n")
 
 
+def correlator_results():
+    """The correlator runs' part of the bench's results, for the report's tests."""
+    ook = mb.traffic_figures(dict(TRAFFIC_GOOD), 80000, "ook")
+    return {"sig": mb.signature_figures(dict(SIG_GOOD)), "ook": ook,
+            "man": mb.traffic_figures(dict(TRAFFIC_GOOD, chip_positions=40960.0), 40960, "man"),
+            "ook_budget": mb.false_alarm_budget(80000), "rate": mb.rate_check(ook)}
+
+
 class BitFigures(unittest.TestCase):
     GOOD = {"bits": 1000.0, "ones": 502.0, "bit_errors": 0.0, "wake_edges": 252.0, "sent_rises": 252.0,
             "edges_per_bit_max": 1.0}
@@ -284,7 +292,7 @@ class BitFigures(unittest.TestCase):
              "bb": {"a": 76.0, "fp": 184e3, "vos": 0.0, "hi": 0.75, "lo": -0.69},
              "trips": {"trip_up": 0.0197, "trip_dn": -0.0201}, "en": 284e-9, "v_rms": 0.0116, "ut": UT,
              "static_dbm": -44.4, "rx_dbm": -43.65, "model_dbm": -43.96, "p0": -45.9,
-             "bits": dict(self.GOOD, wake_edges=258.0, edges_per_bit_max=2.0)}
+             "bits": dict(self.GOOD, wake_edges=258.0, edges_per_bit_max=2.0), **correlator_results()}
         figs = [ln for ln in mb.report(r) if not ln.startswith("#")]
         names = [ln.split(" = ")[0] for ln in figs]
         k = names.index("bit_errors")
@@ -297,7 +305,8 @@ class BitFigures(unittest.TestCase):
              "law": {"det_lni0": 1, "k": 4.0, "n": 1.4, "rms": 1e-4, "rms_other": 4e-4},
              "bb": {"a": 76.0, "fp": 184e3, "vos": 0.0, "hi": 0.75, "lo": -0.69},
              "trips": {"trip_up": 0.0197, "trip_dn": -0.0201}, "en": 284e-9, "v_rms": 0.0116, "ut": UT,
-             "static_dbm": -38.24, "rx_dbm": None, "model_dbm": None, "p0": -45.9, "bits": dict(self.GOOD)}
+             "static_dbm": -38.24, "rx_dbm": None, "model_dbm": None, "p0": -45.9, "bits": dict(self.GOOD),
+             **correlator_results()}
         lines = mb.report(r)
         names = [ln.split(" = ")[0] for ln in lines if not ln.startswith("#")]
         self.assertIn("model_static_threshold_dbm", names)
@@ -384,6 +393,238 @@ class ModelRuns(unittest.TestCase):
         mb.check_bits(got, nbits=200)
         self.assertGreater(got["wake_edges"], got["sent_rises"])
         self.assertGreaterEqual(got["edges_per_bit_max"], 2)
+
+
+def reference_matches(chips, word, max_run=3):
+    """An independent chip-level count of the correlator's matches on a chip list: runs of more than max_run
+    chips time out (the oscillator stops); a stopped oscillator is started by a rising edge, which is not a
+    reference; the first edge after a start is the reference; then each edge shifts in the run it ends."""
+    runs, cur, n = [], chips[0], 1
+    for c in chips[1:]:
+        if c == cur:
+            n += 1
+        else:
+            runs.append((cur, n))
+            cur, n = c, 1
+    runs.append((cur, n))
+    osc, ref, reg, prev, matches = False, False, "", None, 0
+    for lvl, n in runs:
+        if not osc:
+            if lvl == 1:
+                osc, ref, reg = True, False, ""
+        elif ref:
+            reg = (reg + str(prev[0]) * prev[1])[-len(word):]
+            matches += reg == word
+        else:
+            ref = True
+        if osc and n > max_run:
+            osc, ref, reg = False, False, ""
+        prev = (lvl, n)
+    return matches
+
+
+class Rates(unittest.TestCase):
+    def test_capture_fraction_known(self):
+        # a word starting with a single 0: at most two 0s before it, and the 1s before them at most 3
+        self.assertAlmostEqual(mb.capture_fraction("0110011011"), 49 / 64, places=12)
+        # the product word: its first run is three 1s, so the chip before is a 0; then two runs of at most 3
+        self.assertAlmostEqual(mb.capture_fraction(mb.W_PRODUCT), 0.5 * 49 / 64, places=12)
+        self.assertAlmostEqual(mb.capture_fraction("10011011"), (7 / 8) ** 3, places=12)
+        self.assertAlmostEqual(mb.capture_fraction("110011011"), 0.75 * 49 / 64, places=12)
+        self.assertEqual(mb.capture_fraction("11110"), 0.0)
+
+    def test_capture_fraction_by_first_level(self):
+        # the same runs, first level swapped: a rising first edge needs one run more
+        self.assertGreater(mb.capture_fraction("0110"), mb.capture_fraction("1001"))
+        self.assertAlmostEqual(mb.capture_fraction("0110") / mb.capture_fraction("1001"), 8 / 7, places=12)
+
+    def test_capture_fraction_against_chip_reference(self):
+        import random
+        rnd = random.Random(7)
+        chips = [rnd.getrandbits(1) for _ in range(300000)]
+        text = "".join(map(str, chips))
+        for word in ("011011", "100110"):
+            windows = sum(1 for k in range(len(text) - len(word))
+                          if text.startswith(word, k) and text[k + len(word)] != word[-1])
+            lam = len(chips) * mb.formula_rate(word)
+            self.assertLess(abs(windows - lam), 4 * math.sqrt(lam))
+            got = reference_matches(chips, word)
+            want = lam * mb.capture_fraction(word)
+            self.assertLess(abs(got - want), 4 * math.sqrt(want), word)
+
+    def test_rate_formula(self):
+        self.assertEqual(mb.formula_rate(mb.W_PRODUCT), 2.0 ** -27)
+        # the design's 0.27 an hour at 10% occupancy
+        self.assertAlmostEqual(mb.CHIPS_AN_HOUR * mb.formula_rate(mb.W_PRODUCT), 0.268, places=3)
+
+    def test_not_a_word_fails(self):
+        for bad in ("", "10201"):
+            with self.assertRaises(MeasureError):
+                mb.capture_fraction(bad)
+
+    def test_poisson_bound(self):
+        self.assertEqual(mb.poisson_bound(6e-4), 0)     # P(N >= 1) = 6e-4
+        self.assertEqual(mb.poisson_bound(2e-3), 1)     # P(N >= 1) = 2e-3, P(N >= 2) = 2e-6
+        self.assertEqual(mb.poisson_bound(1.0), 5)      # P(N > 4) = 3.7e-3, P(N > 5) = 5.9e-4
+        self.assertEqual(mb.poisson_bound(0.0), 0)
+        with self.assertRaises(MeasureError):
+            mb.poisson_bound(-1.0)
+
+    def test_z_score(self):
+        self.assertAlmostEqual(mb.z_score(109, 100.0), 0.9, places=12)
+        self.assertAlmostEqual(mb.z_score(91, 100.0), -0.9, places=12)
+        with self.assertRaises(MeasureError):
+            mb.z_score(3, 0.0)
+
+    def test_rate_check(self):
+        # 51200 chips: the 8-chip word expected 100 times by the formula, 67 with the restarts
+        ook = {"chips": 51200, "short_windows": 98, "short_matches": 75}
+        r = mb.rate_check(ook, short_len=8)
+        self.assertEqual(r["word"], "10011011")
+        self.assertAlmostEqual(r["expected_formula"], 100.0, places=9)
+        self.assertAlmostEqual(r["expected"], 100.0 * (7 / 8) ** 3, places=9)
+        self.assertAlmostEqual(r["z"], (75 - 66.9921875) / math.sqrt(66.9921875), places=9)
+        self.assertAlmostEqual(r["z_formula"], -2.5, places=9)
+
+    def test_false_alarm_budget(self):
+        b = mb.false_alarm_budget(80000)
+        self.assertAlmostEqual(b["expected"], 80000 / 2 ** 27, places=12)
+        self.assertEqual(b["bound"], 0)
+        # a record of a 10%-occupied hour: 0.27 expected, bound 3 (P(N > 2) = 2.6e-3, P(N > 3) = 1.7e-4)
+        self.assertEqual(mb.false_alarm_budget(3.6e7)["bound"], 3)
+
+
+SIG_GOOD = {"sig_sent": 1000.0, "sig_detected_slow": 1000.0, "sig_detected_nom": 1000.0,
+            "sig_detected_fast": 1000.0, "sig_extra_slow": 0.0, "sig_extra_nom": 0.0, "sig_extra_fast": 0.0,
+            "osc_on_at_start": 0.0, "interval_err_us": 1.0, "glitches": 0.0}
+TRAFFIC_GOOD = {"chip_positions": 80000.0, "false_alarms_slow": 0.0, "false_alarms_nom": 0.0,
+                "false_alarms_fast": 0.0, "short_windows": 156.0, "short_matches": 109.0, "interval_err_us": 0.0,
+                "glitches": 0.0}
+
+
+class CorrelatorFigures(unittest.TestCase):
+    def test_signatures_good(self):
+        s = mb.signature_figures(dict(SIG_GOOD))
+        self.assertEqual((s["sent"], s["detected"], s["missed"], s["extra"]), (1000, 1000, 0, 0))
+
+    def test_signatures_worst_clock_either_way(self):
+        a = mb.signature_figures(dict(SIG_GOOD, sig_detected_slow=997.0, sig_detected_fast=999.0))
+        b = mb.signature_figures(dict(SIG_GOOD, sig_detected_slow=999.0, sig_detected_fast=997.0))
+        self.assertEqual((a["detected"], a["missed"]), (997, 3))
+        self.assertEqual((b["detected"], b["missed"]), (997, 3))
+
+    def test_signatures_extra_summed(self):
+        s = mb.signature_figures(dict(SIG_GOOD, sig_extra_slow=2.0, sig_extra_fast=1.0))
+        self.assertEqual(s["extra"], 3)
+
+    def test_signatures_bad_fail(self):
+        for bad in ({"sig_sent": 999.0}, {"sig_detected_nom": 1001.0}, {"sig_extra_nom": 0.5},
+                    {"osc_on_at_start": 1.0}, {"interval_err_us": -0.1}, {"glitches": -1.0}):
+            with self.assertRaises(MeasureError, msg=str(bad)):
+                mb.signature_figures(dict(SIG_GOOD, **bad))
+        for key in SIG_GOOD:
+            run = dict(SIG_GOOD)
+            del run[key]
+            with self.assertRaises(MeasureError, msg=key):
+                mb.signature_figures(run)
+
+    def test_traffic_most_alarms_either_way(self):
+        a = mb.traffic_figures(dict(TRAFFIC_GOOD, false_alarms_slow=2.0, false_alarms_fast=1.0), 80000, "ook")
+        b = mb.traffic_figures(dict(TRAFFIC_GOOD, false_alarms_slow=1.0, false_alarms_fast=2.0), 80000, "ook")
+        self.assertEqual(a["false_alarms"], 2)
+        self.assertEqual(b["false_alarms"], 2)
+
+    def test_traffic_hours(self):
+        t = mb.traffic_figures(dict(TRAFFIC_GOOD, chip_positions=3.6e6), 3600000, "ook")
+        self.assertAlmostEqual(t["hours"], 0.1, places=12)
+
+    def test_traffic_bad_fail(self):
+        for bad in ({"chip_positions": 79999.0}, {"false_alarms_nom": 1.5}, {"short_matches": -1.0}):
+            with self.assertRaises(MeasureError, msg=str(bad)):
+                mb.traffic_figures(dict(TRAFFIC_GOOD, **bad), 80000, "ook")
+        for key in TRAFFIC_GOOD:
+            run = dict(TRAFFIC_GOOD)
+            del run[key]
+            with self.assertRaises(MeasureError, msg=key):
+                mb.traffic_figures(run, 80000, "ook")
+
+    def test_pre_log_end_line(self):
+        text = "sig_sent = 5\n# lofter_pre_model_tb: end\nm.sv:3: $finish called at 5 (1ps)\n"
+        self.assertEqual(mb.parse_model_log(text, "lofter_pre_model_tb")["sig_sent"], 5.0)
+        with self.assertRaises(MeasureError):
+            mb.parse_model_log(text)                       # the other bench's end line is not this one's
+        with self.assertRaises(MeasureError):
+            mb.parse_model_log("sig_sent = 5\n# lofter_rx_model_tb: end\n", "lofter_pre_model_tb")
+        with self.assertRaises(MeasureError):
+            mb.parse_model_log("sig_sent = five\n# lofter_pre_model_tb: end\n", "lofter_pre_model_tb")
+
+    def test_report_prints_each_figure_once(self):
+        sig = mb.signature_figures(dict(SIG_GOOD, sig_detected_fast=998.0, sig_extra_slow=1.0))
+        ook = mb.traffic_figures(dict(TRAFFIC_GOOD), 80000, "ook")
+        man = mb.traffic_figures(dict(TRAFFIC_GOOD, chip_positions=40960.0, short_windows=0.0,
+                                      short_matches=0.0), 40960, "man")
+        r = {"front": {"g": 24.0, "x0": -9.6e-3, "levels": [(-47.0, 0.03, 0.002)]},
+             "law": {"det_lni0": 1, "k": 4.0, "n": 1.4, "rms": 1e-4, "rms_other": 4e-4},
+             "bb": {"a": 76.0, "fp": 184e3, "vos": 0.0, "hi": 0.75, "lo": -0.69},
+             "trips": {"trip_up": 0.0197, "trip_dn": -0.0201}, "en": 284e-9, "v_rms": 0.0116, "ut": UT,
+             "static_dbm": -44.4, "rx_dbm": -43.65, "model_dbm": -43.96, "p0": -45.9,
+             "bits": dict(BitFigures.GOOD), "sig": sig, "ook": ook, "man": man,
+             "ook_budget": mb.false_alarm_budget(80000), "rate": mb.rate_check(ook)}
+        figs = dict(ln.split(" = ") for ln in mb.report(r) if not ln.startswith("#"))
+        names = [ln.split(" = ")[0] for ln in mb.report(r) if not ln.startswith("#")]
+        self.assertEqual(len(names), len(set(names)))
+        self.assertEqual(figs["sig_detected"], "998")
+        self.assertEqual(figs["sig_missed"], "2")
+        self.assertEqual(figs["sig_extra"], "1")
+        self.assertEqual(figs["ook_false_alarms"], "0")
+        self.assertEqual(figs["ook_bound"], "0")
+        self.assertEqual(figs["man_chips"], "40960")
+        self.assertEqual(figs["rate_check_matches"], "109")
+        self.assertEqual(figs["rate_check_z"], f"{(109 - 80000 / 512 * (7 / 8) ** 3) / math.sqrt(80000 / 512 * (7 / 8) ** 3):.3f}")
+        for name in names:
+            self.assertRegex(name, r"^[a-z0-9_]+$")
+
+
+@unittest.skipUnless(shutil.which(mb.IVERILOG) and shutil.which(mb.VVP), "Icarus is needed")
+class CorrelatorRuns(unittest.TestCase):
+    """The model with the correlator in Icarus, no noise, the coarse step: short runs with known answers."""
+    def params(self, name, **kw):
+        base = mb.pre_params(ModelRuns.PARAMS, 0.0)[name]
+        return dict(base, DT=500e-9, **kw)
+
+    def run_pre(self, params):
+        with tempfile.TemporaryDirectory() as d:
+            return mb.run_model(d, "t", params, mb.PRE_TOP, mb.PRE_SOURCES)
+
+    def test_signatures_detected_once_on_every_clock(self):
+        got = self.run_pre(self.params("model_sig", NSIG=4, P_SIG_DBM=-40.0))
+        s = mb.signature_figures(got, nsig=4)
+        self.assertEqual(s["by_clock"], {"slow": 4, "nom": 4, "fast": 4})
+        self.assertEqual(s["extra"], 0)
+
+    def test_signature_idle_too_short_fails(self):
+        # 25 us after the word: the correlators have not timed out when the next signature starts
+        got = self.run_pre(self.params("model_sig", NSIG=3, P_SIG_DBM=-40.0, SIG_IDLE_US=25.0))
+        with self.assertRaises(MeasureError):
+            mb.signature_figures(got, nsig=3)
+
+    def test_no_signature_under_the_threshold(self):
+        # 6 dB under the model's threshold: wake never rises, nothing is detected
+        got = self.run_pre(self.params("model_sig", NSIG=2, P_SIG_DBM=-50.0))
+        self.assertEqual(mb.signature_figures(got, nsig=2)["detected"], 0)
+
+    def test_random_ook_short_word(self):
+        # 4000 chips: the short correlator matches only where its word was sent, and the product word never
+        got = self.run_pre(self.params("model_ook", NBURST=4))
+        t = mb.traffic_figures(got, 4000, "ook")
+        self.assertEqual(t["false_alarms"], 0)
+        self.assertGreater(t["short_matches"], 0)
+        self.assertLessEqual(t["short_matches"], t["short_windows"])
+
+    def test_manchester_never_holds_the_short_word(self):
+        got = self.run_pre(self.params("model_man", NBURST=8))
+        t = mb.traffic_figures(got, 2048, "man")
+        self.assertEqual((t["false_alarms"], t["short_windows"], t["short_matches"]), (0, 0, 0))
 
 
 class Main(unittest.TestCase):
