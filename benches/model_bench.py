@@ -31,6 +31,27 @@ run by ngspice in batch behind that header and netlist (one thread each); no res
    each bit: bit_errors (row model_ber, a stretch). Beside it, wake's rising edges over the bits, which the
    sample once a bit cannot see and the test counter counts: wake_edges in total, sent_rises (the pattern's
    own rising edges, what wake_edges is with no error) and edges_per_bit_max (the most within one bit).
+5. The model with the correlator (model/lofter_pre_model_tb.sv: the model's wake into rtl/lofter_corr.sv, three
+   correlators of the product word on oscillator models at TRIM_SLOW, 0 and TRIM_FAST from 800 kHz, each record
+   into all three; wake_clr raised after each rise of wake_valid), with the bit run's noise, two Icarus runs at
+   a time beside the bit run:
+   - NSIG signatures (lead-in 1010 and the sync word) at P_SIG_DBM, step SIG_DT: sig_detected (the fewest that
+     one clock's correlator detected; row model_sig_detect_all, a stretch), sig_missed, sig_extra (every other
+     rise of wake_valid on any clock; row model_sig_extra), sig_detected_{slow,nom,fast}, sig_interval_err_us
+     (the largest distance of a wake interval of up to 3.5 chips from its chip multiple, known to within
+     SIG_DT) and sig_glitches (intervals under half a chip). A signature that starts with an oscillator still
+     running fails the bench (the idle after each is too short).
+   - random OOK, OOK_BURSTS bursts of OOK_BURST_CHIPS chips, and Manchester, MAN_PACKETS packets of
+     MAN_PACKET_CHIPS chips, at P_TRAFFIC_DBM, step TRAFFIC_DT: {ook,man}_chips (chip positions), {ook,man}_hours
+     (positions over the 3.6e7 of an hour of a channel at 10% occupancy; the correlator times out in the gaps
+     as in any idle), {ook,man}_false_alarms (the most rises of wake_valid on one clock; rows
+     model_false_alarms_ook and model_false_alarms_manchester); for OOK also ook_expected (2^-27 a position,
+     the design's rate) and ook_bound (the count that rate exceeds with probability FA_TAIL at most).
+   - the rate check: a fourth correlator with the word's last SHORT_LEN chips on the OOK record (nominal
+     clock): rate_check_chips (SHORT_LEN), rate_check_windows (places where the chips hold it and a level change after it), rate_check_matches
+     (its rises), rate_check_expected_formula (2^-(N+1) a position), rate_check_expected (that times
+     capture_fraction, the share of places where the correlator holds a reference at the word's start),
+     rate_check_z_formula and rate_check_z (the count against each as a Poisson z-score; row model_rate_check).
 
 Every figure comes from the model except rx_threshold_dbm (the transistors: lofter_front extracted, the rest on
 schematics) and the block parameters. It exits non-zero and prints no figure when a run fails, a table is
@@ -733,7 +754,7 @@ def report(r):
                  "its white input equivalent en_nv_rthz is an estimate")
     lines.append(f"#   ramps: {RAMP_DB_PER_US:g} dB/us from {r['p0']:.3f} dBm (the deck's controller), transistors "
                  "and model alike")
-    lines.append("# model_* and the last five figures are the model's; rx_threshold_dbm is the transistors'")
+    lines.append("# model_* and every figure from bit_errors on are the model's; rx_threshold_dbm is the transistors'")
     figs = [("g", r["front"]["g"]), ("x0_mv", r["front"]["x0"] * 1e3),
             ("det_lni0", law["det_lni0"], "{:d}"), ("det_n_slope", law["n"]), ("det_k_per_v", law["k"]),
             ("a_gain", r["bb"]["a"]), ("fp_khz", r["bb"]["fp"] / 1e3), ("vos_mv", r["bb"]["vos"] * 1e3),

@@ -910,6 +910,91 @@ classifies each interval as one, two or three chips.
   the correlator leaves reset two clock edges later (at most 2.8 us on the slowest clock) and its synchroniser
   two more, all within the lead-in's first chip.
 
+## Model with the correlator (model/lofter_pre_model_tb.sv, bench "model")
+
+Every figure here comes from the real-number model (its parameters from the model bench's block runs at tt)
+driving the correlator's RTL in Icarus; none is from transistors.
+
+1. **The runs.** After its block runs the model bench (benches/model_bench.py) runs the model's wake into
+   rtl/lofter_corr.sv: three correlators of the product word, each with its own oscillator
+   model (model/lofter_osc_model.sv: 800 kHz at -10%, 0 and +10% trimmed error; the first edge rising 0.1 to
+   2 us after osc_en rises, drawn from a seed; a stop only in the low phase), so every record meets the slowest,
+   the nominal and the fastest clock (not a part of it each). pre_en and bias_ok are high; the bench raises a
+   correlator's wake_clr 1 us after each rise of its wake_valid, for 1 us, so every match is one rise. Three
+   records, two Icarus runs at a time, with the bit run's noise (en_nv_rthz from .noise, seed 1):
+   - signatures: 1000 times lead-in and W at -43 dBm, then 70 us off (the timeout comes 33 to 40 us after the
+     last edge; a signature that starts with an oscillator still running fails the bench); model step 100 ns.
+     A rise within 20 us of the word's end is its detection, any other rise is extra.
+   - random OOK: 80 bursts of 1000 chips (1 or 0 with probability 1/2, seed 1) at -40 dBm, 6 chips off after
+     each; step 500 ns.
+   - Manchester: 160 packets of 128 random bits (a bit is the chips 10 or 01) at -40 dBm, 6 chips off after
+     each; step 500 ns.
+   A fourth correlator (nominal clock) holds the word's last 8 chips, 10011011 (lofter_corr's parameters W_LEN
+   and W), on the random OOK record: the check of the rate computation (item 3).
+2. **Records and hours.** An hour of a channel at 10% occupancy holds 3.6 x 10^7 chip positions of traffic. The
+   idle between packets is not simulated at length: any gap of 4 chips or more times the correlator out (its
+   oscillator stops and it restarts), so the 6-chip gaps leave it as an hour of idle would. A record of N chip
+   positions stands for N / 3.6 x 10^7 hours: the OOK record 80000 positions, 0.0022 h (8 s of a 10%-occupied
+   channel); the Manchester record 40960, 0.0011 h. Far too short to see the product word's rate (6.0 x 10^-4
+   expected in the OOK record at 2^-27 a position): rows model_false_alarms_ook and
+   model_false_alarms_manchester (at most 0: the count that the design's rate exceeds with probability 10^-3
+   or less, printed as ook_bound) show that nothing but the word matches; the rate itself is checked on the
+   short word.
+3. **The rate check, and what it showed about the formula.** The OOK record holds the 8-chip word followed by a
+   level change 156 times (the formula's 2^-9 x 80000 = 156.25: the chips are as random as the formula takes),
+   and the short correlator matched 109 times: z = -3.78 against the formula, a miss of a third, not chance.
+   The formula counts every place; the correlator restarts on a run of 4 chips or more (the timeout), and after
+   a timeout the edge that starts the oscillator again is not a reference. So it matches only where the run
+   holding the word's first chip (with the equal chips before the word) and the run before it are at most 3
+   chips long, and, for a word whose first edge rises, the run of ones before those too (an oscillator stopped
+   there stays off through the zeros). A random run is k chips long with probability 2^-k, so the share is
+   (7/8)^3 = 0.670 for 10011011: 104.7 expected, 109 measured, **z = 0.42** (row model_rate_check, within 4
+   sigma; an expectation off by a factor of 2 either way would give z = -6.9 or 7.8). A chip-level count
+   independent of the RTL agrees with the share for two 6-chip words on 300000 random chips
+   (tests/test_model_bench.py). For the product word the
+   share is 1/2 (the chip before W must be 0, or its first run is 4) x (7/8)^2 = 0.383: **the design's 0.27 an
+   hour is an upper bound; with the restarts it is 0.10 an hour** at the nominal clock.
+4. **Runs of four on the slowest clock.** The timeout comes after 29 clocks, 40.3 us at 0.72 MHz, so on the
+   slowest clock a 4-chip run (40 us) can be counted as three chips (28.8 clocks: 28 or 29 by the phase). On
+   the same OOK record the short word on the slowest clock matched 111 times against 109 on the nominal one (a
+   scratch copy of the bench with the short correlator's clock moved, outside the configuration). It does not
+   touch the Manchester argument (no run of three or more). For the product word, even if every 4-chip run
+   were counted as three, its rate would be 2^-27 x 1.5 (its run of three zeros may then be four) x 3/4 (its
+   run of three ones with the chips before it at most four) x (15/16)^2 (the runs before) = 0.99 x 2^-27: within
+   the design's 0.27 an hour.
+5. **Figures** (`signoff sim signoff/lofter.toml model --corner tt -j 2`, 2026-12-26, lofter_front extracted,
+   the other blocks on their schematics; en_nv_rthz 150.2): signatures 1000 sent, 1000 detected on each clock
+   (sig_detected 1000, sig_missed 0, sig_extra 0; rows model_sig_detect_all and model_sig_extra), the largest
+   distance of a wake interval from its chip multiple 1.1 us (sig_interval_err_us; the transistors' at -43 dBm
+   on the burst bench 1.01 us), no glitch; random OOK 80000 positions, 0 false alarms on each clock (expected
+   6.0 x 10^-4, bound 0); Manchester 40960 positions, 0 false alarms on each clock; rate check 156 windows, 109
+   matches, expected 104.7 (156.2 by the bare formula), z 0.42 (-3.78 by the bare formula). All five own rows
+   met.
+6. **Level margin of the signature** (scratch runs of 100 signatures each at the same tt parameters and
+   noise, outside the configuration): all detected on every clock at -43 dBm; at -43.5 dBm the fast clock misses
+   3 (largest interval error 1.8 us), at -43.8 dBm it misses 80 and the slow clock 1, at -44.0 dBm the fast clock
+   detects none, the slow 26, the nominal 95, and at -44.2 dBm (under the model's static threshold, -44.09 dBm)
+   none. Near the threshold wake's rising edge lags most, so high runs come out short and low runs long; a low
+   run of three chips on the fastest clock reaches the top of its class (28 clocks) first. At -43 dBm the
+   signature holds with about 0.5 dB to spare in the model.
+7. **The model's step.** The traffic runs use a step of 500 ns and the signatures 100 ns, against the bit run's
+   10 ns. Same seeds, tt parameters (scratch runs): 200 signatures at 10 and 100 ns, all detected on each clock,
+   none extra, interval error 1.11 and 1.10 us; 20000 chips of random OOK at 100 and 500 ns, 0 false alarms on
+   each clock, the short word 38 windows and 26 matches at both; 20480 chips of Manchester at 100 and 500 ns,
+   0 false alarms at both. The model's edges fall on its steps, so at 500 ns its interval errors are known only
+   to 0.5 us (0.1 us at 100 ns at -40 dBm): the bench prints the signatures' only.
+8. **Processor time.** Of the three records 19.2 s (signatures), 18.9 s (random OOK) and 8.1 s (Manchester),
+   46 s in all (each vvp again alone; compilation under 1 s each). The model now works out its detector only
+   when p_w changes (the same figures: the bit run at 850 nV/sqrt(Hz) at the threshold, with chatter, gave the
+   same 108 bit errors and 1136 edges before and after), which brought the bit run from 10.9 to 3.6 s at the
+   default parameters (4.9 s in the bench's run), so the bench gained about 40 s of processor time and, with two
+   runs at a time, about 25 s of wall time: 222 s in all with its four ngspice runs side by side.
+9. Bench failure while it was written: the bench's rst_n started low with no edge, so the correlators'
+   asynchronous resets never fired; their timeout flop stayed unknown, the oscillators never stopped, and all
+   20 signatures of the first trial began with an oscillator still running and none was detected. rst_n now
+   starts high and is pulsed low; the bench fails when a signature starts with an oscillator running
+   (osc_on_at_start).
+
 ## Speed (wall time of one run at one corner, this machine, other runs beside it)
 
 Whole CI run of 4d5ba7a on a clean clone (`.ci/run`, 8 cores, 2026-12-26): 1,622 s (27.0 min), 212 min of
