@@ -580,7 +580,8 @@ class CorrelatorFigures(unittest.TestCase):
         self.assertEqual(figs["ook_bound"], "0")
         self.assertEqual(figs["man_chips"], "40960")
         self.assertEqual(figs["rate_check_matches"], "109")
-        self.assertEqual(figs["rate_check_z"], f"{(109 - 80000 / 512 * (7 / 8) ** 3) / math.sqrt(80000 / 512 * (7 / 8) ** 3):.3f}")
+        lam = 80000 / 512 * (7 / 8) ** 3
+        self.assertEqual(figs["rate_check_z"], f"{(109 - lam) / math.sqrt(lam):.3f}")
         for name in names:
             self.assertRegex(name, r"^[a-z0-9_]+$")
 
