@@ -49,9 +49,10 @@ run by ngspice in batch behind that header and netlist (one thread each); no res
      the design's rate) and ook_bound (the count that rate exceeds with probability FA_TAIL at most).
    - the rate check: a fourth correlator with the word's last SHORT_LEN chips on the OOK record (nominal
      clock): rate_check_chips (SHORT_LEN), rate_check_windows (places where the chips hold it and a level change
-     after it), rate_check_matches (its rises), rate_check_expected_formula (2^-(N+1) a position), rate_check_expected (that times
-     capture_fraction, the share of places where the correlator holds a reference at the word's start),
-     rate_check_z_formula and rate_check_z (the count against each as a Poisson z-score; row model_rate_check).
+     after it), rate_check_matches (its rises), rate_check_expected_formula (2^-(N+1) a position),
+     rate_check_expected (that times capture_fraction, the share of places where the correlator holds a
+     reference at the word's start), rate_check_z_formula and rate_check_z (the count against each as a
+     Poisson z-score; row model_rate_check).
 
 Every figure comes from the model except rx_threshold_dbm (the transistors: lofter_front extracted, the rest on
 schematics) and the block parameters. It exits non-zero and prints no figure when a run fails, a table is
