@@ -872,8 +872,12 @@ matches), and in at least 5 chips from every window of a valid Manchester chip s
 **False-alarm budget: at most one an hour at 10% occupancy of the channel.** An hour at 10% occupancy holds
 0.1 x 3600 s x 10^5 chips/s = 3.6 x 10^7 chip positions.
 - Random 100 kb/s OOK (each chip 1 or 0 with equal chance): a match needs the 26 chips of W and a level change
-  after the last one, 2^-27 a position: 3.6 x 10^7 / 1.34 x 10^8 = **0.27 an hour** (budget 1). A 25-chip word
-  would give 0.54 and a 24-chip one 1.07: 26 is the shortest with a factor of about 4 below the budget.
+  after the last one, 2^-27 a position: 3.6 x 10^7 / 1.34 x 10^8 = 0.27 an hour (budget 1). That is an upper
+  bound: the correlator restarts on any run of four chips or more, so it matches only where the chip before W
+  is a 0 and the two runs before are at most three chips long, a share of 1/2 x (7/8)^2 = 0.383: **0.10 an
+  hour** (the model with the correlator, item 3, where a short word's measured count confirms the corrected
+  share and refutes the bare formula). By the bound, a 25-chip word would give 0.54 and a 24-chip one 1.07:
+  26 is the shortest with a factor of about 4 below the budget before the restarts are counted.
 - 50 kb/s Manchester payloads of peer nodes (a bit is two 10 us chips, 10 or 01): received without error they
   hold no run of three chips and **never match** (rate 0). A match needs at least 5 wrong chips in the window
   (distance 5; 32 windows of a Manchester stream lie at that distance, each about 2^-14 likely): at a chip
