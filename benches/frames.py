@@ -2,7 +2,8 @@
 
 A frame is an interval with tcs_n below the threshold; its bits are the levels of a data line (tso, or tsi
 for the frame in) at the rising tclk crossings inside it, MSB first. The frame out is
-{bias_ok, wake, cnt_en, 1'b0, count[11:0]}. Levels are taken by linear interpolation at each crossing and
+{bias_ok, wake, cnt_en, wake_valid, count[11:0]}; the benches that read frames here run with the correlator's
+mode off, where wake_valid is 0, so bit 12 must be 0. Levels are taken by linear interpolation at each crossing and
 must be clearly on one side: below 0.6 vth is 0, above 1.4 vth is 1 (with vth at half the supply: 30% and
 70% of it), anything between cannot be decided and raises MeasureError. So does a missing frame, a frame
 of other than 16 rising edges, or input that is not a set of equal-length finite series on rising times.
@@ -141,11 +142,11 @@ def write_frames(times, tclk, tcs_n, tsi, vth):
 
 
 def frame_fields(word):
-    """{bias_ok, wake, cnt_en, count} of a frame out; bit 12 must be the fixed 0."""
+    """{bias_ok, wake, cnt_en, count} of a frame out; bit 12 (wake_valid) must be 0, the correlator's mode off."""
     if not isinstance(word, int) or not 0 <= word <= 0xFFFF:
         raise MeasureError(f"{word!r} is not a 16-bit frame")
     if word & 0x1000:
-        raise MeasureError(f"frame {word:#06x} has bit 12 set, which the port always sends as 0")
+        raise MeasureError(f"frame {word:#06x} has bit 12 (wake_valid) set, with the correlator's mode off")
     return {"bias_ok": word >> 15 & 1, "wake": word >> 14 & 1, "cnt_en": word >> 13 & 1, "count": word & 0xFFF}
 
 

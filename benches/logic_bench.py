@@ -1,22 +1,41 @@
-"""Test logic bench (signoff bench "logic"): the self-checking bench and the reset test, in Icarus Verilog.
+"""Test logic bench (signoff bench "logic"): the self-checking bench, the reset test and the correlator's
+bench, in Icarus Verilog.
 
 Compiles, each with iverilog -g2012 -Wall, into $SIGNOFF_DIR (build/logic when unset):
   lofter_test_tb   tb/lofter_test_tb.sv, model/lofter_rx_model.sv and rtl/*.sv
   lofter_reset_tb  tb/lofter_reset_tb.sv and rtl/*.sv
+  lofter_corr_tb   tb/lofter_corr_tb.sv and rtl/*.sv
 (rtl/lofter_test_cosim.sv, the wrapper for ngspice's d_cosim, is left out), runs each with vvp into
-<name>.log there, echoes its '# FAIL' and '# unknown output' lines, and prints
+<name>.log there, echoes its '# FAIL' and '# unknown output' lines (and the correlator bench's '# timeout'
+line), and prints
 
-  failures = N          failed checks of lofter_test_tb (row logic_bench)
-  checks = M            checks it made
-  unknown_outputs = N   outputs (of tso, mux_en, mux_sel[0], mux_sel[1]) lofter_reset_tb saw unknown (row logic_reset)
-  reset_checks = M      single-output looks it made
+  failures = N               failed checks of lofter_test_tb (row logic_bench)
+  checks = M                 checks it made
+  unknown_outputs = N        outputs (of tso, mux_en, mux_sel[0], mux_sel[1], osc_en, trim[0] to trim[3],
+                             wake_valid) lofter_reset_tb saw unknown (row logic_reset)
+  reset_checks = M           single-output looks it made
+  corr_sig_runs = N          lofter_corr_tb: clean signatures sent
+  corr_sig_rises = N         wake_valid's rises on them (one each when right)
+  corr_bad_rises = N         rises on the signatures with one of W's chips inverted (0 when right)
+  corr_1011_rises = N        rises on the 1011 bursts (0)
+  corr_manchester_rises = N  rises on the 50 kb/s Manchester payloads (0)
+  corr_random_chips = N      chips of random 100 kb/s OOK sent
+  corr_random_set_in = N     signatures set into them
+  corr_random_rises = N      rises on them (between corr_random_set_in and corr_random_bound when right)
+  corr_random_bound = N      the bench's upper bound on their matches
+  corr_event_failures = N    failed checks of the event cases (pre_en, bias_ok, wake_clr, timeout, rst_n,
+                             osc_on), also counted in corr_failures
+  corr_unknown_outputs = N   outputs (of osc_en, wake_valid) seen unknown (row corr_reset)
+  corr_failures = N          failed checks of lofter_corr_tb (row corr_bench)
+  corr_checks = M            checks it made
 
 It exits non-zero and prints no figure when a compile fails or warns (a -Wall warning is taken as a slip to
 fix), a run exits non-zero, a log holds a line that is neither a figure, a '#' line nor vvp's '$finish called'
 line, a figure is missing, repeated or not a whole number, a run did not print its end line after its
 figures, or the figures disagree with the lines beside them (failures against the '# FAIL' lines, at least one
-check, unknown_outputs against the '# unknown output' lines and at most 4). The benches bound their own run
-time by counts of tclk periods; this script sets no time limit.
+check, failures at most the checks, unknown outputs against the '# unknown output' lines and at most the
+outputs looked at, the correlator's event failures at most its failures). The benches bound their own run
+time by counts (tclk periods, chips, polls); this script sets no time limit.
 
     python3 benches/logic_bench.py
 """
@@ -32,9 +51,8 @@ from wrdata import MeasureError  # noqa: E402
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
-N_OUTPUTS = 4    # tso, mux_en, mux_sel[0], mux_sel[1]
 
-FIGURE = re.compile(r"^([a-z_]+) = (.*)$")
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (.*)$")
 WHOLE = re.compile(r"^[0-9]+$")
 FINISH = re.compile(r"^\S+:[0-9]+: \$finish called at [0-9]+ \([0-9]*[munpf]?s\)$")
 
@@ -47,13 +65,29 @@ def rtl_sources(root):
     return found
 
 
-# Each run: its top, its sources, its figures, the comment lines that the first figure must match in number,
-# and the line it prints last.
+# Each run: its top, its sources, its figures (in the order printed), the figure that counts its checks (at
+# least one), the figures that must equal the number of comment lines opening with a marker (and those lines
+# are echoed), figures bounded by a number or by another figure, and the line it prints last.
+CORR_FIGURES = ["corr_sig_runs", "corr_sig_rises", "corr_bad_rises", "corr_1011_rises", "corr_manchester_rises",
+                "corr_random_chips", "corr_random_set_in", "corr_random_rises", "corr_random_bound",
+                "corr_event_failures", "corr_unknown_outputs", "corr_failures", "corr_checks"]
 RUNS = [
     {"top": "lofter_test_tb", "sources": ["tb/lofter_test_tb.sv", "model/lofter_rx_model.sv"],
-     "figures": ["failures", "checks"], "marker": "# FAIL", "end": "# lofter_test_tb: end"},
+     "figures": ["failures", "checks"], "checks": "checks",
+     "marks": [("failures", "# FAIL")], "at_most": {"failures": "checks"}, "echo": [],
+     "end": "# lofter_test_tb: end"},
     {"top": "lofter_reset_tb", "sources": ["tb/lofter_reset_tb.sv"],
-     "figures": ["unknown_outputs", "reset_checks"], "marker": "# unknown output", "end": "# lofter_reset_tb: end"},
+     "figures": ["unknown_outputs", "reset_checks"], "checks": "reset_checks",
+     # tso, mux_en, mux_sel[0], mux_sel[1], osc_en, trim[0] to trim[3], wake_valid
+     "marks": [("unknown_outputs", "# unknown output")], "at_most": {"unknown_outputs": 10}, "echo": [],
+     "end": "# lofter_reset_tb: end"},
+    {"top": "lofter_corr_tb", "sources": ["tb/lofter_corr_tb.sv"],
+     "figures": CORR_FIGURES, "checks": "corr_checks",
+     "marks": [("corr_failures", "# FAIL"), ("corr_unknown_outputs", "# unknown output")],
+     # osc_en and wake_valid; each unknown output is also a failed check
+     "at_most": {"corr_failures": "corr_checks", "corr_unknown_outputs": 2,
+                 "corr_event_failures": "corr_failures"},
+     "echo": ["# timeout cases:"], "end": "# lofter_corr_tb: end"},
 ]
 
 
@@ -61,6 +95,7 @@ def parse_log(text, run):
     """Return ({figure: int}, [marked lines]) of one run's output, or raise MeasureError."""
     got = {}
     marked = []
+    counts = {name: 0 for name, _ in run["marks"]}
     end_at = None
     last_figure_at = None
     for k, raw in enumerate(text.split("\n"), 1):
@@ -72,7 +107,13 @@ def parse_log(text, run):
                 if end_at is not None:
                     raise MeasureError(f"line {k}: a second end line")
                 end_at = k
-            elif line.startswith(run["marker"]):
+                continue
+            hit = False
+            for name, marker in run["marks"]:
+                if line.startswith(marker):
+                    counts[name] += 1
+                    hit = True
+            if hit or any(line.startswith(e) for e in run["echo"]):
                 marked.append(line)
             continue
         if FINISH.match(line):
@@ -96,15 +137,18 @@ def parse_log(text, run):
         raise MeasureError(f"{run['top']} did not reach its end (no '{run['end']}' line)")
     if end_at < last_figure_at:
         raise MeasureError(f"{run['top']} printed a figure after its end line")
-    first, count = run["figures"]
+    count = run["checks"]
     if got[count] < 1:
         raise MeasureError(f"{run['top']}: {count} = {got[count]}, no check was made")
-    if got[first] != len(marked):
-        raise MeasureError(f"{run['top']}: {first} = {got[first]} beside {len(marked)} '{run['marker']}' lines")
-    if run["top"] == "lofter_test_tb" and got["failures"] > got["checks"]:
-        raise MeasureError(f"failures = {got['failures']} exceeds checks = {got['checks']}")
-    if run["top"] == "lofter_reset_tb" and got["unknown_outputs"] > N_OUTPUTS:
-        raise MeasureError(f"unknown_outputs = {got['unknown_outputs']} of {N_OUTPUTS} outputs")
+    for name, marker in run["marks"]:
+        if got[name] != counts[name]:
+            raise MeasureError(f"{run['top']}: {name} = {got[name]} beside {counts[name]} '{marker}' lines")
+    for name, bound in run["at_most"].items():
+        if isinstance(bound, str):
+            if got[name] > got[bound]:
+                raise MeasureError(f"{run['top']}: {name} = {got[name]} exceeds {bound} = {got[bound]}")
+        elif got[name] > bound:
+            raise MeasureError(f"{run['top']}: {name} = {got[name]} of {bound} outputs")
     return got, marked
 
 
@@ -146,7 +190,7 @@ def simulate(out, run, vvp_file):
 
 
 def bench(root, out):
-    """Compile and run both benches; return (figure lines, comment lines) to print."""
+    """Compile and run the benches; return (figure lines, comment lines) to print."""
     os.makedirs(out, exist_ok=True)
     figures = []
     comments = []

@@ -2,8 +2,10 @@
 // lofter_test_port: the serial test port. 16-bit frames, MSB first, while tcs_n is low;
 // tsi is sampled on the rising tclk, tso changes on the falling tclk.
 //
-// Frame in:  [15:14] command (2'b01 write, 2'b10 read, others do nothing), [13:4] ignored,
-//            [3] cnt_en, [2] mux_en, [1:0] mux_sel.
+// Frame in:  [15:14] command (2'b01 write, 2'b10 read, others do nothing), [13:12] ignored,
+//            [11:10] cnt_src, [9] osc_on, [8] pre_en, [7:4] trim, [3] cnt_en, [2] mux_en, [1:0] mux_sel.
+//   Every register is 0 after rst_n: the correlator's mode off (pre_en), the oscillator not forced on
+//   (osc_on), the counter on wake's edges (cnt_src), trim code 0.
 //   A write takes effect when tcs_n rises after exactly 16 rising tclk edges. A short frame (fewer than
 //   16 edges, none included) or a long one (more than 16) writes nothing and leaves every register as it
 //   was. A read writes nothing; it is the frame in which the tester reads tso.
@@ -29,7 +31,11 @@ module lofter_test_port (
     output logic        tso,
     output logic        cnt_en,
     output logic        mux_en,
-    output logic [1:0]  mux_sel
+    output logic [1:0]  mux_sel,
+    output logic [3:0]  trim,
+    output logic        pre_en,
+    output logic        osc_on,
+    output logic [1:0]  cnt_src
 );
     localparam logic [1:0] CMD_WRITE  = 2'b01;
     localparam logic [4:0] FRAME_BITS = 5'd16;
@@ -92,10 +98,18 @@ module lofter_test_port (
             cnt_en  <= 1'b0;
             mux_en  <= 1'b0;
             mux_sel <= 2'b00;
+            trim    <= 4'b0000;
+            pre_en  <= 1'b0;
+            osc_on  <= 1'b0;
+            cnt_src <= 2'b00;
         end else if (frame_ok && !new_in && shift_in[15:14] == CMD_WRITE) begin
             cnt_en  <= shift_in[3];
             mux_en  <= shift_in[2];
             mux_sel <= shift_in[1:0];
+            trim    <= shift_in[7:4];
+            pre_en  <= shift_in[8];
+            osc_on  <= shift_in[9];
+            cnt_src <= shift_in[11:10];
         end
     end
 

@@ -90,6 +90,8 @@ module lofter_corr_tb;
     int rnd_set_in     = 0;    // signatures set into the random streams
     int rnd_bound      = 0;    // the bench's upper bound on the random streams' matches
     int event_failures = 0;
+    int tmo_running    = 0;    // timeout cases that ended with the oscillator running
+    int tmo_stopped    = 0;    // and stopped
 
     //---------------------------------------------------------------------------------------------------------
     // Checks
@@ -478,10 +480,12 @@ module lofter_corr_tb;
         e0 = clk_edges;
         check_bit({what, ": osc_en known"}, osc_en, osc_en);
         if (osc_en === 1'b1) begin
+            tmo_running++;
             check_bit({what, ": running, the latch set"}, 1'b1, dut.run);
             #5000;
             check_true({what, ": running, clk_osc moves"}, clk_edges > e0);
         end else begin
+            tmo_stopped++;
             check_bit({what, ": stopped, the latch clear"}, 1'b0, dut.run);
             check_bit({what, ": stopped, clk_osc low"}, 1'b0, clk_osc);
             #5000;
@@ -560,6 +564,8 @@ module lofter_corr_tb;
         end
         setting = "end";
         check_int("outputs seen unknown", 0, seen_unknown[0] + seen_unknown[1]);
+        $display("# timeout cases: the latch ended running %0d times and stopped %0d times", tmo_running,
+                 tmo_stopped);
         $display("corr_sig_runs = %0d", sig_runs);
         $display("corr_sig_rises = %0d", sig_rises);
         $display("corr_bad_rises = %0d", bad_rises);

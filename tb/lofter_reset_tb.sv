@@ -1,10 +1,12 @@
 `timescale 1ns/1ps
 // lofter_reset_tb: reset test of the test logic (lofter_test) in Icarus. Every input stays at a legal level
-// (tcs_n high, tsi 0, no frame; wake and bias_ok 0 or 1), rst_n is held low, then released, and each output
-// (tso, mux_en, mux_sel[0], mux_sel[1]) is looked at on its own for x or z: during reset with tclk stopped and
-// with tclk running, after the release with tclk stopped, then with tclk running, all before any frame.
+// (tcs_n high, tsi 0, no frame; wake, bias_ok, clk_osc and wake_clr 0 or 1), rst_n is held low, then released,
+// and each output (tso, mux_en, mux_sel[0], mux_sel[1], osc_en, trim[0] to trim[3], wake_valid) is looked at
+// on its own for x or z: during reset with tclk stopped and with tclk running, after the release with tclk
+// stopped, then with tclk running, all before any frame. While tclk runs, wake, bias_ok, clk_osc and wake_clr
+// move too (clk_osc at half tclk's rate, as if the oscillator ran: the correlator's clock and its synchroniser).
 // Outputs are compared bit by bit with === (not $isunknown on a concatenation, which Icarus 13 misreads).
-// The run closes with 'unknown_outputs = N' (outputs seen unknown at least once, 0 to 4),
+// The run closes with 'unknown_outputs = N' (outputs seen unknown at least once, 0 to 10),
 // 'reset_checks = M' (single-output looks) and '# lofter_reset_tb: end' (read by benches/logic_bench.py).
 //
 // rst_n starts high and falls at 20 ns: in simulation an asynchronous reset acts on rst_n's falling edge, so
@@ -15,7 +17,7 @@ module lofter_reset_tb;
     localparam int PERIOD_NS = 100;
     localparam int RISE_NS   = 25;
     localparam int FALL_NS   = 75;
-    localparam int N_OUT     = 4;
+    localparam int N_OUT     = 10;
 
     logic       rst_n   = 1'b1;
     logic       tclk    = 1'b0;
@@ -23,9 +25,14 @@ module lofter_reset_tb;
     logic       tsi     = 1'b0;
     logic       wake    = 1'b0;
     logic       bias_ok = 1'b0;
+    logic       clk_osc  = 1'b0;
+    logic       wake_clr = 1'b0;
     logic       tso;
     logic       mux_en;
     logic [1:0] mux_sel;
+    logic       osc_en;
+    logic [3:0] trim;
+    logic       wake_valid;
 
     lofter_test dut (
         .rst_n   (rst_n),
@@ -33,10 +40,15 @@ module lofter_reset_tb;
         .tcs_n   (tcs_n),
         .tsi     (tsi),
         .wake    (wake),
-        .bias_ok (bias_ok),
-        .tso     (tso),
-        .mux_en  (mux_en),
-        .mux_sel (mux_sel)
+        .bias_ok    (bias_ok),
+        .clk_osc    (clk_osc),
+        .wake_clr   (wake_clr),
+        .tso        (tso),
+        .mux_en     (mux_en),
+        .mux_sel    (mux_sel),
+        .osc_en     (osc_en),
+        .trim       (trim),
+        .wake_valid (wake_valid)
     );
 
     int reset_checks = 0;
@@ -56,14 +68,22 @@ module lofter_reset_tb;
         look_one(1, "mux_en", mux_en, when);
         look_one(2, "mux_sel[0]", mux_sel[0], when);
         look_one(3, "mux_sel[1]", mux_sel[1], when);
+        look_one(4, "osc_en", osc_en, when);
+        look_one(5, "trim[0]", trim[0], when);
+        look_one(6, "trim[1]", trim[1], when);
+        look_one(7, "trim[2]", trim[2], when);
+        look_one(8, "trim[3]", trim[3], when);
+        look_one(9, "wake_valid", wake_valid, when);
     endfunction
 
     // n tclk periods from a period's start, outputs looked at 1 ns after each edge and at the period's end.
-    // wake and bias_ok move (legal levels) at period starts, 25 ns from tclk's edges.
+    // wake, bias_ok, clk_osc and wake_clr move (legal levels) at period starts, 25 ns from tclk's edges.
     task automatic clocked(input int n, input string when);
         for (int i = 0; i < n; i++) begin
-            wake    = i[1];
-            bias_ok = i[2];
+            wake     = i[1];
+            bias_ok  = i[2];
+            clk_osc  = i[0];
+            wake_clr = i[3];
             #(RISE_NS) tclk = 1'b1;
             #1 look({when, ", after a rising tclk"});
             #(FALL_NS - RISE_NS - 1) tclk = 1'b0;

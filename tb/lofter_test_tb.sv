@@ -12,9 +12,9 @@
 //
 // Every check is counted (checks). A failed one prints one line '# FAIL <what>: expected .., got ..' and adds
 // to failures; an unknown (x or z) compared bit, a wait that passes its limit in tclk periods, or a frame in
-// which the bench's own tclk did not make the edges it drove, is a failed check. The frame out {bias_ok, wake_sync, cnt_en, 1'b0, count[11:0]} is checked one bit at a time. The run
-// closes with 'failures = N', 'checks = M' and '# lofter_test_tb: end' (read by benches/logic_bench.py).
-// Each state check reads mux_en and mux_sel, then two frames back to back (the first a tclk period after the
+// which the bench's own tclk did not make the edges it drove, is a failed check. The frame out {bias_ok,
+// wake_sync, cnt_en, wake_valid_sync, count[11:0]} is checked one bit at a time. The run closes with 'failures = N', 'checks = M' and '# lofter_test_tb: end' (read by benches/logic_bench.py).
+// Each state check reads mux_en, mux_sel, trim, osc_en and wake_valid, then two frames back to back (the first a tclk period after the
 // frame before, the second 17 periods later, so a clear or a hold must be prompt and must last), and tso
 // between frames.
 //
@@ -33,7 +33,19 @@
 //   live reads  back-to-back read frames at 10 MHz through a counted 10101 burst at -40 dBm: wake_sync and the
 //               count move, each frame's count within what the model's wake edges allow
 //   saturation  4000, 4095 and 4100 wake edges read 4000, 4095 and 4095; cnt_en's rise clears it from full
-//   reset again rst_n in use clears the registers and the count
+//   trim        trim[3:0] follows the written codes 5, 10, 15, 0
+//   osc_on      forces osc_en (and the bench's clk_osc) on while bias_ok is high
+//   osc count   cnt_src 01: clk_osc's edges in the 2048-period window; 512 at each of four phases of a clock of
+//               four tclk periods (a window one period off reads 511 or 513 at one of them), 163 to 164 at
+//               800 kHz, 147 to 148 at 720 kHz, 180 to 181 at 880 kHz, each holding after the window
+//   wake_valid  pre_en and cnt_src 10: the signature (lead-in 1010 and W) through the model at -40 dBm starts
+//               the oscillator and raises wake_valid (output and frame bit 12), counted 1, then 2; wake_clr
+//               clears it; a 1011 burst starts the oscillator and does not match; with pre_en written low the
+//               signature starts nothing
+//   reset again rst_n in use clears the registers (osc_on, pre_en and trim too) and the count
+// Outside the wake_valid checks the correlator's mode is off (pre_en 0), and each state check also reads
+// trim, osc_en (high only where osc_on forces it) and wake_valid. The bench's clk_osc follows lofter_osc's
+// interface: its first edge rising osc_start_ns after osc_en rises, and it stops only in its low phase.
 module lofter_test_tb;
     localparam int PERIOD_NS      = 100;     // tclk at 10 MHz, the port's highest rate
     localparam int RISE_NS        = 25;      // tclk rises a quarter period in ...
@@ -48,7 +60,9 @@ module lofter_test_tb;
     localparam int SETTLE_LIMIT   = 1000;    // tclk periods (100 us) allowed for the model's wake to return low
     localparam int LIVE_FRAMES    = 32;      // 32 frames of 1.7 us span the 50 us burst and its end
     // The whole run, in tclk periods: it takes about 21800 (2.2 ms, most of it the saturation's 4101 edges).
-    localparam int MAX_PERIODS    = 40000;
+    localparam int MAX_PERIODS    = 80000;
+    localparam int STOP_LIMIT     = 2000;    // tclk periods (200 us) allowed for the oscillator to stop
+    localparam int WINDOW         = 2048;    // tclk periods of the clk_osc count
 
     logic       rst_n   = 1'b1;
     logic       tclk    = 1'b0;
@@ -64,6 +78,11 @@ module lofter_test_tb;
     logic       tso;
     logic       mux_en;
     logic [1:0] mux_sel;
+    logic       clk_osc  = 1'b0;
+    logic       wake_clr = 1'b0;
+    logic       osc_en;
+    logic [3:0] trim;
+    logic       wake_valid;
 
     lofter_rx_model u_model (
         .p_w  (p_w),
@@ -77,10 +96,15 @@ module lofter_test_tb;
         .tcs_n   (tcs_n),
         .tsi     (tsi),
         .wake    (wake),
-        .bias_ok (bias_ok),
-        .tso     (tso),
-        .mux_en  (mux_en),
-        .mux_sel (mux_sel)
+        .bias_ok    (bias_ok),
+        .clk_osc    (clk_osc),
+        .wake_clr   (wake_clr),
+        .tso        (tso),
+        .mux_en     (mux_en),
+        .mux_sel    (mux_sel),
+        .osc_en     (osc_en),
+        .trim       (trim),
+        .wake_valid (wake_valid)
     );
 
     int checks   = 0;
@@ -90,6 +114,11 @@ module lofter_test_tb;
     logic       exp_cnt_en = 1'b0;
     logic       exp_mux_en = 1'b0;
     logic [1:0] exp_sel    = 2'b00;
+    logic [3:0] exp_trim   = 4'b0000;
+    logic       exp_pre_en = 1'b0;
+    logic       exp_osc_on = 1'b0;
+    logic [1:0] exp_src    = 2'b00;
+    logic       exp_valid  = 1'b0;    // wake_valid, and its synchronised copy in frame out bit 12
     int         exp_count  = 0;
 
     //---------------------------------------------------------------------------------------------------------
@@ -155,6 +184,26 @@ module lofter_test_tb;
         #(RISE_NS) if (clk_run) tclk = 1'b1;
         #(FALL_NS - RISE_NS) tclk = 1'b0;
         #(PERIOD_NS - FALL_NS);
+    end
+
+    //---------------------------------------------------------------------------------------------------------
+    // lofter_osc as its interface states it: clk_osc's first edge (rising) osc_start_ns after osc_en rises,
+    // half periods of osc_half_ns, and a stop only in the low phase (a high phase in progress is completed)
+    //---------------------------------------------------------------------------------------------------------
+    real osc_half_ns  = 625.0;    // 800 kHz
+    real osc_start_ns = 1000.0;
+    int  osc_edges    = 0;        // clk_osc's rising edges so far
+
+    initial forever begin
+        wait (osc_en === 1'b1);
+        #(osc_start_ns);
+        while (osc_en === 1'b1) begin
+            clk_osc = 1'b1;
+            osc_edges++;
+            #(osc_half_ns);
+            clk_osc = 1'b0;
+            #(osc_half_ns);
+        end
     end
 
     int   model_edges   = 0;      // rising edges of the model's wake
@@ -235,6 +284,10 @@ module lofter_test_tb;
         exp_cnt_en = word[3];
         exp_mux_en = word[2];
         exp_sel    = word[1:0];
+        exp_trim   = word[7:4];
+        exp_pre_en = word[8];
+        exp_osc_on = word[9];
+        exp_src    = word[11:10];
     endtask
 
     function automatic void check_count_bits(input string ctx, input logic [15:0] w, input int count);
@@ -248,14 +301,20 @@ module lofter_test_tb;
         check_bit($sformatf("%s: bias_ok, frame out bit 15 (frame out %h)", ctx, w), bias, w[15]);
         check_bit($sformatf("%s: wake_sync, frame out bit 14 (frame out %h)", ctx, w), wake_s, w[14]);
         check_bit($sformatf("%s: cnt_en, frame out bit 13 (frame out %h)", ctx, w), en, w[13]);
-        check_bit($sformatf("%s: frame out bit 12, always 0 (frame out %h)", ctx, w), 1'b0, w[12]);
+        check_bit($sformatf("%s: wake_valid, frame out bit 12 (frame out %h)", ctx, w), exp_valid, w[12]);
         check_count_bits(ctx, w, count);
     endfunction
 
+    // The outputs with the receiver idle: mux_en, mux_sel and trim as written, osc_en only where osc_on forces
+    // the oscillator on (and bias_ok lets it), wake_valid as expected.
     function automatic void check_mux(input string ctx, input logic en, input logic [1:0] sel);
         check_bit({ctx, ": mux_en"}, en, mux_en);
         check_bit({ctx, ": mux_sel[0]"}, sel[0], mux_sel[0]);
         check_bit({ctx, ": mux_sel[1]"}, sel[1], mux_sel[1]);
+        for (int i = 0; i < 4; i++)
+            check_bit($sformatf("%s: trim[%0d]", ctx, i), exp_trim[i], trim[i]);
+        check_bit({ctx, ": osc_en"}, exp_osc_on & bias_ok, osc_en);
+        check_bit({ctx, ": wake_valid"}, exp_valid, wake_valid);
     endfunction
 
     // Outputs and the frame out against the expected registers, with the receiver idle (wake_sync 0): the
@@ -319,6 +378,82 @@ module lofter_test_tb;
 
     task automatic wait_periods(input int n);
         repeat (n) @(period_start);
+    endtask
+
+    // Wait for the oscillator to stop (osc_en low), at most STOP_LIMIT tclk periods.
+    task automatic wait_stopped(input string ctx);
+        int n;
+        n = 0;
+        while (osc_en !== 1'b0 && n < STOP_LIMIT) begin
+            @(period_start);
+            n++;
+        end
+        check_bit({ctx, ": osc_en low (the oscillator stopped)"}, 1'b0, osc_en);
+    endtask
+
+    // The count of a read frame against [lo, hi]; returns it (-1 if unknown).
+    task automatic read_count(input string ctx, input int lo, input int hi, output int value);
+        logic [15:0] w;
+        bit          all_known;
+        read_frame(ctx, w);
+        all_known = 1'b1;
+        for (int i = 0; i < 12; i++)
+            if (!known(w[i]))
+                all_known = 1'b0;
+        value = all_known ? int'(w[11:0]) : -1;
+        check_true($sformatf("%s: count %0d to %0d (frame out %h)", ctx, lo, hi, w),
+                   all_known && value >= lo && value <= hi, $sformatf("%0d", value));
+    endtask
+
+    // The tester's trim measurement: clk_osc forced on (osc_on), the counter on clk_osc (cnt_src 01), cnt_en
+    // raised; the count, read after the window, lies in [lo, hi] and holds; then osc_on off.
+    task automatic osc_count(input string ctx, input real half_ns, input real start_ns, input int lo,
+                             input int hi);
+        int value;
+        int again;
+        osc_half_ns  = half_ns;
+        osc_start_ns = start_ns;
+        write_reg(16'h4600);
+        wait_periods(40);
+        check_state({ctx, ", osc_on and cnt_src 01 written, cnt_en low"});
+        write_reg(16'h4608);
+        wait_periods(WINDOW + 20);
+        read_count({ctx, ", after the window"}, lo, hi, value);
+        wait_periods(300);
+        read_count({ctx, ", 300 periods later (the count holds)"}, value, value, again);
+        exp_count = value;
+        write_reg(16'h4000);
+        wait_stopped({ctx, ", osc_on written low"});
+        check_state({ctx, ", osc_on low, the count holds"});
+    endtask
+
+    // A signature through the model (lead-in 1010 and W) at -40 dBm, counted on wake_valid (cnt_src 10).
+    localparam string SIGNATURE = "101011100011010010110110011011";
+
+    task automatic signature_burst(input string ctx, input string bits, input bit runs, input bit hit);
+        int e0;
+        int o0;
+        e0 = model_edges;
+        o0 = osc_edges;
+        burst(bits, -40);
+        settle(ctx);
+        wait_stopped(ctx);
+        check_true({ctx, ": the oscillator ran"}, (osc_edges > o0) == runs,
+                   $sformatf("%0d clk_osc edges", osc_edges - o0));
+        if (hit) begin
+            exp_valid = 1'b1;
+            exp_count++;
+        end
+        check_state({ctx, ", after it"});
+        if (hit) begin
+            wake_clr = 1'b1;
+            wait_periods(10);
+            exp_valid = 1'b0;
+            check_mux({ctx, ", wake_clr high"}, exp_mux_en, exp_sel);
+            wake_clr = 1'b0;
+            wait_periods(10);
+            check_state({ctx, ", after wake_clr"});
+        end
     endtask
 
     // A burst counted from a clear, in the production condition (mux_en 0): the model's edges and the count.
@@ -402,8 +537,8 @@ module lofter_test_tb;
         check_state("after a frame 0009 (command 00)");
         write_reg(16'h4009);
         check_state("write 4009 after them: cnt_en, channel 1");
-        write_reg(16'h7ff6);
-        check_state("write 7ff6: bits 13 to 4 ignored, mux_en, channel 2");
+        write_reg(16'h7006);
+        check_state("write 7006: bits 13 and 12 ignored, mux_en, channel 2");
         write_reg(16'h4000);
         check_state("write 4000");
 
@@ -462,7 +597,7 @@ module lofter_test_tb;
                 hi = edges_until(cap_t + 1.0) - e0;
                 check_bit($sformatf("%s: bias_ok, frame out bit 15 (frame out %h)", ctx, w), 1'b1, w[15]);
                 check_bit($sformatf("%s: cnt_en, frame out bit 13 (frame out %h)", ctx, w), 1'b1, w[13]);
-                check_bit($sformatf("%s: frame out bit 12, always 0 (frame out %h)", ctx, w), 1'b0, w[12]);
+                check_bit($sformatf("%s: wake_valid, frame out bit 12 (frame out %h)", ctx, w), 1'b0, w[12]);
                 if (cap_wake_age > SYNC_NS)
                     check_bit($sformatf("%s: wake_sync, frame out bit 14, model's wake held %0.0f ns (frame out %h)",
                                         ctx, cap_wake_age, w), cap_wake, w[14]);
@@ -538,9 +673,63 @@ module lofter_test_tb;
         check_state("one wake edge after the clear from full");
         wake_from_bench = 1'b0;
 
-        // rst_n in use, tclk stopped around it: registers and count back to 0.
-        write_reg(16'h400f);
-        check_state("write 400f before rst_n in use: cnt_en, mux_en, channel 3");
+        // The trim register's bits, one code at a time.
+        write_reg(16'h4050);
+        check_state("write 4050: trim 5");
+        write_reg(16'h40a0);
+        check_state("write 40a0: trim 10");
+        write_reg(16'h40f0);
+        check_state("write 40f0: trim 15");
+        write_reg(16'h4000);
+        check_state("write 4000: trim 0");
+
+        // osc_on forces the oscillator on while bias_ok is high.
+        write_reg(16'h4200);
+        wait_periods(40);
+        check_state("write 4200: osc_on, osc_en high");
+        e0 = osc_edges;
+        wait_periods(100);
+        check_true("osc_on: clk_osc runs", osc_edges - e0 >= 7, $sformatf("%0d edges in 10 us", osc_edges - e0));
+        bias_ok = 1'b0;
+        wait_periods(3);
+        check_state("osc_on with bias_ok low: osc_en low");
+        bias_ok = 1'b1;
+        wait_periods(3);
+        write_reg(16'h4000);
+        wait_stopped("osc_on written low");
+        check_state("write 4000: osc_on off");
+
+        // The clk_osc count's window. With a clock of exactly 4 tclk periods, 2048 periods hold 512 clk_osc
+        // edges whatever the phase; a window one period long or short reads 511 or 513 at one phase in four,
+        // so four phases (the start moved by a tclk period each) show it exact. Then the oscillator's nominal
+        // and trim limits: 800 kHz -> 163.84, 720 kHz -> 147.46, 880 kHz -> 180.22 edges.
+        for (int ph = 0; ph < 4; ph++)
+            osc_count($sformatf("clk_osc count, 2.5 MHz clock, phase %0d", ph), 200.0, 1010.0 + 100.0 * ph, 512, 512);
+        osc_count("clk_osc count, 800 kHz", 625.0, 1000.0, 163, 164);
+        osc_count("clk_osc count, 720 kHz", 1.0e6 / 1440.0, 1000.0, 147, 148);
+        osc_count("clk_osc count, 880 kHz", 1.0e6 / 1760.0, 1000.0, 180, 181);
+        osc_half_ns  = 625.0;
+        osc_start_ns = 1000.0;
+
+        // pre_en and the wake_valid count (cnt_src 10): the signature through the model matches (wake_valid,
+        // frame bit 12, count 1), wake_clr clears it, a second one counts 2, a 1011 burst starts the oscillator
+        // and does not match, and with pre_en written low the signature starts nothing.
+        write_reg(16'h4900);
+        write_reg(16'h4908);
+        check_state("write 4908: pre_en, cnt_src 10, cnt_en");
+        signature_burst("signature, pre_en", SIGNATURE, 1'b1, 1'b1);
+        signature_burst("second signature, pre_en", SIGNATURE, 1'b1, 1'b1);
+        signature_burst("1011, pre_en", "1011", 1'b1, 1'b0);
+        write_reg(16'h4808);
+        check_state("write 4808: pre_en low, cnt_en kept (no clear)");
+        signature_burst("signature, pre_en low", SIGNATURE, 1'b0, 1'b0);
+        write_reg(16'h4000);
+        check_state("write 4000 after the wake_valid count");
+
+        // rst_n in use, tclk stopped around it: registers and count back to 0 (osc_on and pre_en too).
+        write_reg(16'h43ff);
+        wait_periods(40);
+        check_state("write 43ff before rst_n in use: osc_on, pre_en, trim 15, cnt_en, mux_en, channel 3");
         clk_run = 1'b0;
         wait_periods(3);
         rst_n = 1'b0;
@@ -548,6 +737,10 @@ module lofter_test_tb;
         exp_cnt_en = 1'b0;
         exp_mux_en = 1'b0;
         exp_sel    = 2'b00;
+        exp_trim   = 4'b0000;
+        exp_pre_en = 1'b0;
+        exp_osc_on = 1'b0;
+        exp_src    = 2'b00;
         exp_count  = 0;
         check_mux("rst_n low in use", exp_mux_en, exp_sel);
         rst_n = 1'b1;

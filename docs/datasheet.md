@@ -220,16 +220,20 @@ Frame in:
 | Bits | Field | Values |
 |---|---|---|
 | [15:14] | command | 01 write, 10 read, others do nothing |
-| [13:4] | ignored | |
-| [3] | cnt_en | 1 counts wake's rising edges |
+| [13:12] | ignored | |
+| [11:10] | cnt_src | counter source: 00 and 11 wake's rising edges, 01 clk_osc's rising edges in a 2048-tclk window, 10 wake_valid's rising edges |
+| [9] | osc_on | 1 forces the oscillator on (the tester's trim measurement) |
+| [8] | pre_en | 1 enables the preamble correlator (wake_valid); 0 after reset |
+| [7:4] | trim | oscillator trim code, 0 to 15 |
+| [3] | cnt_en | 1 counts (the source that cnt_src selects) |
 | [2] | mux_en | 1 powers the test mux and connects atest |
 | [1:0] | mux_sel | 0 det_out, 1 rep_out, 2 baseband out, 3 force vgd |
 
 A write takes effect when tcs_n rises after exactly 16 rising tclk edges; a shorter or longer frame writes
 nothing. A read writes nothing: it is the frame in which the tester reads tso.
 
-Frame out, captured when tcs_n falls and shifted out in every frame: `{bias_ok, wake, cnt_en, 0,
-count[11:0]}`. bias_ok and wake pass two-flop synchronisers in the tclk domain. Bit 15 is on tso from tcs_n's
+Frame out, captured when tcs_n falls and shifted out in every frame: `{bias_ok, wake, cnt_en, wake_valid,
+count[11:0]}`. bias_ok, wake and wake_valid pass two-flop synchronisers in the tclk domain. Bit 15 is on tso from tcs_n's
 fall; bit 15-k follows the k-th falling tclk; tso is 0 after the 16th.
 
 Counter: each rising edge of the synchronised wake adds one while cnt_en is high; the count clears at the first
