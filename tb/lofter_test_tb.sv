@@ -13,10 +13,11 @@
 // Every check is counted (checks). A failed one prints one line '# FAIL <what>: expected .., got ..' and adds
 // to failures; an unknown (x or z) compared bit, a wait that passes its limit in tclk periods, or a frame in
 // which the bench's own tclk did not make the edges it drove, is a failed check. The frame out {bias_ok,
-// wake_sync, cnt_en, wake_valid_sync, count[11:0]} is checked one bit at a time. The run closes with 'failures = N', 'checks = M' and '# lofter_test_tb: end' (read by benches/logic_bench.py).
-// Each state check reads mux_en, mux_sel, trim, osc_en and wake_valid, then two frames back to back (the first a tclk period after the
-// frame before, the second 17 periods later, so a clear or a hold must be prompt and must last), and tso
-// between frames.
+// wake_sync, cnt_en, wake_valid_sync, count[11:0]} is checked one bit at a time. The run closes with
+// 'failures = N', 'checks = M' and '# lofter_test_tb: end' (read by benches/logic_bench.py).
+// Each state check reads mux_en, mux_sel, trim, osc_en and wake_valid, then two frames back to back (the first
+// a tclk period after the frame before, the second 17 periods later, so a clear or a hold must be prompt and
+// must last), and tso between frames.
 //
 // Checks, in order:
 //   reset       outputs and frame out all 0 after rst_n, bias_ok low; then bias_ok high reads 1 in bit 15
