@@ -57,7 +57,8 @@ csup vdd 0 1n
 Rterm port 0 50
 xmatch port rf_in 0 lofter_match
 xdut vdd 0 rf_in wake atest bias_ok mux_en mux_sel0 mux_sel1 lofter_rx
-xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok tso mux_en mux_sel0 mux_sel1 lofter_logic
+xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok 0 0 tso mux_en mux_sel0 mux_sel1 osc_en trim0 trim1 trim2
++ trim3 wake_valid lofter_logic
 * The tester on atest, as in bench quiet: cable and load (10 pF || 10 Mohm), the PMU (force voltage through
 * rsrc while fv = 1, force current while fv = 0) and its meter (1 Gohm).
 Ratest atest 0 10meg

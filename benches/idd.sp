@@ -15,7 +15,8 @@ vrx vdd vdd_rx 0
 Rterm port 0 50
 xmatch port rf_in 0 lofter_match
 xdut vdd_rx 0 rf_in wake atest bias_ok mux_en mux_sel0 mux_sel1 lofter_rx
-xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok tso mux_en mux_sel0 mux_sel1 lofter_logic
+xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok 0 0 tso mux_en mux_sel0 mux_sel1 osc_en trim0 trim1 trim2
++ trim3 wake_valid lofter_logic
 Ratest atest 0 10meg
 Catest atest 0 10p
 Rwake wake 0 1meg

@@ -12,7 +12,8 @@ Lofter logic smoke: the test logic through its d_cosim bridge, written, counting
 
 vdd vdd 0 {vdd}
 
-xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok tso mux_en mux_sel0 mux_sel1 lofter_logic
+xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok 0 0 tso mux_en mux_sel0 mux_sel1 osc_en trim0 trim1 trim2
++ trim3 wake_valid lofter_logic
 
 * Tester pads: bond pad, ESD diodes and probe needle, about 1 pF each (estimate).
 cpad_rst_n rst_n 0 1p

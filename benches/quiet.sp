@@ -43,7 +43,8 @@ csup vdd 0 1n
 Rterm port 0 50
 xmatch port rf_in 0 lofter_match
 xdut vdd 0 rf_in wake atest bias_ok mux_en mux_sel0 mux_sel1 lofter_rx
-xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok tso mux_en mux_sel0 mux_sel1 lofter_logic
+xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok 0 0 tso mux_en mux_sel0 mux_sel1 osc_en trim0 trim1 trim2
++ trim3 wake_valid lofter_logic
 * The tester on atest: cable and load (10 pF || 10 Mohm) and the PMU. The PMU is one current into the pad:
 * in force-voltage mode (fv = 1) its set voltage through rsrc, in force-current mode (fv = 0) its set current;
 * it senses the pad through its meter (1 Gohm; bsense only copies that reading into the tester's holds).
