@@ -19,7 +19,7 @@ $(RTL_COSIM): $(RTL_SRC)
 	$(IVERILOG) -g2012 -Wall -s lofter_test_cosim -o $@ $(RTL_SRC)
 
 # tester: the tester's PWL drive of the test port for the burst, quiet and smoke benches (committed files).
-TESTER_INC := benches/tester_burst.inc benches/tester_burst_bbsel.inc benches/tester_quiet.inc \
+TESTER_INC := benches/tester_burst.inc benches/tester_burst_bbsel.inc benches/tester_quiet.inc benches/tester_idle_pre.inc \
               benches/tester_smoke.inc benches/tester_idle.inc
 
 tester: $(TESTER_INC)

@@ -1,8 +1,11 @@
 burst: the whole receiver with its test logic, a 1011 burst at 100 kb/s and {prf_dbm} dBm, counted and read
 * Board: 50 ohm generator (rf_source.inc), the L-match and pad (board.inc). Supply: 10 us ramp from 0 through
 * 0.5 ohm with 1 nF of board decoupling. Tester (tester_burst.inc, generated): rst_n low until 12 us; write
-* frame at 20 us (cnt_en = 1, mux_en = 0); tclk from 19 to 76 us (1 MHz while the burst is counted); read frame at 70 us. The bits are
-* sampled on wake at fixed instants, 8 us into each bit; the count is read on tso from the read frame.
+* frame at 20 us (cnt_en = 1, mux_en = 0, and the correlator's mode on: pre_en = 1, trim 9); tclk from 19 to
+* 76 us (1 MHz while the burst is counted); read frame at 70 us. The bits are sampled on wake at fixed
+* instants, 8 us into each bit; the count is read on tso from the read frame. wake_valid (the correlator's
+* line, into the host's input) and osc_en are written too: the 1011 burst must not raise wake_valid, and its
+* first wake edge must start lofter_osc.
 * Tester loads: atest 10 pF || 10 Mohm, wake 10 pF || 1 Mohm; tso into its output pad driver; the test pads' ~1 pF.
 * The input level, generator, supply, receiver, logic and loads are burst_body.inc, which the
 * variant with bb out on the test mux (burst_bbsel.sp) shares.
@@ -30,14 +33,14 @@ burst: the whole receiver with its test logic, a 1011 burst at 100 kb/s and {prf
 * for a converged figure: the stretch run goes without it.
 .options reltol=1e-5 xtrtol=28
 .csparam pdbm_run={pdbm}
-.save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env)
+.save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env) v(wake_valid) v(osc_en)
 .control
 if pdbm_run > -45
   option bypass=1
 end
 tran 10n 72u
 let dd = v(xdut.det_out) - v(xdut.rep_out)
-linearize v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(env) dd
-wrdata burst.txt v(vdd) v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(env) dd
+linearize v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(env) dd v(wake_valid) v(osc_en)
+wrdata burst.txt v(vdd) v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(env) dd v(wake_valid) v(osc_en)
 .endc
 .end

@@ -6,8 +6,8 @@ burst_bbsel: the burst of bench burst counted with bb out on the test mux, {prf_
 * bit is printed, to set beside burst's).
 * The same body as burst.sp (burst_body.inc: input level, generator, supply, receiver, logic, loads).
 * Differences from burst.sp:
-* - the tester's timeline (tester_burst_bbsel.inc, generated): the write frame at 20 us is 0x400e, cnt_en = 1,
-*   mux_en = 1, mux_sel = 2 (bb out), where burst writes mux_en 0; tclk runs at 1 MHz from 22 to 144 us and the
+* - the tester's timeline (tester_burst_bbsel.inc, generated): the write frame at 20 us is 0x419e, cnt_en = 1,
+*   mux_en = 1, mux_sel = 2 (bb out), where burst writes mux_en 0 (pre_en = 1 and trim 9 in both); tclk runs at 1 MHz from 22 to 144 us and the
 *   read frame comes at 145 us, 45 us after the burst's start as in burst.sp;
 * - the burst starts at 100 us, not 25 us: the follower powers up 25 to 60 us after mux_en rises (its slow
 *   enable, for the kick on det_out) and then charges the pad at its 1 uA. At tt it powers up about 58 us into
@@ -26,12 +26,12 @@ burst_bbsel: the burst of bench burst counted with bb out on the test mux, {prf_
 * cut after its first bit's fourth microsecond (tt, lofter_front extracted; -0.3% at -40 dBm, -2.1% at -50
 * dBm, where it is not used), so that this long run (147 us) ends sooner beside the receiver's bursts.
 .options reltol=3e-5 xtrtol=28
-.save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env)
+.save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env) v(wake_valid) v(osc_en)
 .save v(mux_en) v(mux_sel0) v(mux_sel1) v(atest) v(xdut.bb_out)
 .control
 tran 10n 147u
 let dd = v(xdut.det_out) - v(xdut.rep_out)
-linearize v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(env) dd v(mux_en) v(mux_sel0) v(mux_sel1) v(atest) v(xdut.bb_out)
-wrdata burst_bbsel.txt v(vdd) v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(env) dd v(mux_en) v(mux_sel0) v(mux_sel1) v(atest) v(xdut.bb_out)
+linearize v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(env) dd v(wake_valid) v(osc_en) v(mux_en) v(mux_sel0) v(mux_sel1) v(atest) v(xdut.bb_out)
+wrdata burst_bbsel.txt v(vdd) v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(env) dd v(wake_valid) v(osc_en) v(mux_en) v(mux_sel0) v(mux_sel1) v(atest) v(xdut.bb_out)
 .endc
 .end

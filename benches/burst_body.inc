@@ -14,8 +14,24 @@ rsup vsup vdd 0.5
 csup vdd 0 1n
 xmatch port rf_in 0 lofter_match
 xdut vdd 0 rf_in wake atest bias_ok mux_en mux_sel0 mux_sel1 lofter_rx
-xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok 0 0 tso mux_en mux_sel0 mux_sel1 osc_en trim0 trim1 trim2
-+ trim3 wake_valid lofter_logic
+xlogic vdd 0 rst_n tclk tcs_n tsi wake bias_ok clk_osc wake_clr tso mux_en mux_sel0 mux_sel1 osc_en trim0
++ trim1 trim2 trim3 wake_valid lofter_logic
+* The oscillator on the receiver's supply; its controls come from the logic's kit buffers, clk_osc goes to the
+* logic's. Wire estimates: each control and clk_osc about 60 um between the blocks (5 fF).
+xosc vdd 0 osc_en trim0 trim1 trim2 trim3 clk_osc lofter_osc
+cw_osc_en osc_en 0 5f
+cw_trim0 trim0 0 5f
+cw_trim1 trim1 0 5f
+cw_trim2 trim2 0 5f
+cw_trim3 trim3 0 5f
+cw_clk_osc clk_osc 0 5f
+* The host: wake_clr held low (its driver, 50 ohm), wake_valid into its input (a kit buffer behind 50 fF of
+* route).
+vwake_clr host_wake_clr 0 0
+rwake_clr host_wake_clr wake_clr 50
+Cwv_wire wake_valid 0 50f
+xld_wv wake_valid 0 0 vdd vdd ld_wv sky130_fd_sc_hd__buf_1
+Cld_wv ld_wv 0 2f
 Ratest atest 0 10meg
 Catest atest 0 10p
 Rwake wake 0 1meg

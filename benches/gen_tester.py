@@ -16,13 +16,17 @@ Timing (serial port with tclk idle low, data sampled on the rising edge):
 Timelines (times in us), each written to benches/tester_<name>.inc unless --out says otherwise:
   burst  reset until 12.0; tclk 19.0 to 76.0, at 1 MHz from 22.0 to 69.0 (the counted burst: each of its
          edges is a breakpoint of the RF transient, and the count needs only a few per wake edge);
-         write 0x4008 at 20.0 (cnt_en 1, mux_en 0, mux_sel 0); read 0x8000 at 70.0
+         write 0x4198 at 20.0 (cnt_en 1, mux_en 0, mux_sel 0; pre_en 1 and trim 9: the correlator's mode on,
+         the oscillator at its typical trimmed code); read 0x8000 at 70.0
   burst_bbsel  the burst counted with bb out on the test mux: reset until 12.0; tclk 19.0 to 151.0, at 1 MHz
-         from 22.0 to 144.0; write 0x400e at 20.0 (cnt_en 1, mux_en 1, mux_sel 2); read 0x8000 at 145.0.
+         from 22.0 to 144.0; write 0x419e at 20.0 (cnt_en 1, mux_en 1, mux_sel 2; pre_en 1, trim 9); read
+         0x8000 at 145.0.
          The mux's follower powers up 25 to 60 us after mux_en rises and then charges the pad, so its deck
          starts the burst at 100 us, not 25; the read frame comes 45 us after the burst's start, as in burst
   quiet  reset until 12.0; tclk 54.9 to 57.0; write 0x4007 at 55.0 (cnt_en 0, mux_en 1, mux_sel 3: force)
   idle   reset until 12.0; tclk stopped; no frame (the receiver idle, as in use)
+  idle_pre  the receiver idle with the correlator's mode on: reset until 12.0; tclk 19.0 to 21.7; write 0x4190
+         at 20.0 (pre_en 1, trim 9, cnt_en 0, mux_en 0); then tclk stopped
   smoke  reset until 1.0; tclk 1.9 to 8.0; write 0x400e at 2.0 (cnt_en 1, mux_en 1, mux_sel 2); read 0x8000
          at 6.0
 Any of these can be changed by the options; the output's first line gives the command that wrote it.
@@ -45,13 +49,15 @@ SERIES_OHM = 50              # tester channel's source impedance
 
 TIMELINES = {
     "burst": {"reset_until": 12.0, "clock_start": 19.0, "clock_stop": 76.0, "slow": (22.0, 69.0),
-              "write_at": 20.0, "write_word": 0x4008, "read_at": 70.0, "read_word": 0x8000},
+              "write_at": 20.0, "write_word": 0x4198, "read_at": 70.0, "read_word": 0x8000},
     "burst_bbsel": {"reset_until": 12.0, "clock_start": 19.0, "clock_stop": 151.0, "slow": (22.0, 144.0),
-                    "write_at": 20.0, "write_word": 0x400E, "read_at": 145.0, "read_word": 0x8000},
+                    "write_at": 20.0, "write_word": 0x419E, "read_at": 145.0, "read_word": 0x8000},
     "quiet": {"reset_until": 12.0, "clock_start": 54.9, "clock_stop": 57.0,
               "write_at": 55.0, "write_word": 0x4007, "read_at": None, "read_word": 0x8000},
     "idle": {"reset_until": 12.0, "clock_start": None, "clock_stop": None,
              "write_at": None, "write_word": 0x0000, "read_at": None, "read_word": 0x8000},
+    "idle_pre": {"reset_until": 12.0, "clock_start": 19.0, "clock_stop": 21.7,
+                 "write_at": 20.0, "write_word": 0x4190, "read_at": None, "read_word": 0x8000},
     "smoke": {"reset_until": 1.0, "clock_start": 1.9, "clock_stop": 8.0,
               "write_at": 2.0, "write_word": 0x400E, "read_at": 6.0, "read_word": 0x8000},
 }

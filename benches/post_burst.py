@@ -17,6 +17,10 @@ wake_interval_err_us  the largest |wake interval - envelope interval| over the b
                lies after its own envelope edge and before the next; otherwise a '#' line says why and no
                figure is printed (a row that reads it then fails)
 wake_lag_rise_us, wake_lag_fall_us  the largest delay of a rising (falling) wake edge after its envelope edge
+valid_edges    rising edges of wake_valid (the correlator's line, at vdd/2) over the run: the 1011 burst is not
+               the signature, so 0
+osc_started    1 if osc_en rose through vdd/2 after the burst's start (the correlator's mode was on and wake's
+               edge started the oscillator), else 0
 The sent pattern and its timing are the deck's (.param tb, b0..b3); the envelope in the table must show the
 same bits, or the measurement refuses. Exits non-zero, printing nothing, on a missing or garbled table.
 """
@@ -28,7 +32,7 @@ from wrdata import MeasureError, figure, mean_between, read_table  # noqa: E402
 from frames import count_from_frame, crossings, decode_read_frame, value_at  # noqa: E402
 
 TABLE = "burst.txt"
-NAMES = ["vdd", "wake", "tclk", "tcs_n", "tsi", "tso", "env", "dd"]
+NAMES = ["vdd", "wake", "tclk", "tcs_n", "tsi", "tso", "env", "dd", "wake_valid", "osc_en"]
 TB = 25e-6          # burst start (deck: .param tb)
 TBIT = 10e-6        # 100 kb/s
 BITS = [1, 0, 1, 1]  # deck: .param b0..b3
@@ -84,7 +88,10 @@ def measure(times, c, tb=TB):
     first = mean_between(times, c["dd"], tb + 5e-6, tb + 9e-6)
     if idle >= 0:
         raise MeasureError(f"the idle detector difference is {idle * 1e3:.3g} mV: no designed imbalance")
+    valid_edges = len(crossings(times, c["wake_valid"], vdd / 2, True))
+    osc_started = int(any(t >= tb for t in crossings(times, c["osc_en"], vdd / 2, True)))
     return {"bit_errors": errors, "count": count, "count_error": abs(count - rising_edges(BITS)),
+            "valid_edges": valid_edges, "osc_started": osc_started,
             "det_swing_mv": (first - idle) * 1e3, "swing_over_x": (first - idle) / -idle, "bits": got,
             "word": word}
 
@@ -125,6 +132,8 @@ def main(folder="."):
     figure("count_error", m["count_error"], "{:d}")
     figure("det_swing_mv", m["det_swing_mv"], "{:.3f}")
     figure("swing_over_x", m["swing_over_x"], "{:.4f}")
+    figure("valid_edges", m["valid_edges"], "{:d}")
+    figure("osc_started", m["osc_started"], "{:d}")
     timing = wake_timing(times, c["wake"], c["env"], supply_level(times, c["vdd"]))
     if timing[0] is None:
         print(f"# wake_interval_err_us not measured: {timing[1]}")

@@ -1,8 +1,8 @@
 """Figures of bench burst_bbsel, from burst_bbsel.txt in the run folder (written by benches/burst_bbsel.sp).
 
 The burst of bench burst, counted with the test mux reading bb out onto atest (mux_en = 1, mux_sel = 2).
-bit_errors, count, count_error, det_swing_mv and swing_over_x are bench burst's (benches/post_burst.py), taken
-about this deck's burst start (TB). Further:
+bit_errors, count, count_error, det_swing_mv, swing_over_x, valid_edges and osc_started are bench burst's
+(benches/post_burst.py), taken about this deck's burst start (TB). Further:
 mux_en, mux_sel   the mux's control pins (after the logic's kit buffers) over the whole burst, tb to the end
                   of its last bit: each sample must be a clear level (at most 30% or at least 70% of the
                   supply), mux_en 1 and mux_sel 2 (bb out) at every sample, or the measurement refuses; the
@@ -109,6 +109,8 @@ def main(folder="."):
     figure("count_error", m["count_error"], "{:d}")
     figure("det_swing_mv", m["det_swing_mv"], "{:.3f}")
     figure("swing_over_x", m["swing_over_x"], "{:.4f}")
+    figure("valid_edges", m["valid_edges"], "{:d}")
+    figure("osc_started", m["osc_started"], "{:d}")
     figure("mux_en", en, "{:d}")
     figure("mux_sel", sel, "{:d}")
     figure("atest_over_bb_v", off, "{:.4f}")

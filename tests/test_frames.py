@@ -182,7 +182,7 @@ class AgainstGenerator(unittest.TestCase):
         self.assertEqual(len(found), 2)
         self.assertEqual([len(edges) for _, _, edges in found], [16, 16])
         words = [frames.word_of(times, w["tsi"], edges, VTH) for _, _, edges in found]
-        self.assertEqual(words, [0x4008, 0x8000])
+        self.assertEqual(words, [0x4198, 0x8000])
         self.assertAlmostEqual(found[0][0], 20.001e-6, delta=1e-9)
         self.assertAlmostEqual(found[1][1], 71.601e-6, delta=1e-9)
 
@@ -193,7 +193,7 @@ class AgainstGenerator(unittest.TestCase):
         found = frames.frames(times, w["tclk"], w["tcs_n"], VTH)
         self.assertEqual([len(edges) for _, _, edges in found], [16, 16])
         words = [frames.word_of(times, w["tsi"], edges, VTH) for _, _, edges in found]
-        self.assertEqual(words, [0x400E, 0x8000])
+        self.assertEqual(words, [0x419E, 0x8000])
         self.assertAlmostEqual(found[0][0], 20.001e-6, delta=1e-9)
         self.assertAlmostEqual(found[1][1], 146.601e-6, delta=1e-9)
         # 1 MHz between the frames: one rising edge a microsecond from 22 to 144 us

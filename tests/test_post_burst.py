@@ -59,7 +59,7 @@ def lagged(times, bits, rise_lag, fall_lag):
 
 
 def case(folder, wake_bits=(1, 0, 1, 1), count=2, env_bits=(1, 0, 1, 1), det=(-0.010, 0.004), garble=False,
-         wake_level=None, rise_lag=1e-6, fall_lag=1e-6):
+         wake_level=None, rise_lag=1e-6, fall_lag=1e-6, valid_pulses=(), osc_at=TB + 1.2e-6):
     n = int(T_END / DT) + 1
     times = [k * DT for k in range(n)]
     env = [float(env_bits[int((t - TB) / TBIT)]) if TB <= t < TB + 4 * TBIT else 0.0 for t in times]
@@ -69,7 +69,9 @@ def case(folder, wake_bits=(1, 0, 1, 1), count=2, env_bits=(1, 0, 1, 1), det=(-0
     dd = [det[1] if TB + 1e-6 <= t < TB + TBIT else det[0] for t in times]
     tclk, tcs, tsi, tso = frame_waves(times, 0xA000 | (1 << 13) | count)
     vdd = [VDD] * n
-    write_table(os.path.join(folder, "burst.txt"), times, [vdd, wake, tclk, tcs, tsi, tso, env, dd])
+    valid = [VDD if any(a <= t < b for a, b in valid_pulses) else 0.0 for t in times]
+    osc_en = [VDD if osc_at is not None and t >= osc_at else 0.0 for t in times]
+    write_table(os.path.join(folder, "burst.txt"), times, [vdd, wake, tclk, tcs, tsi, tso, env, dd, valid, osc_en])
     if garble:
         with open(os.path.join(folder, "burst.txt"), "a") as f:
             f.write("0.1 1 0.1 nope\n")
@@ -160,6 +162,26 @@ class PostBurst(unittest.TestCase):
             got = figures(post_burst, d)
         self.assertNotIn("wake_interval_err_us", got)
         self.assertEqual(got["bit_errors"], 1)
+
+    def test_mode_figures(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d)
+            got = figures(post_burst, d)
+        self.assertEqual((got["valid_edges"], got["osc_started"]), (0, 1))
+
+    def test_each_valid_rise_counts(self):
+        with tempfile.TemporaryDirectory() as d:
+            case(d, valid_pulses=((40e-6, 41e-6), (50e-6, 60e-6)))
+            got = figures(post_burst, d)
+        self.assertEqual(got["valid_edges"], 2)
+
+    def test_oscillator_not_started(self):
+        # osc_en never rises, or rose before the burst (not started by it)
+        for at in (None, TB - 5e-6):
+            with tempfile.TemporaryDirectory() as d:
+                case(d, osc_at=at)
+                got = figures(post_burst, d)
+            self.assertEqual(got["osc_started"], 0)
 
     def test_garbled_table_fails(self):
         with tempfile.TemporaryDirectory() as d:

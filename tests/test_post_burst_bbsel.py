@@ -63,7 +63,9 @@ def case(folder, wake_bits=(1, 0, 1, 1), count=2, late=1e-6, en=1, code=2, chang
         ms1.append(VDD * (c >> 1 & 1) if t >= 22e-6 else 0.0)
         dd.append(0.004 if TB + 1e-6 <= t < TB + TBIT else -0.010)
     tclk, tcs, tsi, tso = port_waves(times, 0xA000 | (1 << 13) | count)
-    cols = [[VDD] * n, wake, tclk, tcs, tsi, tso, env, dd, men, ms0, ms1, atest, bb]
+    valid = [0.0] * n
+    osc_en = [VDD if t >= TB + late else 0.0 for t in times]
+    cols = [[VDD] * n, wake, tclk, tcs, tsi, tso, env, dd, valid, osc_en, men, ms0, ms1, atest, bb]
     write_table(os.path.join(folder, "burst_bbsel.txt"), times, cols[:columns])
     if garble:
         with open(os.path.join(folder, "burst_bbsel.txt"), "a") as f:
@@ -164,7 +166,7 @@ class AgainstTimeline(unittest.TestCase):
         bbsel, burst = gen_tester.TIMELINES["burst_bbsel"], gen_tester.TIMELINES["burst"]
         self.assertAlmostEqual(bbsel["read_at"] - post_burst_bbsel.TB * 1e6,
                                burst["read_at"] - post_burst.TB * 1e6, places=9)
-        self.assertEqual(bbsel["write_word"], 0x400E)
+        self.assertEqual(bbsel["write_word"], 0x419E)
         self.assertEqual(bbsel["write_word"] & 0xF, 0b1110)   # cnt_en 1, mux_en 1, mux_sel 2
         self.assertLessEqual(bbsel["slow"][0], post_burst_bbsel.TB * 1e6)
         self.assertGreaterEqual(bbsel["slow"][1], post_burst_bbsel.TB * 1e6 + 4 * TBIT * 1e6)
