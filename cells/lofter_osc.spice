@@ -142,9 +142,9 @@ xt3n tb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 p
 *** 995 ohm per um plus 0.96 kohm of heads. Next to drv the segments' nodes stay within about 0.3 vdd of a
 *** rail, where one device of each gate is fully on (a few kohm) at every corner; at vc's 0.4 to 0.6 vdd, where
 *** the segments sat first, the gates all but opened at 1.62 V, slow, cold (trimmed frequency 9% low there).
-*** A segment weighs in the period 3% (next to drv) to 10% (next to R_fix) less than its resistance's share, the
-*** same at every corner; the lengths make up for it (fitted weights 1 : 2.000 : 4.001 : 7.96, 54.7 ns a unit
-*** at typical)
+*** A segment's weight in the period per ohm falls by about 7% from the first (next to drv) to the last (next
+*** to R_fix), the same at every corner; the lengths make up for it (fitted weights 1 : 2.000 : 4.001 : 7.96,
+*** 54.7 ns a unit at typical)
 xs0 drv b0 vss sky130_fd_pr__res_high_po w=0.35 l=55.1
 xg0n drv trim0 b0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg0p drv tb0 b0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

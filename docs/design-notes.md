@@ -538,6 +538,112 @@ configuration say so.
    ss_hot, ff_hot; gain 37.7 / 37.0 / 37.5 / 38.2 dB; hysteresis referred to the detector 0.52 / 0.44 / 0.59 /
    0.63 mV (scratch runs as in bias item 15).
 
+## Oscillator (lofter_osc)
+
+The correlator's clock: 800 kHz nominal (8 clocks a 10 us chip), trimmed within +-10% by a 4-bit code from the
+test register, started by osc_en, stopped only in a low phase, at most 3 uA while running. Schematic only
+(cells/lofter_osc.spice), not yet drawn and not yet wired into lofter_rx.
+
+**Topology.** One 1 pF MIM (vc) charged and discharged through the timing resistor R (res_high_po) from an
+inverter driven by the clock phase ph; one comparator (nfet_01v8_lvt pair, PMOS diode loads with a
+cross-coupled pair 1.2 times as wide, a two-mirror output stage) compares vc with a tap of a five-unit resistor
+divider, 0.6 vdd while ph is high and 0.4 vdd while it is low (the reference input switched between the taps
+by ph). Every level is a fixed share of the same vdd, so
+
+    f = 1 / (2 R C ln(0.6 / 0.4) + t_d)
+
+where t_d, the comparator's delay twice plus the time to undo the overshoot it leaves on vc, is about a fifth
+of the period at typical. The comparator runs on a constant-gm core in weak inversion (I_b = n U_T ln 4 / R_s,
+0.1 uA a branch at 27 C, tail 2 I_b), which is free of the supply and rises with temperature. run = osc_en or
+ph: a high phase in progress when osc_en falls ends in full, a low phase stops at once; with run low every
+branch is cut (divider and bias top switches off, the comparator's loads at vdd, its output at vss).
+
+**Trim.** Four binary segments of R next to the driver (LSB first), each shorted by a transmission gate when its
+bit is 1, then R_fix (0.90 Mohm) to vc: the frequency rises with the code, monotonic. Next to the driver the
+segments' nodes stay within about 0.3 vdd of a rail, where one device of each gate is fully on. Range at the
+corners' own conditions (bench osc, nominal): typical 571 to 1071 kHz, slow cold 455 to 840, slow hot 447 to
+842, fast hot 736 to 1400; steps 3.1% at code 0 to 6.0% at code 15 (a linear-in-R trim has its widest relative
+steps at the fast end, where the slow corners trim). Typical is nearest 800 kHz at code 9 (787 kHz), the slow
+corners trim to codes 13 to 15, fast hot to code 2.
+
+**Error budget** (each from the tester's condition, 1.8 V and 27 C, at the trimmed code; scratch runs of the
+cell with the bench's stimulus and solver settings, reltol 1e-4, 20 ns steps):
+
+| term | how it enters | typical (code 9) | slow (code 14) | fast (code 2) |
+|---|---|---|---|---|
+| R and C corners (+-14%, +-12%), R and C mismatch (0.1%, 0.02%) | R C: trimmed out | - | - | - |
+| thresholds | ratio of five equal units: none; offset of the comparator: cancels to first order | - | - | - |
+| comparator delay t_d, bias mismatch | moves the untrimmed frequency: trimmed out (as long as the range holds) | - | - | - |
+| supply 1.62 V, 27 C | t_d and the gates' delays | -1.19% | -1.72% | -0.91% |
+| supply 1.98 V, 27 C | | +1.02% | +1.34% | +0.85% |
+| temperature -20 C, 1.8 V | R's +0.05%/K against the PTAT bias's shorter t_d | +0.25% | +0.11% | +0.18% |
+| temperature 85 C, 1.8 V | | -0.53% | -0.69% | -1.16% |
+| the corner's own supply and temperature | | (tt) 0 | -2.07% cold, -1.96% hot | -0.56% |
+| quantization (half a step at that code) | | +-2.2% | +-2.9% | +-1.6% |
+
+So the trimmed frequency lies within about -5% and +1% at the slow corners and +-2.2% elsewhere; over mismatch
+the trimmed error's own spread is the quantization, which the trim cannot remove.
+
+**Runs** (schematic, `signoff sim signoff/lofter.toml osc --corner C --samples 0`; at ss_cold and ss_hot also
+`--samples 40 -j 2` for the row osc_trim_freq_mismatch):
+
+| corner | code | trimmed error | at code 9 | code 0 / 15 (kHz) | codes within +-10% | first edge | running | idle |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9 | -1.62% | -1.62% | 571.4 / 1071.4 | 7 to 11 | 0.186 us | 1.42 uA | 3.3 nA |
+| ss_cold | 14 | -1.07% | -22.3% | 454.6 / 839.8 | 13 to 15 | 0.363 us | 1.19 uA | 1.6 nA |
+| ss_hot | 14 | -0.95% | -22.9% | 446.5 / 841.7 | 13 to 15 | 0.267 us | 1.34 uA | 6.2 nA |
+| ff_hot | 2 | -1.49% | +28.6% | 735.5 / 1399.8 | 0 to 5 | 0.089 us | 2.01 uA | 257 nA |
+
+40 mismatch samples: ss_cold -4.93 to +0.87% (mean -1.65, sigma 1.71; codes 13 to 15; running 1.09 to
+1.35 uA), ss_hot -5.12 to +1.59% (mean -1.56, sigma 1.80; running 1.22 to 1.50 uA); at the tester's condition
+every sample's chosen code lay within 778 to 822 kHz, and the three samples at code 15 reached 820 to 822 kHz
+there (the range held). osc_runt 0 everywhere (osc_en falls 6% of a period before an expected rising edge,
+then again after a restart). One run costs about 8 s of processor time (8 or 9 frequency runs and the stop
+run). The idle figure at fast, hot is the leakage of the block's off gates (about 37 nA for a minimum-length
+gate there); there is no static path.
+
+**The tester's procedure in the deck.** ngspice changes temperature inside a run: `option temp=85` then a new
+`tran` gave the same frequency, running current and leakage to all printed digits as a run started at 85 C, and
+back from 85 to 27 C likewise (scratch runs, typical, code 7). So the deck trims at 1.8 V and 27 C (supplies
+altered, `option temp=27`) on the run's own process corner and mismatch sample and then measures at the corner's
+own supply and temperature; no drift has to be estimated apart.
+
+**Failures met, with cause and fix.**
+1. *A first cut biased by (vdd - Vgs) / R drifted -4.2% at ss, 1.62 V, 85 C* (a scratch run, code 7): the
+   comparator's current fell 14% with the supply and t_d grew. Fix: the constant-gm core; -2.0% there now.
+2. *Running current 2.95 uA at ff_hot* with all logic at L 0.35: the slower edges cost crowbar current in the
+   following gates. Fix: the clock path (ph, phb, drv, clk_osc, reference switches) at L 0.15; only static
+   gates and off switches long (their leakage at 85 C is what the longer channel is for). Before that the
+   output stage drew 2 I_t through its M7 branch in every low phase (0.73 uA at ff_hot): M7 at 1x, M10 at 2x.
+3. *Trim segments at vc's end: -9.3% at ss_cold* (nominal run). At 0.4 to 0.6 vdd and 1.62 V, slow, cold both
+   devices of each transmission gate were nearly off, so a closed gate no longer shorted its segment. Fix: the
+   segments next to the driver.
+4. *Segments did not weigh as their resistance.* Next to the driver the MSB weighed 38% more than its share (the
+   7 to 8 step 6.3% between neighbours of 3.4 to 3.8%); next to vc the LSB about 11% less (the gate's
+   on-resistance). With the segments at the driver, LSB first, the fitted weights were 1 : 1.89 : 3.57 : 6.77;
+   each segment's length now makes up for its place (fitted 1 : 2.000 : 4.001 : 7.96, the same at every
+   corner).
+5. *Mismatch ran the trim out of range: -10.8% in sample 24 of 40 at ss_cold* (row osc_trim_freq_mismatch, the
+   first whole run). That sample's code 15 gave 764 kHz at the tester's condition. Cause: the weak-inversion
+   core's current moves with a mirror offset directly (I_b R_s is only 39 mV at -20 C); with W 2 L 2 mirrors one
+   of ten scratch samples gave 43 nA against 92 nA, and the slower comparator cost 12% of frequency. Fix: core
+   and tail devices at W 4 L 4 (ten samples 76 to 96 nA) and the trim range widened by about 6.5% (segments
+   12.5% longer, R_fix shorter): the 40 fixed-seed samples now pass (-4.9 to +0.9%; a changed netlist
+   draws other parts for the same seeds).
+6. *The simulated period wandered by 0.5 to 1.7% from cycle to cycle at reltol 1e-3* (the configuration's
+   default): the deck sets reltol 1e-4 with 20 ns steps (code 9, typical: 1264.8 ns against 1265.3 ns at
+   0.2 ns steps, about 1 s a frequency run).
+
+**Planted fault.** tests/faults/osc_trim_msb_double.patch draws the MSB segment at twice its length: at fast,
+hot the tester's condition has no code near 800 kHz (code 7 at 713 kHz, code 8 at 972 kHz) and the part runs
+at -11.1% at 1.98 V, 85 C, outside the row osc_trim_freq; typical (+1.8%, code 10) and the slow corners
+(-1.5%, -1.4%, code 14) stay inside (bench osc on a patched copy outside the repository).
+
+**Not done yet.** No layout; lofter_osc is not in lofter_rx; the correlator bench with the trim extremes
+(osc_code_slow, osc_code_fast) is another bench's. A stop whose osc_en edge meets the comparator's own
+decision within a few ns can still give a short pulse, as at any asynchronous clock gate; the bench stops
+6% of a period before an edge, not inside that window.
+
 ## Test logic
 
 1. Bit counters stayed unknown after reset: they were cleared by `tcs_n | ~rst_n`, which had no edge when
