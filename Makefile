@@ -19,8 +19,9 @@ $(RTL_COSIM): $(RTL_SRC)
 	$(IVERILOG) -g2012 -Wall -s lofter_test_cosim -o $@ $(RTL_SRC)
 
 # tester: the tester's PWL drive of the test port for the burst, quiet and smoke benches (committed files).
-TESTER_INC := benches/tester_burst.inc benches/tester_burst_bbsel.inc benches/tester_quiet.inc benches/tester_idle_pre.inc \
-              benches/tester_smoke.inc benches/tester_idle.inc
+TESTER_INC := benches/tester_burst.inc benches/tester_burst_bbsel.inc benches/tester_quiet.inc \
+              benches/tester_smoke.inc benches/tester_idle.inc benches/tester_idle_pre.inc \
+              benches/tester_signature.inc
 
 tester: $(TESTER_INC)
 
@@ -71,6 +72,18 @@ test: rtl layout
 
 unit:
 	$(PYTHON) tests/run.py
+
+## Recorded runs (outside CI) ----------------------------------------------------------------------------
+# signature: the Manchester preamble signature on the whole receiver with lofter_osc and the correlator, at
+# -40 dBm, tt (trim 9) and ss_cold (trim 14, the tester's code for the slow process), side by side (over an
+# hour each); results in build/records/signature/, recorded in the design notes.
+.PHONY: signature
+signature: rtl layout
+	$(SIGNOFF) sim records/lofter-records.toml signature --corner tt --at prf_dbm=-40 --at trim=9 \
+	  --out build/records/signature_tt & \
+	$(SIGNOFF) sim records/lofter-records.toml signature --corner ss_cold --at prf_dbm=-40 --at trim=14 \
+	  --out build/records/signature_ss_cold & \
+	wait
 
 ## Layout ------------------------------------------------------------------------------------------------
 # layout: the front end's layout from the kit's device generators (Magic, batch), into build/layout/

@@ -14,6 +14,7 @@ burst: the whole receiver with its test logic, a 1011 burst at 100 kb/s and {prf
 .include lofter_logic.inc
 .include tester_burst.inc
 .param tb=25u b0=1 b1=0 b2=1 b3=1
+.include rf_source.inc
 .include burst_body.inc
 * Solver: the carrier is rectified by an exponential, so the detector's DC output depends on how tightly each
 * RF time point is solved, and each time point's residual adds to it. The test logic's XSPICE devices make

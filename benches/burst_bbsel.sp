@@ -20,6 +20,7 @@ burst_bbsel: the burst of bench burst counted with bb out on the test mux, {prf_
 .include lofter_logic.inc
 .include tester_burst_bbsel.inc
 .param tb=100u b0=1 b1=0 b2=1 b3=1
+.include rf_source.inc
 .include burst_body.inc
 * Solver: as burst.sp explains (trtol set to 28 through xtrtol), but at reltol 3e-5: this case runs at -43
 * dBm only, where reltol 3e-5 with trtol 28 read the detector swing 0.04% under reltol 1e-6 on burst.sp's deck

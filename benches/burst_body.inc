@@ -1,13 +1,16 @@
-* The burst benches' common body (burst.sp, burst_bbsel.sp): hand-written.
+* The burst benches' common body (burst.sp, burst_bbsel.sp, signature.sp): hand-written.
 * Needs before it: the receiver (../cells/lofter_rx.spice), the board (board.inc), the test logic
-* (lofter_logic.inc), the tester's drive of the test port (a generated tester_*.inc) and .param tb b0 b1 b2 b3
-* (burst start and bits). Holds the input level, the generator, the supply, the receiver and its test logic with
-* their tester loads; each deck adds its own solver options, .save and .control.
+* (lofter_logic.inc), the tester's drive of the test port (a generated tester_*.inc) and the signal generator
+* with its envelope (rf_source.inc with .param tb b0 b1 b2 b3 for a four-bit burst, or the deck's own envelope
+* and rf_carrier.inc). Holds the input level, the supply, the receiver, its oscillator (lofter_osc) and
+* its test logic with their tester and host loads; each deck adds its own solver options, .save and .control.
+* The correlator's mode is on (each deck's tester write frame sets pre_en and a trim code): wake's first rising
+* edge starts lofter_osc and the correlator watches the burst. A 1011 burst is not the signature, so wake_valid
+* must stay low there.
 * Available power at the port in dBm: {prf_dbm}, set for each row (-43 typical, -40 every corner, -50 stretch).
 * EMF amplitude for the available power P into 50 ohm: V = 2 sqrt(2 R0 P) (the port voltage, matched, is half).
 .param pdbm={prf_dbm}
 .param vemf={2*sqrt(2*50*1e-3*pwr(10, pdbm/10))}
-.include rf_source.inc
 
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 0.5

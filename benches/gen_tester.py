@@ -27,6 +27,10 @@ Timelines (times in us), each written to benches/tester_<name>.inc unless --out 
   idle   reset until 12.0; tclk stopped; no frame (the receiver idle, as in use)
   idle_pre  the receiver idle with the correlator's mode on: reset until 12.0; tclk 19.0 to 21.7; write 0x4190
          at 20.0 (pre_en 1, trim 9, cnt_en 0, mux_en 0); then tclk stopped
+  signature  the correlator's signature on the whole receiver (bench signature): reset until 12.0; tclk 19.0 to
+         21.7; write 0x4100 at 20.0 (pre_en 1, cnt_en 0, mux_en 0) with the trim field
+         [7:4] from the deck's .param trim (each of its bits an expression of trim in the PWL, so that one
+         generated file serves every trim code); then tclk stopped
   smoke  reset until 1.0; tclk 1.9 to 8.0; write 0x400e at 2.0 (cnt_en 1, mux_en 1, mux_sel 2); read 0x8000
          at 6.0
 Any of these can be changed by the options; the output's first line gives the command that wrote it.
@@ -58,9 +62,25 @@ TIMELINES = {
              "write_at": None, "write_word": 0x0000, "read_at": None, "read_word": 0x8000},
     "idle_pre": {"reset_until": 12.0, "clock_start": 19.0, "clock_stop": 21.7,
                  "write_at": 20.0, "write_word": 0x4190, "read_at": None, "read_word": 0x8000},
+    "signature": {"reset_until": 12.0, "clock_start": 19.0, "clock_stop": 21.7,
+                  "write_at": 20.0, "write_word": 0x4100, "read_at": None, "read_word": 0x8000,
+                  "trim_param": "trim"},
     "smoke": {"reset_until": 1.0, "clock_start": 1.9, "clock_stop": 8.0,
               "write_at": 2.0, "write_word": 0x400E, "read_at": 6.0, "read_word": 0x8000},
 }
+
+
+# The write frame's trim field, [7:4] (Lofter test port).
+TRIM_LSB = 4
+TRIM_BITS = 4
+TRIM_MASK = ((1 << TRIM_BITS) - 1) << TRIM_LSB
+
+
+def trim_bit_expr(param, k):
+    """Bit k of the deck's .param param, as an ngspice expression (0 or 1)."""
+    if not param.isidentifier():
+        raise TimelineError(f"{param!r} is not a parameter name")
+    return f"(floor({param}/{1 << k})-2*floor({param}/{1 << (k + 1)}))"
 
 
 class TimelineError(Exception):
@@ -162,8 +182,14 @@ def build(cfg):
         if last_end is not None and start < last_end + PERIOD_PS:
             raise TimelineError(f"{what} frame at {at_us} us starts within a period of the frame before it")
         tcs_n.set(start, 0)
+        trim_param = cfg.get("trim_param") if what == "write" else None
+        if trim_param is not None and word & TRIM_MASK:
+            raise TimelineError(f"write word {word:#06x} sets trim bits that the deck's {trim_param} should give")
         for n in range(FRAME_BITS):
             bit = (word >> (FRAME_BITS - 1 - n)) & 1
+            pos = FRAME_BITS - 1 - n
+            if trim_param is not None and TRIM_LSB <= pos < TRIM_LSB + TRIM_BITS:
+                bit = trim_bit_expr(trim_param, pos - TRIM_LSB)
             tsi.set(start if n == 0 else start + (n - 1) * PERIOD_PS + FALL_AT_PS, bit)
         last_end = start + FRAME_BITS * PERIOD_PS
         tcs_n.set(last_end, 1)
@@ -172,7 +198,11 @@ def build(cfg):
 
 
 def pwl_text(line, per_row=6):
-    pairs = [f"{fmt_time(t) if t else '0'} {'{vdd}' if v else '0'}" for t, v in line.points]
+    def value(v):
+        if isinstance(v, str):
+            return "{vdd*" + v + "}"
+        return "{vdd}" if v else "0"
+    pairs = [f"{fmt_time(t) if t else '0'} {value(v)}" for t, v in line.points]
     rows = [" ".join(pairs[i:i + per_row]) for i in range(0, len(pairs), per_row)]
     return f"vtst_{line.name} tst_{line.name} 0 pwl(\n" + "\n".join("+ " + row for row in rows) + " )\n"
 
@@ -191,6 +221,9 @@ def render(name, cfg, command):
         "* Each line: PWL source (0 / {vdd}, 2 ns edges) at tst_<pin>, 50 ohm series resistor to the pad <pin>.",
         "* tclk rises 25 ns and falls 75 ns into each 100 ns period; tcs_n and tsi move 25 ns from tclk edges.",
     ]
+    if cfg.get("trim_param"):
+        head.append(f"* The write frame's trim field [7:4] is the deck's .param {cfg['trim_param']} (0 to 15): each of its bits on "
+                    "tsi is an expression of it.")
     body = []
     for line in lines:
         body.append(pwl_text(line))

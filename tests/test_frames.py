@@ -186,6 +186,30 @@ class AgainstGenerator(unittest.TestCase):
         self.assertAlmostEqual(found[0][0], 20.001e-6, delta=1e-9)
         self.assertAlmostEqual(found[1][1], 71.601e-6, delta=1e-9)
 
+    def test_signature_trim_from_param(self):
+        # the trim field's bits are expressions of the deck's trim: evaluated for two codes, the frame decodes
+        # to the write word with that code in [7:4]
+        cfg = gen_tester.TIMELINES["signature"]
+        for trim in (14, 9):
+            built = {}
+            for line in gen_tester.build(cfg):
+                pts = []
+                for t, v in line.points:
+                    if isinstance(v, str):
+                        v = eval(v, {"floor": math.floor, "trim": trim})
+                    pts.append((t * 1e-12, v * VDD))
+                built[line.name] = pts
+            times, w = table(built, 25e-6)
+            found = frames.frames(times, w["tclk"], w["tcs_n"], VTH)
+            words = [frames.word_of(times, w["tsi"], edges, VTH) for _, _, edges in found]
+            self.assertEqual(words, [0x4100 | trim << 4])
+        text = gen_tester.render("signature", cfg, "test")
+        self.assertIn("{vdd*(floor(trim/8)-2*floor(trim/16))}", text)
+
+    def test_trim_param_refuses_a_word_with_trim_bits(self):
+        with self.assertRaises(gen_tester.TimelineError):
+            gen_tester.build(dict(gen_tester.TIMELINES["signature"], write_word=0x4198))
+
     def test_burst_bbsel(self):
         cfg = gen_tester.TIMELINES["burst_bbsel"]
         built = {line.name: [(t * 1e-12, v * VDD) for t, v in line.points] for line in gen_tester.build(cfg)}
