@@ -22,7 +22,8 @@ schematic), so the view is known from the run's name, never from that column:
   lofter-cases  the design review's listed cases on the receiver as in lofter      -> "extracted core"
 A row's bench overrides that: the model bench's figures are the model's ("model"; threshold_error_db compares
 the model with the transistors: "model against extracted core"), the logic bench's are "logic simulation",
-the flow's "stock flow". Another run name fails: its views are not known.
+the flow's "stock flow", the oscillator's (osc) and the correlator's transistor-level bench (corr, lofter_osc
+with the logic, no receiver) "schematic". Another run name fails: its views are not known.
 
 The table has a line for each row, in table.md's order: condition (the 'at' points, the corners, the samples
 or statistic), min and max over every corner, point and sample, typ the value at tt with no sample ("-" where
@@ -64,13 +65,17 @@ RUNS = {
                      "extracted core: lofter_front on its extracted netlist (capacitance only), biased by the "
                      "lofter_bias schematic that its bench includes"),
 }
-BENCH_VIEWS = {"model": "model", "logic": "logic simulation", "flow": "stock flow"}
+BENCH_VIEWS = {"model": "model", "logic": "logic simulation", "flow": "stock flow", "osc": "schematic",
+               "corr": "schematic"}
 FIGURE_VIEWS = {"model.threshold_error_db": "model against extracted core"}
 VIEW_NOTES = {
     "model": "model: the real-number model (model/lofter_rx_model.sv) with parameters from block runs at tt",
     "model against extracted core": "model against extracted core: the model's wake threshold against the "
                                     "receiver's on the same carrier ramp",
-    "logic simulation": "logic simulation: the test logic's self-checking bench and reset test in Icarus",
+    "logic simulation": "logic simulation: the test logic's self-checking bench, reset test and the correlator's "
+                        "bench in Icarus",
+    "schematic": "schematic: lofter_osc on its schematic alone (bench osc), or with the test logic in Icarus "
+                 "through d_cosim (bench corr)",
     "stock flow": "stock flow: the test logic through the kit's stock OpenROAD flow on sky130_fd_sc_hd",
 }
 
