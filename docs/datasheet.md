@@ -18,7 +18,7 @@ Lofter recovers 100 kb/s OOK bursts on a 433.92 MHz carrier from a 50 ohm antenn
 It is built for a sensor chip that sleeps while Lofter listens, on at most 130 uA at typical.
 
 - Input: a cascoded common-gate stage whose resistive input 1/(gm + gmb), about 490 ohm at typical (schematic;
-  Lofter architecture, measured against the plan), is matched to 50 ohm by an off-core L-match (section 7). There is
+  Lofter architecture, measured against the plan), is matched to 50 ohm by an off-core L-match (section 8). There is
   no Miller capacitance at the input, and a constant-gm (beta-multiplier) bias with start-up holds that 1/gm over
   process, supply and temperature.
 - Load of the input stage: R_L with a PMOS current source whose gate a servo drives, so that the stage's output
@@ -48,7 +48,7 @@ It is built for a sensor chip that sleeps while Lofter listens, on at most 130 u
 Circuits: hand-written transistor-level SPICE on the kit's devices (lofter_bias, lofter_front, lofter_bb,
 lofter_cmp, lofter_mux, wired by lofter_rx). lofter_front is also drawn (Magic Tcl from the kit's device
 generators, 414.8 x 108.1 um) and the receiver is judged on its extracted netlist. Test logic: lofter_test
-(SystemVerilog). Behavioural model: real-number SystemVerilog (section 9).
+(SystemVerilog). Behavioural model: real-number SystemVerilog (section 10).
 
 ## 2. Pins and levels
 
@@ -65,8 +65,11 @@ generators, 414.8 x 108.1 um) and the receiver is judged on its extracted netlis
 | tcs_n | digital input | 0 / vdd | frame select, low active; moves only while tclk is low, a quarter tclk period or more from its edges |
 | tsi | digital input | 0 / vdd | serial data in, sampled on the rising tclk, MSB first |
 | tso | digital output | 0 / vdd | serial data out, changes on the falling tclk; 0 between frames and in reset; drives the chip's output pad driver (benches: 50 fF of route and a kit buffer) |
+| wake_valid | digital output | 0 / vdd | the preamble correlator's wake line (section 6): rises once on Lofter's signature while pre_en is 1, holds until wake_clr; 0 after rst_n and while wake_clr is high (benches: 50 fF of route into a kit buffer) |
+| wake_clr | digital input | 0 / vdd | the host's clear of wake_valid, a level, asynchronous (no clock needed); hold it low to let wake_valid rise |
 
-mux_en and mux_sel[1:0] run from lofter_test to lofter_mux inside the IP.
+mux_en and mux_sel[1:0] run from lofter_test to lofter_mux inside the IP, and osc_en, trim[3:0] and clk_osc
+between lofter_test and lofter_osc.
 
 ## 3. Operating conditions
 
@@ -77,7 +80,7 @@ mux_en and mux_sel[1:0] run from lofter_test to lofter_mux inside the IP.
 | Carrier | | 433.92 | | MHz | OOK, 20 ns envelope edges in the benches |
 | Data rate | | 100 | | kb/s | 10 us bits; benches send 1011 after silence |
 | Input power, available at the 50 ohm port | -40 | | | dBm | every corner; -43 dBm at typical (1.8 V, 27 C) |
-| Source | | 50 | | ohm | through the L-match of section 7 |
+| Source | | 50 | | ohm | through the L-match of section 8 |
 | Supply ramp at power-up | | | | | verified at 10 us (start-up and false-wake rows) and 200 us (bias_ok level rows); other ramps not run |
 | Test clock tclk | | | 10 | MHz | stopped outside test |
 
@@ -85,7 +88,7 @@ Corners of every row (the specification's locked limits; Lofter architecture, co
 V, 27 C), ss_cold (slow, 1.62 V, -20 C, resistors and capacitors high), ss_hot (slow, 1.62 V, 85 C, high), ff_hot
 (fast, 1.98 V, 85 C, low). Mismatch: 40 fixed-seed samples at ss_cold and ss_hot where the threshold and false
 wakes are judged, 5 at tt for the test mux. The crossings (slow and cold with passives low; fast and hot at 1.62
-V; fast and cold at 1.98 V; slow and hot at 1.98 V) were run once, outside CI (section 11).
+V; fast and cold at 1.98 V; slow and hot at 1.98 V) were run once, outside CI (section 12).
 
 Power-up: bias_ok rises once the core is up and its delay has passed (on a 10 us ramp: 15.7 us from the ramp's
 start at tt, 13.0 to 18.6 us over the corners, bench startup in the whole CI run of 4d5ba7a, lofter_front
@@ -266,7 +269,79 @@ mux_en rises, so the case writes the mux at 20 us and sends the burst at 100 us.
 Frames used by the benches: `0x4008` (count, mux off) and `0x8000` (read) around a burst; `0x4007` (mux on,
 force vgd) for the production threshold test.
 
-## 6. Production threshold test
+## 6. Preamble correlator (a mode)
+
+A second wake line, **wake_valid**, that rises only on Lofter's own signature, so that ordinary 433 MHz
+traffic (remotes, weather stations, peer nodes' packets) does not wake the host. It is a mode: the test
+register's bit pre_en enables it, and pre_en is 0 after rst_n. With pre_en 0 the oscillator never starts and
+the correlator stays in reset: the receiver, its wake line and every row of section 4 are as without the mode.
+
+Blocks: lofter_osc (transistors, schematic): a startable RC relaxation oscillator, 800 kHz (8 clocks a chip),
+trimmed by a 4-bit code; lofter_corr (synthesisable SystemVerilog, inside the test logic, in the clk_osc
+domain): a start latch, a reset synchroniser, a two-flop synchroniser of wake, a counter of clocks between wake
+edges that classifies each interval as one, two or three chips, a chip shift register and the match.
+
+```
+ wake --+--> start latch (set by wake's rising edge while pre_en and bias_ok) --> osc_en --> lofter_osc
+        |                 cleared by the timeout, pre_en low, rst_n                            | clk_osc
+        +--> 2-flop sync --> interval counter --> class 1/2/3 chips --> chip register --> match --> wake_valid
+                             (held in reset while osc_en is low, released two clk_osc edges later)    ^
+                                                                            wake_clr (level) clears --+
+```
+
+**Signature.** Chips of 10 us, each one OOK symbol at 100 kb/s (1: carrier on): the lead-in `1010`, then the
+sync word `11100011010010110110011011` (26 chips), then the carrier off; 300 us in all. The sync word holds a
+run of three ones and a run of three zeros, Manchester code violations that no valid Manchester payload holds.
+The first rising edge of the lead-in starts the oscillator; the correlator takes the lead-in's first falling
+edge as its reference; the falling edge after the last chip completes the match, and wake_valid rises a few
+clock periods later.
+
+**Use.** Write pre_en = 1 and the part's trim code (frame `0x41t0` with the code t in bits [7:4]); the host
+then waits on wake_valid. wake_valid is a level: it holds until the host raises **wake_clr** (asynchronous:
+wake_valid falls while wake_clr is high, with no clock needed, and a match while wake_clr is high does not set
+it); release wake_clr before the next signature. wake keeps working as in section 4 whatever pre_en is.
+
+| Parameter | Min | Typ | Max | Unit | Conditions, view |
+|---|---|---|---|---|---|
+| Chip | | 10 | | us | one OOK symbol at 100 kb/s |
+| Interval classes (clk_osc clocks between wake edges) | | 4-11 / 12-19 / 20-28 | | clocks | one, two, three chips; 3 or fewer restarts, 29 with no edge times out |
+| Wake interval error the classes take | | | 1.5 | us | each interval against its chip multiple, at a clock within 10% of 800 kHz |
+| Oscillator, trimmed | 720 | 800 | 880 | kHz | rows osc_trim_freq (every corner) and osc_trim_freq_mismatch (40 samples, ss_cold and ss_hot) |
+| Oscillator's first edge after osc_en | | | 2 | us | row osc_first_edge |
+| Oscillator's current while running | | | 3 | uA | row osc_run_current; off at idle (leakage, nA) |
+| Timeout after the last wake edge | 33 | | 40 | us | 29 clocks; the oscillator then stops |
+| False alarms, random 100 kb/s OOK at 10% occupancy | | 0.10 | 0.27 | per hour | computed (design notes); the model's records show none |
+| False alarms, 50 kb/s Manchester payloads at 10% occupancy | | 0 | | per hour | no run of three chips; at least 5 wrong chips needed |
+
+**Trim procedure (tester).** The tester measures clk_osc through the counter: it writes osc_on = 1 (the
+oscillator forced on, bias_ok high), the code under test in [7:4], cnt_src = 01 and cnt_en = 1; the counter
+counts clk_osc's rising edges in a window of exactly 2048 tclk periods from the first tclk edge that sees
+cnt_en high (204.8 us at 10 MHz: about 164 counts at 800 kHz, 0.6% a count), and the read frame returns the
+count: f = count x f_tclk / 2048. The frequency rises monotonically with the code, so a bisection over the 16
+codes finds the code nearest 800 kHz in four or five measurements. The tester trims at 1.8 V and room
+temperature; the oscillator bench does the same on each corner's process and each sample's mismatch, then
+runs the part at the corner's supply and temperature (rows osc_trim_freq and osc_trim_freq_mismatch): the
+trimmed frequency then includes the drift to the corner. The part keeps its code in the test register, so the
+host's boot writes it with pre_en.
+
+**Figures** (schematic, single-bench runs of `signoff sim signoff/lofter.toml osc --corner C`, 2026-12-26;
+the table of section 4 holds the whole run's): the tester's code 9 at tt, 14 at ss_cold and ss_hot, 2 at ff_hot;
+trimmed error -1.6% (tt), -1.1% (ss_cold), -1.0% (ss_hot), -1.5% (ff_hot); untrimmed at code 9 -22.9% to +28.6%
+over the corners; first edge 0.09 to 0.36 us; 1.2 to 2.0 uA while running; idle 1.6 nA (ss_cold) to 257 nA
+(ff_hot, leakage). Over 40 samples: -4.9% to +0.9% at ss_cold, -5.1% to +1.6% at ss_hot.
+
+Checks: the correlator's Icarus bench (rows corr_bench and corr_reset: the signature at 720 and 880 kHz with
+every wake interval 1.5 us long or short, one chip inverted at each position, 1011 bursts, Manchester payloads,
+random OOK, and the event cases: pre_en written low and bias_ok falling mid-signature, wake_clr held, a wake
+edge at the timeout, rst_n); lofter_osc on transistors clocking the logic in d_cosim at each corner's slowest
+and fastest trim code within 10% (bench corr, a carrier-free wake with the 1.5 us edge error); every burst of
+the receiver with the mode on (rows mode_1011_no_valid, mode_osc_started: 1011 never raises wake_valid); the
+idle current with the mode on (row supply_current_mode_on); the model over 1000 noisy signatures at -43 dBm and
+long seeded traffic (rows model_sig_detect_all, model_sig_extra, model_false_alarms_ook,
+model_false_alarms_manchester, model_rate_check); the whole signature on transistors, carrier included, as a
+recorded run outside CI (`make signature`, Lofter design notes).
+
+## 7. Production threshold test
 
 The wake threshold is specified referred to the detector's differential output (X, det_out - rep_out from idle
 to the wake edge). A tester cannot reach det_out - rep_out; it forces the detector's gate node vgd through
@@ -291,7 +366,7 @@ in the whole CI run of commit 4d5ba7a:
 | ss_hot | 10.663 | 17.132 | 1.607 |
 | ff_hot | 9.768 | 15.579 | 1.595 |
 
-The ratio is larger than the detector's slope factor alone (1.388 from the model bench's fit, section 9): the
+The ratio is larger than the detector's slope factor alone (1.388 from the model bench's fit, section 10): the
 forced step also lifts vg_det, and with it the replica's gate, by about a fifth (R_f against vg_det's source
 resistance; Lofter design notes, front end, item 4). It includes the tester's own start error.
 
@@ -310,7 +385,7 @@ whole run (README), none rejected. The recorded run was made before the front en
 design as built (first 40 samples of the whole run at each corner) lies at 1.46 to 1.53 (ss_cold) and 1.51 to
 1.55 (ss_hot), inside R_lo to R_hi, so the limits stand (wider than they need be by about 0.3 mV at L_lo).
 
-## 7. Board: the L-match
+## 8. Board: the L-match
 
 The match lies off the core, on the board (the benches' lofter_match): from the 50 ohm port a series
 capacitor to the pad, and a shunt coil from the pad to ground, which is also the common-gate stage's DC return.
@@ -324,9 +399,9 @@ capacitor to the pad, and a shunt coil from the pad to ground, which is also the
 It was designed at typical from the input admittance of lofter_front with its pad, Y = 2.03 mS + j 0.95 mS at
 433.92 MHz (schematic). The 20 fF route from the pad ring to lofter_front is an estimate inside the IP
 (lofter_rx). S11 at the carrier over the corners is the row s11 of the table; the curve over 380 to 490 MHz is
-ds_s11.png (section 8).
+ds_s11.png (section 9).
 
-## 8. Curves
+## 9. Curves
 
 Drawn by `make datasheet` (scripts/datasheet_plots.py) from the same whole run's folder as the table; each
 figure's title names its view and corners.
@@ -348,7 +423,7 @@ large MIM capacitors above:
 
 ![lofter_front layout](lofter_front_layout.png)
 
-## 9. Behavioural model
+## 10. Behavioural model
 
 A real-number SystemVerilog model of the receiver, port to wake: a = G sqrt(2 R0 P) at the detector gate; the
 detector in its weak-inversion form dV = U_T ln I0(a / (n U_T)) above an idle X0; a one-pole baseband of gain
@@ -374,7 +449,7 @@ Model bench at tt (the whole CI run of commit 4d5ba7a; block runs on the extract
 
 The model holds at typical only: it is compared with the transistors at tt and nowhere else.
 
-## 10. Verification done
+## 11. Verification done
 
 Each whole run of `signoff run signoff/lofter.toml` runs the receiver's benches at the four corners on the
 extracted core, with fixed-seed mismatch where matching matters: the whole receiver with its test logic (Icarus
@@ -395,7 +470,7 @@ its ratio (row threshold_typical: the typical threshold leaves its band), the wa
 self-checking bench around the model, a reset test in Icarus and the kit's stock OpenROAD flow at slow and fast
 corners with a 5% derate. The figures and the run of each row are those of the table (section 4).
 
-## 11. What is not verified, and why
+## 12. What is not verified, and why
 
 Missed or open in the last whole run (whole CI run of commit 4d5ba7a; each stands in the pending list,
 signoff/pending, with its reason):
@@ -435,7 +510,7 @@ Not verified by construction of the checks:
   the pad itself (200 fF estimated), ageing.
 - **Supply current** is held at typical only; the idle current leaves out the test logic's standard cells.
 
-## 12. Documents
+## 13. Documents
 
 - Lofter specification, sections 1 to 4 (the product, the rows, layout, logic and model, the check).
 - Lofter architecture (signal path, budgets, corners, rows and benches).
