@@ -3,7 +3,10 @@
 Lofter is a 433.92 MHz on-off-keyed wake-up receiver IP for a SKY130 (sky130A, 1.8 V devices) sensor chip. It
 recovers 100 kb/s bursts from a 50 ohm antenna port through an off-core L-match, raises a wake line, and has a
 test mode that a production tester reads over a serial port: a transmission-gate test mux onto an analog test
-pad and a gated 12-bit counter of wake edges. It runs from 1.62 to 1.98 V over -20 to 85 C.
+pad and a gated 12-bit counter of wake edges. It runs from 1.62 to 1.98 V over -20 to 85 C. A mode, the
+Manchester preamble correlator, adds a second wake line, wake_valid, that rises only on Lofter's own 300 us
+signature (a trimmed startable 800 kHz oscillator on transistors clocks a correlator in the test logic); with
+the mode off, as after reset, the receiver is exactly as the specification has it.
 
 Its input is a cascoded common-gate stage whose resistive 1/gm is matched to the antenna; a constant-gm
 beta-multiplier bias with start-up holds that 1/gm across corners. A weak-inversion source-follower square-law
@@ -31,7 +34,11 @@ against the transistors' wake threshold. The datasheet is `docs/datasheet.md`.
                                                                                  enable = bias_ok) ─► wake
  lofter_mux: det_out, rep_out, bb out through one shared follower ──┐
              vgd (force) through a T-switch ────────────────────────┴─► atest pad
- lofter_test (SystemVerilog): tclk tcs_n tsi ─► tso; mux_en, mux_sel[1:0]; 12-bit gated wake-edge counter
+ lofter_test (SystemVerilog): tclk tcs_n tsi ─► tso; mux_en, mux_sel[1:0]; 12-bit gated wake-edge counter;
+             registers pre_en, osc_on, trim[3:0], cnt_src
+   └─ lofter_corr (clk_osc domain): wake ─► start latch ─► osc_en ─► lofter_osc (RC relaxation, 800 kHz,
+      4-bit trim) ─► clk_osc ─► 2-flop sync ─► interval classes (1/2/3 chips) ─► chip register ─► match
+      ─► wake_valid (held until the host's wake_clr)
 ```
 
 A servo holds the common-gate stage's output cg_out a fixed drop V_D below vdd (0.44 to 0.75 V over the
@@ -40,7 +47,8 @@ every frequency; M4's C_c therefore hangs from vdd, and a step reaches both dete
 waits for the supply to reach about 1.47 V.
 
 Cells: `cells/lofter_bias.spice`, `cells/lofter_front.spice`, `cells/lofter_bb.spice`,
-`cells/lofter_cmp.spice`, `cells/lofter_mux.spice`; `cells/lofter_rx.spice` wires them. Logic: `rtl/`.
+`cells/lofter_cmp.spice`, `cells/lofter_mux.spice`; `cells/lofter_rx.spice` wires them; `cells/lofter_osc.spice`
+(the correlator's oscillator) sits beside the receiver in the benches that run the mode. Logic: `rtl/`.
 Benches: `benches/` (plain ngspice decks, each with a post script that turns its raw vectors into figures).
 
 ## Results
