@@ -24,7 +24,7 @@ foreach corner $::env(CORNERS) {
     lofter_section $lofter_slack_rpt "corner $corner $check"
     report_checks -path_delay $side -scenes $corner -digits 4 -format full_clock_expanded >> $lofter_slack_rpt
   }
-  foreach port {wake bias_ok} {
+  foreach port {wake bias_ok clk_osc wake_clr} {
     foreach side {max min} {
       lofter_section $lofter_slack_rpt "corner $corner async $port $side"
       report_checks -from [get_ports $port] -path_delay $side -scenes $corner -digits 4 >> $lofter_slack_rpt

@@ -24,7 +24,8 @@ import sys
 import time
 
 CORNERS = ("slow", "fast")           # flow/config.mk: CORNERS = slow fast
-ASYNC_INPUTS = ("wake", "bias_ok")   # flow/constraint.sdc: bounded by set_max_delay, hold false
+# flow/constraint.sdc: bounded by set_max_delay, hold false
+ASYNC_INPUTS = ("wake", "bias_ok", "clk_osc", "wake_clr")
 PLATFORM = "sky130hd"
 DESIGN = "lofter_test"
 VARIANT = "base"

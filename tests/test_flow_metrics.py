@@ -74,7 +74,7 @@ class Slack(unittest.TestCase):
     def test_missing_section_fails(self):
         text = case("corner_slack_setup_slow.rpt")
         for title in ("corner slow hold", "corner fast setup", "check_setup", "corner fast async bias_ok max",
-                      "corner slow async wake min"):
+                      "corner slow async wake min", "corner slow async clk_osc max", "corner fast async wake_clr min"):
             with self.subTest(title=title), self.assertRaises(FlowError):
                 run_flow.figure_lines(drop_section(text, title), case("route_clean.log"), case("route_clean.json"))
 
@@ -106,6 +106,12 @@ class Constrained(unittest.TestCase):
         self.assertAlmostEqual(slack, 4.2746, delta=1e-4)
         bound, slack = run_flow.async_bound(sections, "fast", "bias_ok")
         self.assertAlmostEqual(slack, 4.8088, delta=1e-4)
+        # the correlator's inputs: clk_osc into tclk's synchroniser, wake_clr into wake_valid's clear
+        bound, slack = run_flow.async_bound(sections, "slow", "clk_osc")
+        self.assertAlmostEqual(bound, 5.0, delta=1e-4)
+        self.assertAlmostEqual(slack, 3.6703, delta=1e-4)
+        bound, slack = run_flow.async_bound(sections, "fast", "wake_clr")
+        self.assertAlmostEqual(slack, 4.9356, delta=1e-4)
 
     def test_async_without_bound_fails(self):
         text = case("corner_slack_setup_slow.rpt")
