@@ -644,6 +644,111 @@ at -11.1% at 1.98 V, 85 C, outside the row osc_trim_freq; typical (+1.8%, code 1
 decision within a few ns can still give a short pulse, as at any asynchronous clock gate; the bench stops
 6% of a period before an edge, not inside that window.
 
+## Correlator (lofter_corr)
+
+A mode of the test logic (rtl/lofter_corr.sv inside rtl/lofter_test.sv): with pre_en written 1, wake's rising
+edge starts lofter_osc and a second wake line, wake_valid, rises only on the signature (lead-in 1010, then W =
+11100011010010110110011011, then the carrier off). With pre_en 0 (after rst_n) the oscillator never runs and
+the correlator stays in reset: the decks that use benches/lofter_logic.inc tie clk_osc and wake_clr low and
+their frames leave pre_en 0 (logic_smoke and quiet at tt printed the same figures before and after).
+
+**Structure.** A start latch clocked by wake (set while pre_en and bias_ok are high; cleared asynchronously by
+rst_n, by pre_en low and by the timeout); osc_en = (run | osc_on) & bias_ok. A two-flop reset synchroniser
+holds the correlator in reset while osc_en is low and releases it after two clk_osc edges. wake enters through
+lofter_sync2 on clk_osc; the edge detector is armed only after three clocks, so the level wake already has at
+the release (it has just started the oscillator) is no edge. A 5-bit interval counter counts clk_osc edges
+between the synchronised detections of consecutive edges; classes: 3 or less a glitch (restart, this edge the
+new reference), 4..11 one chip, 12..19 two, 20..28 three, reaching 29 with no edge the timeout. Each classed
+interval shifts 1 to 3 copies of the ended run's level into a 26-chip register; a count of valid chips since
+the last restart (saturating at 26) and the register equal to W make a match, which sets wake_valid (a clk_osc
+flop cleared asynchronously by wake_clr and rst_n, outside the correlator's reset, so it holds after the
+oscillator stops). The test port gains trim[3:0] (bits 7:4), pre_en (8), osc_on (9) and cnt_src (11:10); the
+counter counts wake edges (00, 11), clk_osc edges in exactly 2048 tclk periods from the first tclk edge that
+sees cnt_en high (01; 163.84 at 800 kHz and 10 MHz), or wake_valid's rises (10); frame bit 12 is wake_valid
+through a tclk synchroniser.
+
+**Crossings.** wake into clk_osc's domain (lofter_sync2) and into tclk's (as before); clk_osc and wake_valid
+into tclk's (lofter_sync2 each); osc_en into clk_osc's through the reset synchroniser; pre_en and osc_on
+(register bits, quasi-static) into the latch and osc_en; the timeout into the latch: tmo_set rises on the
+clk_osc edge at which the count reaches 29 and tmo_ack copies it on the next falling edge, and the latch's
+clear is tmo_set & !tmo_ack, half a clk_osc period. That falling edge always comes (the oscillator ends a high
+phase in full), and both flops sit outside the correlator's reset, so the stop that the timeout causes does not
+end its own clear. In the flow: clk_osc a clock at 880 kHz, wake a clock (the latch's), both asynchronous to
+tclk and tcs_n (clock groups); wake, bias_ok, clk_osc and wake_clr bounded at 5 ns to their first flops with
+hold false, as the existing synchronisers' inputs.
+
+**Icarus bench (tb/lofter_corr_tb.sv, in the logic bench).** Twelve settings: clk_osc at 720 and 880 kHz,
+every wake interval with +-1.5 us of edge error (high runs longer and low runs shorter, and the reverse), the
+oscillator model's start 0.10, 1.00 and 1.99 us after osc_en (clk_osc first rises then, and stops only in its
+low phase). At each: the signature; W with each of its 26 chips inverted; three 1011 bursts; a 400-bit 50 kb/s
+Manchester payload; 3000 chips of random 100 kb/s OOK with two signatures set in; pre_en low and bias_ok low
+mid-signature; wake_clr held through a match; a wake edge at the timeout's clear (at its start, a quarter
+period in, at its end, 0.5 ns after it); rst_n mid-signature; osc_on; a clean signature after each event,
+wake_valid held after the stop until wake_clr. `signoff sim signoff/lofter.toml logic --corner tt` (logic
+bench, 11 s of processor time in all, about 9 s of it this bench): corr_sig_runs 108, corr_sig_rises 108,
+corr_bad_rises 0 (312 inverted signatures), corr_1011_rises 0, corr_manchester_rises 0, corr_random_chips
+36000 with 24 set in, corr_random_rises 24 (the bench's upper bound from the chips: 24), corr_event_failures 0,
+corr_unknown_outputs 0, corr_failures 0 over 4.5 million checks; the timeout cases ended running 24 times and
+stopped 24 times. Planted fault corr_class_off_by_one (the two-chip class's bound 20 in place of 19): 88
+failed checks, row corr_bench missed (signoff sim logic on a patched copy). The class bound of one chip at 12
+in place of 11 is not seen: no interval of the budget counts 12 (one chip at most 11, two at least 13).
+lofter_test_tb checks the new registers, the 2048-period window (512 edges at each of four phases of a clock
+of four tclk periods, where a window one period off reads 511 or 513 at one of them; 163..164 at 800 kHz,
+147..148 at 720 kHz, 180..181 at 880 kHz) and the wake_valid count with the signature through the model.
+
+**Transistor bench (bench corr, benches/corr_bench.py).** lofter_osc (schematic) clocks the logic in d_cosim
+through benches/lofter_logic.inc; wake, bias_ok and wake_clr are logic levels from kit buffers; the tester
+writes pre_en and the trim code. A search deck (benches/corr_search.sp, lofter_osc alone) finds the corner's
+slowest and fastest codes within 800 kHz +-10%; then benches/corr.sp runs the timeline of benches/gen_corr.py
+once at each code: S1 signature, S2 one chip inverted, B 1011, E1 pre_en written low at chip 16, E2 bias_ok
+low for 20 us at chip 16, E3 wake_clr held through the match, E4 a wake edge at the predicted timeout, E5
+rst_n at chip 16, S4 a clean signature. Figures per extreme (benches/post_corr.py): corr_sig_edges (1),
+corr_bad_edges, corr_1011_edges, corr_event_failures, corr_unknowns (0); own rows corr_sig_*, corr_bad_*,
+corr_1011_*, corr_events_*, corr_unknowns_* at every corner, skew -1.5 and +1.5.
+Results (`signoff sim signoff/lofter.toml corr --corner tt`, and `--corner ss_cold,ss_hot,ff_hot`, schematic
+of lofter_osc, 2026-12-26): every row met at every corner and both skews. Codes and the search's frequencies:
+tt 7 (727.1 kHz) and 11 (861.4 kHz); ss_cold 13 (750.0) and 15 (840.2); ss_hot 13 (748.7) and 15 (841.9);
+ff_hot 0 (736.4) and 5 (869.3). corr_sig_edges 1, corr_bad_edges 0, corr_1011_edges 0, corr_event_failures 0,
+corr_unknowns 0 at each extreme. E4's edge fell within 0.3 us of osc_en's fall at the timeout (before it, or
+inside the half-period clear), and the latch ended stopped in all 16 timelines; the running end is shown by
+the Icarus bench only.
+
+Failures, causes and fixes:
+1. The first timeout was a flop in the correlator's reset that cleared the latch: the stop it caused ended its
+   own clear, a loop through reset pins (Yosys: "found logic loop") and a clear as short as the gates. Fix:
+   the half-period tmo_set & !tmo_ack pulse outside that reset.
+2. At the reset's release the synchroniser read wake's present level (high: the edge that started the
+   oscillator) as a rising edge, a reference at an arbitrary time. Fix: the edge detector armed after three
+   clocks.
+3. Icarus 13: a case on a string in an always block ran with "%load/v error: Net arg not a signal", a queue
+   local to an automatic function crashed vvp at start-up, and unpacked array parameters are not supported:
+   an int event code, a module-level queue, functions.
+4. The clk_osc count counted with cnt_en low: a window left open by an earlier cnt_en rise with the wake
+   source (lofter_test_tb, 532 for 512). Fix: the window gates the count only with cnt_en high.
+5. The logic bench's figure pattern refused a digit in a name (corr_1011_rises): it now takes them.
+6. Flow: the clock tree step took the gates that use tcs_n as data (the tclk side's frame enable) for gated
+   subtrees and put 384 delay buffers on tcs_n's register tree to balance them; the repair removed most, and
+   global routing stopped (GRT-0232, congestion). -delay_buffer_derate 0 changed nothing (this OpenROAD
+   ignores it), nor set_sense -stop_propagation on those pins (the tree builder follows the netlist). Fix:
+   CTS_ARGS with -no_insertion_delay.
+7. Flow: the final report then waited for ever in its clock-tree images ("GUI-0111 Timing pin clkload18/Y has
+   a null net", a bufinv_16 dummy load on clk_osc's tree). Fix: -dont_use_dummy_load.
+8. Flow result (`signoff sim signoff/lofter.toml flow --corner tt`, 217 s of processor time, 228 s wall):
+   1131 cells with 141 flip-flops, 0 route violations, worst setup slack 3.67 ns (slow, clk_osc into tclk's
+   synchroniser, its 5 ns bound), worst hold 0.0895 ns (fast, removal of the correlator's flops after the
+   reset synchroniser); clk_osc and wake_clr bounded with 3.67 and 4.83 ns to spare at slow.
+9. d_cosim's Icarus process runs once: a second analysis in the same ngspice run gives "This VVP simulation
+   has already run and can not be reused" and a logic with no pins. So the code search is a deck of its own
+   and bench corr a command running three ngspice processes (the two timelines side by side).
+10. The search's oscillator idle in the timeline's deck made every time point 2.5 times dearer (42 s against
+   17 s for 100 us): it left that deck. reltol 3e-4 (or trtol 28 through xtrtol) cut the time by a third but
+   moved the period by up to 3% from cycle to cycle, more than the classes' margin at the trim extremes
+   (the tightest interval reads 18.92 of 19): reltol 1e-4 and steps of 20 ns at most stay, as in bench osc.
+11. Cost: about 0.17 s of processor time a microsecond with the oscillator running; a run (one corner, one
+   skew) took 800 s of processor time (two timelines of 2.4 ms, about 395 s each, side by side: 470 s wall)
+   against a target of 60 s. The cases are already cut to what each shows (E1, E2 and E5 send 20 chips).
+   Not met; the whole set at four corners and two skews is 8 runs, about 1.8 hours of processor time.
+
 ## Test logic
 
 1. Bit counters stayed unknown after reset: they were cleared by `tcs_n | ~rst_n`, which had no edge when
@@ -673,6 +778,8 @@ flow/constraint.sdc), slow ss_n40C_1v60 and fast ff_n40C_1v95 Liberty timed toge
    route violations, worst setup slack 3.32 ns (slow corner, tsi) and worst hold 0.12 ns (fast corner, tsi;
    the flow repairs hold to 0.1 ns over 0.05 ns of clock uncertainty). The kit has no 1.98 V Liberty; the
    fast corner is its 1.95 V one.
+6. With the correlator inside (clocks clk_osc and wake, the clock tree's arguments, the new result): section
+   "Correlator (lofter_corr)", items 6 to 8.
 
 ## Benches
 
