@@ -709,9 +709,11 @@ Results (`signoff sim signoff/lofter.toml corr --corner tt`, and `--corner ss_co
 of lofter_osc, 2026-12-26): every row met at every corner and both skews. Codes and the search's frequencies:
 tt 7 (727.1 kHz) and 11 (861.4 kHz); ss_cold 13 (750.0) and 15 (840.2); ss_hot 13 (748.7) and 15 (841.9);
 ff_hot 0 (736.4) and 5 (869.3). corr_sig_edges 1, corr_bad_edges 0, corr_1011_edges 0, corr_event_failures 0,
-corr_unknowns 0 at each extreme. E4's edge fell within 0.3 us of osc_en's fall at the timeout (before it, or
-inside the half-period clear), and the latch ended stopped in all 16 timelines; the running end is shown by
-the Icarus bench only.
+corr_unknowns 0 at each extreme. At tt E4's edge fell within 0.3 us of osc_en's fall at the timeout (6 ns
+and 0.27 us before it, 0.22 and 0.25 us after it, inside the half-period clear); the latch ended stopped in
+all 16 timelines, so the running end is shown by the Icarus bench only. These runs were started together
+(signoff's default parallelism, 12 ngspice processes), so their wall times say nothing; the processor time
+below is from one run alone.
 
 Failures, causes and fixes:
 1. The first timeout was a flop in the correlator's reset that cleared the latch: the stop it caused ended its
