@@ -32,7 +32,9 @@ burst: the whole receiver with its test logic, a 1011 burst at 100 kb/s and {prf
 * notes, front end, item 17).
 * At -50 dBm it read the swing 4.6% low (2.483 against 2.604 mV), outside the 2% that the tool notes allow
 * for a converged figure: the stretch run goes without it.
-.options reltol=1e-5 xtrtol=28
+* KLU as the linear solver: the same time points and figures (tt, -40 dBm: swing 23.687 against 23.688 mV, the
+* same bits, count and wake timing) at about a fifth less processor time (design notes, speed).
+.options reltol=1e-5 xtrtol=28 klu
 .csparam pdbm_run={pdbm}
 .save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env) v(wake_valid) v(osc_en)
 .control

@@ -26,7 +26,8 @@ burst_bbsel: the burst of bench burst counted with bb out on the test mux, {prf_
 * dBm only, where reltol 3e-5 with trtol 28 read the detector swing 0.04% under reltol 1e-6 on burst.sp's deck
 * cut after its first bit's fourth microsecond (tt, lofter_front extracted; -0.3% at -40 dBm, -2.1% at -50
 * dBm, where it is not used), so that this long run (147 us) ends sooner beside the receiver's bursts.
-.options reltol=3e-5 xtrtol=28
+* KLU as the linear solver, as burst.sp (the same time points, a fifth less processor time on burst.sp's deck).
+.options reltol=3e-5 xtrtol=28 klu
 .save v(wake) v(tclk) v(tcs_n) v(tsi) v(tso) v(vdd) v(bias_ok) v(xdut.det_out) v(xdut.rep_out) v(env) v(wake_valid) v(osc_en)
 .save v(mux_en) v(mux_sel0) v(mux_sel1) v(atest) v(xdut.bb_out)
 .control

@@ -31,7 +31,9 @@ Cbias_ok bias_ok 0 10f
 
 * A rectified carrier needs a converged solve: reltol 1e-5 gives the detector output within 1% of 1e-6 and
 * 1e-7 whatever the step (Lofter design notes, front end, item 2).
-.options reltol=1e-5
+* KLU as the linear solver: 23.5075 against 23.5099 mV of swing at tt, -40 dBm, 8% less processor time (scratch
+* copies of a run folder, design notes, speed).
+.options reltol=1e-5 klu
 * Step: at most 20 ns (tran's fourth argument; the print step, 1 ns, bounded it before): the 30 us before the
 * tone need no finer step, and at the tone the envelope's breakpoints and the solver's truncation-error
 * control take the RF time points. The seven runs that CI makes (tt, ss_cold, ff_hot; four samples at ss_hot)

@@ -48,7 +48,9 @@ Cwake wake 0 10p
 Bfl 0 fl i=(time > 32u && v(wake) > 0.5*{vdd}) ? 1u : 0
 Cfl fl 0 1p
 Rfl fl 0 1g
-.options reltol=3e-5
+* KLU as the linear solver: 12% less processor time on the deck cut at 30 us (scratch copies of a run folder,
+* design notes, speed), the same solver as the bursts.
+.options reltol=3e-5 klu
 .save v(wake) v(vdd) v(pdb) v(xdut.det_out) v(xdut.rep_out) v(fl)
 .control
 stop when v(fl) > 0.5

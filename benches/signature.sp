@@ -30,7 +30,8 @@ venv env 0 pwl(
 .include burst_body.inc
 * Solver: as burst.sp (reltol 1e-5, trtol 28 through xtrtol; device bypass at -40 and -43 dBm, within 0.65% of
 * the deck without it on the detector swing, burst.sp's comment).
-.options reltol=1e-5 xtrtol=28
+* KLU as the linear solver, as burst.sp.
+.options reltol=1e-5 xtrtol=28 klu
 .csparam pdbm_run={pdbm}
 .save v(wake) v(vdd) v(env) v(wake_valid) v(osc_en) v(clk_osc)
 .control

@@ -1216,6 +1216,25 @@ driving the correlator's RTL in Icarus; none is from transistors.
 
 ## Speed (wall time of one run at one corner, this machine, other runs beside it)
 
+The correlator's mode in the bursts (2026-12-26). The burst deck with lofter_osc beside the receiver, the
+logic's eight new bridge buffers and the host's load (commit of the mode) took 1,214 s alone at tt, -40 dBm,
+against 786 s of processor time for the deck before the mode (`/usr/bin/time` around `signoff sim
+signoff/lofter.toml burst --corner tt --at prf_dbm=-40` on a worktree of 26d596f). The same decks cut at 40 us
+and run side by side (scratch copies of the run folders with `rusage all`, outside the configuration): the
+same time points (118,338 and 119,167 accepted), but 262 s against 376 s of processor time: each point costs
+43% more, in device evaluation (matrix load 159 -> 226 s) and in the sparse factorisation (59 -> 87 s). The
+oscillator running or stopped made no difference (1,090 s against 1,077 s to 72 us, 347,765 and 345,396
+points): its devices and the logic's added buffers cost by being in the matrix. Without the oscillator the cut
+deck took 309 s. With KLU as the linear solver (`.options klu`) the cut deck took 293 s (the deck before the
+mode: 212 s with KLU, 262 s without), the same time points to 0.02%: the bursts run with KLU. KLU did not help
+the small decks (quiet 17.1 s against 16.0 s, step 6.3 s against 7.4 s: scratch copies at tt), which keep the
+default solver; .noise keeps it too (tool notes). The whole burst at tt, -40 dBm, with KLU: the same bits,
+count, wake timing and flags, swing 23.687 against 23.688 mV (`signoff sim signoff/lofter.toml burst --corner
+tt --at prf_dbm=-40`, 1,087 s of wall time beside up to 14 other runs). KLU in the other RF decks (scratch
+copies of the whole CI run of 4d5ba7a's run folders, each pair side by side): front_swing at tt 61.4 against
+66.6 s, swing 23.5075 against 23.5099 mV; sens cut at 30 us 100.9 against 115.0 s. burst_bbsel, front_swing and
+sens take it too.
+
 Whole CI run of 4d5ba7a on a clean clone (`.ci/run`, 8 cores, 2026-12-26): 1,622 s (27.0 min), 212 min of
 processor time, within the 30-minute aim; the unit tests beside the configurations, the receiver's spec stage
 1,591 s and its faults 28 s. From each deck's start to its last file: the bursts at -40 and -43 dBm 1,235 to
