@@ -1232,8 +1232,8 @@ default solver; .noise keeps it too (tool notes). The whole burst at tt, -40 dBm
 count, wake timing and flags, swing 23.687 against 23.688 mV (`signoff sim signoff/lofter.toml burst --corner
 tt --at prf_dbm=-40`, 1,087 s of wall time beside up to 14 other runs). KLU in the other RF decks (scratch
 copies of the whole CI run of 4d5ba7a's run folders, each pair side by side): front_swing at tt 61.4 against
-66.6 s, swing 23.5075 against 23.5099 mV; sens cut at 30 us 100.9 against 115.0 s. burst_bbsel, front_swing and
-sens take it too.
+66.6 s, swing 23.5075 against 23.5099 mV; sens cut at 30 us 100.9 against 115.0 s; chatter (no carrier) 160 s without it and over 300 s with it, where
+the run was stopped. burst_bbsel, front_swing and sens take it; chatter does not.
 
 Whole CI run of 4d5ba7a on a clean clone (`.ci/run`, 8 cores, 2026-12-26): 1,622 s (27.0 min), 212 min of
 processor time, within the 30-minute aim; the unit tests beside the configurations, the receiver's spec stage
