@@ -1,25 +1,35 @@
-"""Figures of bench osc, from osc_pairs.txt (codes, frequencies and currents, 'name value') and osc_wave.txt
-(v(osc_en) at the oscillator's pin, v(clk_osc); the run with stops) written by benches/osc.sp.
+"""Figures of bench osc, from osc_pairs.txt (the run's mode, codes, frequencies and currents, 'name value') and,
+on a nominal run, osc_wave.txt (v(osc_en) at the oscillator's pin, v(clk_osc); the run with stops), both
+written by benches/osc.sp.
 
+The deck writes its mode first: 'mode 0' on a corner's nominal run (the whole procedure), 'mode 1' on a
+mismatch sample, whose only row reads osc_trim_err_pct, and which runs only the trim at the tester's condition
+and the chosen code at the corner. The mode comes from that pair alone; any other value refuses.
+
+Both modes:
+osc_mode            0 nominal run, 1 mismatch sample (as the deck wrote it)
 osc_code            the code the tester's procedure chose at 1.8 V, 27 C (nearest 800 kHz)
 osc_trim_err_pct    that code's frequency at the corner's own supply and temperature against 800 kHz (signed, %)
+osc_run_ua          mean supply current over one steady period at the chosen code (uA)
+Nominal run only:
 osc_untrimmed_pct   the nominal code's (9) frequency at the corner against 800 kHz (signed, %)
 osc_f_lo_khz        frequency at code 0 at the corner (kHz)
 osc_f_hi_khz        frequency at code 15 at the corner (kHz)
 osc_code_slow       slowest code within 800 kHz +-10% at the corner (-1: none)
 osc_code_fast       fastest code within 800 kHz +-10% at the corner (-1: none)
 osc_first_edge_us   osc_en's first rise at the pin to clk_osc's first rise, both at half the supply (us)
-osc_run_ua          mean supply current over one steady period at the chosen code (uA)
 osc_idle_na         mean supply current with osc_en low, the larger of the two idle windows (nA)
 osc_runt            1 if the stops misbehave, else 0: a clk_osc high pulse shorter than a quarter of the nominal
                     period (half the nominal high phase, 312.5 ns) anywhere in the run, a rising edge while
                     osc_en is low, a high phase that does not end after osc_en falls, or clk_osc not low at
                     the end
-Printed only: osc_f_trimmed_khz (the chosen code at the corner), osc_f_at_trim_khz (at the tester's condition).
+Printed only (both modes): osc_f_trimmed_khz (the chosen code at the corner), osc_f_at_trim_khz (at the
+tester's condition).
 
 The deck makes the choices (the tester's procedure runs in its .control); this script checks each against the
 frequencies the deck wrote and refuses (exits non-zero) when one does not follow from them, when the measured
-frequencies are not monotonic in the code, or when an input is missing or garbled.
+frequencies are not monotonic in the code, or when an input that the run's mode needs is missing or garbled:
+a nominal run needs every pair and the waveform, a sample run the pairs of both modes.
 """
 import math
 import os
@@ -33,8 +43,11 @@ F0 = 800e3
 BAND = 0.10
 RUNT_S = 0.25 / F0
 NCODES = 16
-SCALARS = ["osc_code", "nominal_code", "code_slow", "code_fast", "vdd", "temp", "i_run", "i_idle_pre",
-           "i_idle_off", "t_en_rise", "t_en_fall1", "t_en_rise2", "t_en_fall2"]
+NOMINAL, SAMPLE = 0, 1
+# the pairs of both modes, and those only a nominal run writes (the stop run's and the band search's)
+SCALARS = ["mode", "osc_code", "vdd", "temp", "i_run"]
+NOMINAL_SCALARS = ["nominal_code", "code_slow", "code_fast", "i_idle_pre", "i_idle_off", "t_en_rise",
+                   "t_en_fall1", "t_en_rise2", "t_en_fall2"]
 TABLE = [f"fc_{k}" for k in range(NCODES)] + [f"ft_{k}" for k in range(NCODES)]
 
 
@@ -121,60 +134,91 @@ def stops(times, en, clk, vth):
     return first[0] - en_up[0], runt
 
 
-def measure(pairs, times, en, clk):
-    for name in SCALARS:
-        if math.isnan(pairs[name]):
-            raise MeasureError(f"{name} is not a number")
+def run_mode(value):
+    if value not in (NOMINAL, SAMPLE):
+        raise MeasureError(f"mode is {value!r}: neither 0 (nominal run) nor 1 (mismatch sample)")
+    return int(value)
+
+
+def measure_trim(pairs):
+    """The figures of both modes: the trim at the tester's condition and the chosen code at the corner."""
+    mode = run_mode(pairs["mode"])
     code = as_code(pairs["osc_code"], "osc_code")
-    nominal = as_code(pairs["nominal_code"], "nominal_code")
     vdd = pairs["vdd"]
     if not 1.0 < vdd < 2.5:
         raise MeasureError(f"vdd is {vdd:g} V")
     fc = table(pairs, "fc")
     ft = table(pairs, "ft")
-    for k, what in ((0, "code 0"), (NCODES - 1, "code 15"), (code, "the chosen code"), (nominal, "the nominal code")):
-        if k not in fc:
-            raise MeasureError(f"{what} was not run at the corner")
+    if code not in fc:
+        raise MeasureError("the chosen code was not run at the corner")
     if code not in ft:
         raise MeasureError("the chosen code was not run at the tester's condition")
     if trim_choice(ft) != code:
         raise MeasureError(f"the deck chose code {code}, its runs at the tester's condition give {trim_choice(ft)}")
+    if pairs["i_run"] <= 0:
+        raise MeasureError(f"the running current is {pairs['i_run']:g} A")
+    return {
+        "osc_mode": mode,
+        "osc_code": code,
+        "osc_trim_err_pct": (fc[code] / F0 - 1) * 100,
+        "osc_run_ua": pairs["i_run"] * 1e6,
+        "osc_f_trimmed_khz": fc[code] / 1e3,
+        "osc_f_at_trim_khz": ft[code] / 1e3,
+    }, fc
+
+
+def measure(pairs, times, en, clk):
+    """Every figure of a nominal run."""
+    got, fc = measure_trim(pairs)
+    if got["osc_mode"] != NOMINAL:
+        raise MeasureError("a mismatch sample's pairs given to the nominal run's measurement")
+    nominal = as_code(pairs["nominal_code"], "nominal_code")
+    for k, what in ((0, "code 0"), (NCODES - 1, "code 15"), (nominal, "the nominal code")):
+        if k not in fc:
+            raise MeasureError(f"{what} was not run at the corner")
     slow, fast = band_codes(fc)
     for name, mine in (("code_slow", slow), ("code_fast", fast)):
         if as_code(pairs[name], name, allow_none=True) != mine:
             raise MeasureError(f"the deck gives {name} {pairs[name]:g}, its runs at the corner give {mine}")
-    if pairs["i_run"] <= 0:
-        raise MeasureError(f"the running current is {pairs['i_run']:g} A")
-    first, runt = stops(times, en, clk, vdd / 2)
-    return {
-        "osc_code": code,
-        "osc_trim_err_pct": (fc[code] / F0 - 1) * 100,
+    first, runt = stops(times, en, clk, pairs["vdd"] / 2)
+    got.update({
         "osc_untrimmed_pct": (fc[nominal] / F0 - 1) * 100,
         "osc_f_lo_khz": fc[0] / 1e3,
         "osc_f_hi_khz": fc[NCODES - 1] / 1e3,
         "osc_code_slow": slow,
         "osc_code_fast": fast,
         "osc_first_edge_us": first * 1e6,
-        "osc_run_ua": pairs["i_run"] * 1e6,
         "osc_idle_na": max(pairs["i_idle_pre"], pairs["i_idle_off"]) * 1e9,
         "osc_runt": runt,
-        "osc_f_trimmed_khz": fc[code] / 1e3,
-        "osc_f_at_trim_khz": ft[code] / 1e3,
-    }
+    })
+    return got
 
 
-FORMATS = {"osc_code": "{:d}", "osc_code_slow": "{:d}", "osc_code_fast": "{:d}", "osc_runt": "{:d}",
-           "osc_trim_err_pct": "{:.3f}", "osc_untrimmed_pct": "{:.3f}", "osc_f_lo_khz": "{:.2f}",
+FORMATS = {"osc_mode": "{:d}", "osc_code": "{:d}", "osc_code_slow": "{:d}", "osc_code_fast": "{:d}",
+           "osc_runt": "{:d}", "osc_trim_err_pct": "{:.3f}", "osc_untrimmed_pct": "{:.3f}", "osc_f_lo_khz": "{:.2f}",
            "osc_f_hi_khz": "{:.2f}", "osc_first_edge_us": "{:.4f}", "osc_run_ua": "{:.4f}",
            "osc_idle_na": "{:.3f}", "osc_f_trimmed_khz": "{:.2f}", "osc_f_at_trim_khz": "{:.2f}"}
 
 
+SAMPLE_FIGURES = ["osc_mode", "osc_code", "osc_trim_err_pct", "osc_run_ua", "osc_f_trimmed_khz",
+                  "osc_f_at_trim_khz"]
+
+
 def main(folder="."):
-    pairs = read_pairs(os.path.join(folder, "osc_pairs.txt"), SCALARS + TABLE)
-    times, c = read_table(os.path.join(folder, "osc_wave.txt"), ["en", "clk"])
-    got = measure(pairs, times, c["en"], c["clk"])
-    for name, fmt in FORMATS.items():
-        figure(name, got[name], fmt)
+    path = os.path.join(folder, "osc_pairs.txt")
+    mode = run_mode(read_pairs(path, ["mode"])["mode"])
+    if mode == NOMINAL:
+        pairs = read_pairs(path, SCALARS + NOMINAL_SCALARS + TABLE)
+        times, c = read_table(os.path.join(folder, "osc_wave.txt"), ["en", "clk"])
+        got = measure(pairs, times, c["en"], c["clk"])
+        names = list(FORMATS)
+        print("# nominal run: the whole procedure")
+    else:
+        got, _ = measure_trim(read_pairs(path, SCALARS + TABLE))
+        names = SAMPLE_FIGURES
+        print("# mismatch sample: the trim at 1.8 V, 27 C and the chosen code at the corner only")
+    for name in names:
+        figure(name, got[name], FORMATS[name])
 
 
 if __name__ == "__main__":
