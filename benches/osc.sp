@@ -40,8 +40,8 @@ Lofter osc: lofter_osc trimmed as the tester trims it (1.8 V, 27 C), then run at
 * over whole periods or idle windows: osc_run_ua over the second period at the chosen code, osc_idle_na before
 * the first start and in the last 0.3 us before the restart. Figures: benches/post_osc.py.
 * A sample run's trimmed error equals the whole procedure's on the same sample: the same frequency runs of
-* the chosen code at both conditions, each from its own operating point (40 samples at ss_cold and at ss_hot
-* gave the same figures to all printed digits; design notes, oscillator).
+* the chosen code at both conditions, each from its own operating point (40 samples at ss_cold and at ss_hot,
+* run both ways, gave the same figures to all printed digits; Lofter design notes, Oscillator).
 *
 * Time steps: at most 20 ns (the RC ramps), with reltol 1e-4: at tt, code 9, the period read 1264.8 ns against
 * 1265.3 ns at 0.2 ns steps (reltol 1e-3 at 20 ns read up to 1.7% off from cycle to cycle).

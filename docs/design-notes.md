@@ -597,10 +597,38 @@ the trimmed error's own spread is the quantization, which the trim cannot remove
 40 mismatch samples: ss_cold -4.93 to +0.87% (mean -1.65, sigma 1.71; codes 13 to 15; running 1.09 to
 1.35 uA), ss_hot -5.12 to +1.59% (mean -1.56, sigma 1.80; running 1.22 to 1.50 uA); at the tester's condition
 every sample's chosen code lay within 778 to 822 kHz, and the three samples at code 15 reached 820 to 822 kHz
-there (the range held). osc_runt 0 everywhere (osc_en falls 6% of a period before an expected rising edge,
-then again after a restart). One run costs about 8 s of processor time (8 or 9 frequency runs and the stop
-run). The idle figure at fast, hot is the leakage of the block's off gates (about 37 nA for a minimum-length
-gate there); there is no static path.
+there (the range held). osc_runt 0 at every corner's nominal run (osc_en falls 6% of a period before an expected
+rising edge, then again after a restart), and in all 80 samples while they still ran the whole procedure (see
+below; they no longer run the stops). The idle figure at fast, hot is the leakage of the block's off gates
+(about 37 nA for a minimum-length gate there); there is no static path.
+
+**What a mismatch sample runs.** The sampled row (osc_trim_freq_mismatch) reads only the trimmed error, and the
+bench runs 4 nominal corners and 80 samples in CI. The deck reads the kit's mismatch switch from signoff's header
+(`.param MC_MM_SWITCH`, 0 on a corner's nominal run and 1 on a sample; `.csparam`) and writes its mode first in
+its pairs. A nominal run does the whole procedure (codes 0 and 15, the trim, the chosen code and code 9 at the
+corner, the slowest and fastest codes within +-10%, the run with stops). A sample runs the trim at 1.8 V, 27 C
+and the chosen code at the corner, nothing else, and its measurement prints osc_mode, osc_code,
+osc_trim_err_pct, osc_run_ua, osc_f_trimmed_khz and osc_f_at_trim_khz; a nominal run that lacks any of its
+pairs or its waveform still fails. Without codes 0 and 15 to predict from, a sample's trim search probes code 14
+first (where the slow corners trim) and then the code nearest the crossing on a period linear in the code (from
+one run: the period at code k is 1 - 0.031 k times code 0's, since code 15's is 0.525 to 0.541 of code 0's in
+the four nominal runs), always strictly inside the bracket. Checked (schematic):
+- the trimmed error of every sample, run both ways, is the same to all printed digits, and so are osc_code,
+  osc_run_ua and both frequencies (`signoff sim signoff/lofter.toml osc --corner ss_cold --samples 40 -j 2`,
+  and ss_hot, against the whole procedure's runs of the same 40 seeds), and tt's nominal figures are
+  unchanged (`--corner tt --samples 0 -j 1`);
+- the trim search's probes at the tester's condition: 2 in each of the 80 samples of each version (13 and 14,
+  or 14 and 15) and in each corner's nominal run; 2 is the least that a nearest-800 kHz choice needs short of
+  the range's ends (both neighbours of the crossing), where a plain bisection of 16 codes needs 4 or 5. At tt
+  and ff_hot (3 samples each, `--samples 3 -j 2`, outside CI) the sample search took 3 (code 14, then the
+  predicted pair, 12 codes away at ff_hot). The nominal run's fall-back to bisection after its first two
+  probes was never reached. At tt the tester's condition is the corner's, so the nominal run's code 9 at the
+  corner repeats its trim probe (one frequency run, kept: the nominal procedure is the same at every corner).
+- processor time (user and system of the whole `signoff sim` command, ngspice and measurement, divided by the
+  runs): a nominal run 6.8 to 7.5 s before and after (ss_cold, tt); a sample 6.3 s before (ss_cold; 7 or 8
+  frequency runs and the stop run), 2.3 s at ss_cold and 2.1 s at ss_hot now (3 frequency runs: two trim
+  probes and the chosen code at the corner). The bench's CI share: about 4 x 7 s + 80 x 2.2 s = 3.4 min, against
+  about 9 min.
 
 **The tester's procedure in the deck.** ngspice changes temperature inside a run: `option temp=85` then a new
 `tran` gave the same frequency, running current and leakage to all printed digits as a run started at 85 C, and
