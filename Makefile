@@ -21,15 +21,15 @@ $(RTL_COSIM): $(RTL_SRC)
 # tester: the tester's PWL drive of the test port for the burst, quiet and smoke benches (committed files).
 TESTER_INC := benches/tester_burst.inc benches/tester_burst_bbsel.inc benches/tester_quiet.inc \
               benches/tester_smoke.inc benches/tester_idle.inc benches/tester_idle_pre.inc \
-              benches/tester_signature.inc benches/tester_corr.inc
+              benches/tester_signature.inc benches/tester_corr.inc benches/tester_corr_events.inc
 
 tester: $(TESTER_INC)
 
 benches/tester_%.inc: benches/gen_tester.py
 	$(PYTHON) benches/gen_tester.py $*
 
-# bench corr's timeline (frames, wake, bias_ok, wake_clr), from its own generator
-benches/tester_corr.inc: benches/gen_corr.py benches/gen_tester.py
+# benches corr's and corr_events' timelines (frames, wake, bias_ok, wake_clr), from their own generator
+benches/tester_corr.inc benches/tester_corr_events.inc &: benches/gen_corr.py benches/gen_tester.py
 	$(PYTHON) benches/gen_corr.py
 
 # smoke: the logic through the bridge at typical (bench logic_smoke).

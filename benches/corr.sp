@@ -1,31 +1,45 @@
-Lofter corr: the preamble correlator with lofter_osc on transistors, signature and event cases at one trim code
-* Run by benches/corr_bench.py (bench corr), once for each trim extreme of the corner, behind signoff's header and
-* netlist; it sets @CODE@ (the trim code) and @T_E4@ (E4's edge at the timeout, s). Needs make rtl.
+Lofter corr: the preamble correlator with lofter_osc on transistors, the trim extremes in one timeline
+* Run by benches/corr_bench.py behind signoff's header and netlist (bench corr: the timeline tester_corr.inc at
+* every corner; bench corr_events: tester_corr_events.inc at typical); it sets @TIMELINE@, @CODE_SLOW@ and
+* @CODE_FAST@ (the corner's slowest and fastest trim codes within 800 kHz +-10%, from the search deck
+* benches/corr_search.sp), @T_STOP@ and, for corr_events, E4's edge at the timeout (te4, in its include).
+* Needs make rtl.
 * lofter_osc (schematic) clocks the test logic (rtl/lofter_test.sv with lofter_corr, in d_cosim through
 * benches/lofter_logic.inc, kit buffers on every bridge): the logic's osc_en and trim[3:0] drive the oscillator,
 * its clk_osc goes back into the logic. wake is a carrier-free logic level from a kit buffer (not the analog
-* receiver) whose intervals carry the stated edge error: parameter skew (us), each high run skew longer and each
-* low run skew shorter (skew -1.5 and +1.5: the wake line's budget, guarded on the burst bench). bias_ok and
-* wake_clr come from kit buffers too; the tester writes the port (pre_en, trim) through 50 ohm.
-* The timeline (cases S1 S2 B E1..E5 S4: signature, one chip inverted, 1011, pre_en low, bias_ok low, wake_clr
-* held, a wake edge at the timeout, rst_n, and a clean signature after the events) is written by
-* benches/gen_corr.py into benches/tester_corr.inc; benches/post_corr.py reads the waveforms against it.
+* receiver) whose intervals carry the stated edge error of 1.5 us (the wake line's budget, guarded on the burst
+* bench): in a case of sign + each high run is 1.5 us long and each low run 1.5 us short, in a case of sign -
+* the reverse. bias_ok and wake_clr come from kit buffers too; the tester writes the port (pre_en, trim) through
+* 50 ohm, and a write frame between cases, with the oscillator stopped, changes the code.
+* The timelines are written by benches/gen_corr.py; benches/post_corr.py reads the waveforms against them.
+* corr: S1 the signature and S2 the signature with one chip of W inverted at the slowest code, sign + (high runs
+* 1.5 us long, low runs 1.5 us short); then the fastest code written, S3 the signature and B a 1011 burst at the
+* fastest code, sign - (high runs short, low runs long). The classifier ignores the level, so this pairing
+* meets every class bound: on the slowest clock the short low runs test each class's lower bound (one chip: a
+* short 0, 8.5 us, 6.1 clocks at 720 kHz against 4; two chips: 00, 13.3 against 12; three: 000, 20.5 against
+* 20), and on the fastest clock the long low runs test each upper bound (0: 11.5 us, 10.1 clocks at 880 kHz
+* against 11; 00: 21.5 us, 18.92 against 19, the tightest; 000: 31.5 us, 27.7 against 28).
+* corr_events (fastest code, sign -): E1 pre_en written low, E2 bias_ok low and E5 rst_n low, each at chip 12 of
+* a signature cut to 16 chips; E3 wake_clr held through a match; E4 a wake edge at the predicted timeout; S4 a
+* clean signature after them.
+* Each case ends 4 us after the latest timeout its clock allows, so the next starts with the oscillator stopped
+* (post_corr checks it).
 * One transient only: d_cosim's Icarus process runs once ("This VVP simulation has already run and can not be
 * reused" on a second analysis), so the code search is a deck of its own (benches/corr_search.sp).
 * Steps at most 20 ns and reltol 1e-4, as bench osc (the oscillator's RC ramps): the period at tt, code 9 read
 * 1270.5 ns, within 0.2% from cycle to cycle; at reltol 3e-4 it moved by 3%, at trtol 28 (xtrtol) by 2.5%.
 * xtrtol=7 keeps trtol at 7 with the XSPICE devices (ngspice lowers it to 1 for them).
 .options reltol=1e-4 xtrtol=7
-.param code=@CODE@
-.param te4=@T_E4@
-.param skew_us={skew}
-.param sk={skew_us*1e-6}
-* the trim code's bits, into the trim slots of every write frame (benches/tester_corr.inc)
-.param tb0={code-2*floor(code/2)} tb1={floor(code/2)-2*floor(code/4)} tb2={floor(code/4)-2*floor(code/8)}
-.param tb3={floor(code/8)}
+.param code_slow=@CODE_SLOW@
+.param code_fast=@CODE_FAST@
+* each code's bits, into the trim slots of the write frames of that code (the timeline's include)
+.param ts0={code_slow-2*floor(code_slow/2)} ts1={floor(code_slow/2)-2*floor(code_slow/4)}
+.param ts2={floor(code_slow/4)-2*floor(code_slow/8)} ts3={floor(code_slow/8)}
+.param tf0={code_fast-2*floor(code_fast/2)} tf1={floor(code_fast/2)-2*floor(code_fast/4)}
+.param tf2={floor(code_fast/4)-2*floor(code_fast/8)} tf3={floor(code_fast/8)}
 
 .include lofter_logic.inc
-.include tester_corr.inc
+.include @TIMELINE@
 
 vdd vdd 0 {vdd}
 

@@ -696,24 +696,52 @@ lofter_test_tb checks the new registers, the 2048-period window (512 edges at ea
 of four tclk periods, where a window one period off reads 511 or 513 at one of them; 163..164 at 800 kHz,
 147..148 at 720 kHz, 180..181 at 880 kHz) and the wake_valid count with the signature through the model.
 
-**Transistor bench (bench corr, benches/corr_bench.py).** lofter_osc (schematic) clocks the logic in d_cosim
-through benches/lofter_logic.inc; wake, bias_ok and wake_clr are logic levels from kit buffers; the tester
-writes pre_en and the trim code. A search deck (benches/corr_search.sp, lofter_osc alone) finds the corner's
-slowest and fastest codes within 800 kHz +-10%; then benches/corr.sp runs the timeline of benches/gen_corr.py
-once at each code: S1 signature, S2 one chip inverted, B 1011, E1 pre_en written low at chip 16, E2 bias_ok
-low for 20 us at chip 16, E3 wake_clr held through the match, E4 a wake edge at the predicted timeout, E5
-rst_n at chip 16, S4 a clean signature. Figures per extreme (benches/post_corr.py): corr_sig_edges (1),
-corr_bad_edges, corr_1011_edges, corr_event_failures, corr_unknowns (0); own rows corr_sig_*, corr_bad_*,
-corr_1011_*, corr_events_*, corr_unknowns_* at every corner, skew -1.5 and +1.5.
-Results (`signoff sim signoff/lofter.toml corr --corner tt`, and `--corner ss_cold,ss_hot,ff_hot`, schematic
-of lofter_osc, 2026-12-26): every row met at every corner and both skews. Codes and the search's frequencies:
-tt 7 (727.1 kHz) and 11 (861.4 kHz); ss_cold 13 (750.0) and 15 (840.2); ss_hot 13 (748.7) and 15 (841.9);
-ff_hot 0 (736.4) and 5 (869.3). corr_sig_edges 1, corr_bad_edges 0, corr_1011_edges 0, corr_event_failures 0,
-corr_unknowns 0 at each extreme. At tt E4's edge fell within 0.3 us of osc_en's fall at the timeout (6 ns
-and 0.27 us before it, 0.22 and 0.25 us after it, inside the half-period clear); the latch ended stopped in
-all 16 timelines, so the running end is shown by the Icarus bench only. These runs were started together
-(signoff's default parallelism, 12 ngspice processes), so their wall times say nothing; the processor time
-below is from one run alone.
+**Transistor benches (benches corr and corr_events, benches/corr_bench.py).** lofter_osc (schematic) clocks the
+logic in d_cosim through benches/lofter_logic.inc; wake, bias_ok and wake_clr are logic levels from kit buffers;
+the tester writes pre_en and the trim code. A search deck (benches/corr_search.sp, lofter_osc alone) finds the
+corner's slowest and fastest codes within 800 kHz +-10%; then one transient of benches/corr.sp runs a timeline
+of benches/gen_corr.py, one ngspice process after the other.
+- corr, at every corner (1.14 ms): the slowest code is written with pre_en; S1 the signature and S2 the
+  signature with W's chip 10 inverted, with the edge error +1.5 us (high runs 1.5 us long, low runs 1.5 us
+  short); a write frame, with the oscillator stopped, gives the fastest code; S3 the signature and B a 1011
+  burst with the edge error -1.5 us (high runs short, low runs long). The classifier ignores the level, so this
+  pairing meets every class bound: on the slowest clock the short low runs test each class's lower bound (one
+  chip: a 0 of 8.5 us, 6.1 clocks at 720 kHz against 4; two chips: 00, 13.3 against 12; three: 000, 20.5
+  against 20), and on the fastest clock the long low runs test each upper bound (0: 11.5 us, 10.1 clocks at
+  880 kHz against 11; 00: 21.5 us, 18.92 against 19, the tightest; 000: 31.5 us, 27.7 against 28). Figures
+  (benches/post_corr.py), suffix _slow or _fast by the code of their cases: corr_sig_edges (S1, S3: 1),
+  corr_bad_edges_slow (S2: 0), corr_1011_edges_fast (B: 0), corr_case_failures (0: the oscillator stopped in
+  each case's last 4 us, trim[3:0] at each case's middle equal to its code, wake_valid held after the stop until
+  the host's wake_clr and cleared by it), corr_unknowns (0); own rows corr_sig_slow, corr_bad_slow,
+  corr_cases_slow, corr_unknowns_slow, corr_sig_fast, corr_1011_fast, corr_cases_fast, corr_unknowns_fast.
+- corr_events, at typical only (1.33 ms; the fastest code, edge error -1.5 us): E1 pre_en written low at chip 12
+  of a signature cut to 16 chips, E2 bias_ok low for 20 us at chip 12, E3 wake_clr held from chip 20 through the
+  match until 10 us after the signature (the oscillator still running at the release), E4 a wake edge at the
+  predicted timeout, E5 rst_n at chip 12, S4 a clean signature. Figures corr_event_failures and corr_unknowns,
+  rows corr_events and corr_events_unknowns at tt: the events test the logic's handling of asynchronous
+  controls, which the Icarus bench runs at 720 and 880 kHz; through d_cosim they are run once with the
+  transistor oscillator at typical.
+Each case ends 1 us plus 4 us after the latest stop its clock allows (32 clk_osc periods after its last wake
+edge: 44.4 us at 720 kHz for the slowest code, 40.0 us at 800 kHz for the fastest, which runs at 828 kHz or more
+since the trim's steps are 6.3% at most), and post_corr checks that the oscillator has stopped in those last
+4 us, so every case starts with the oscillator stopped and the correlator in reset. The host's wake_clr pulse
+and the code's write frame lie in those 4 us.
+Results (`signoff sim signoff/lofter.toml corr --corner tt -j 1`, the same at ss_cold, ss_hot and ff_hot, and
+`signoff sim signoff/lofter.toml corr_events --corner tt -j 1`; schematic of lofter_osc, 2026-12-26): every row
+met. Codes and the search's frequencies (the run's clk_osc in S1 and S3 in brackets): tt 7, 727.1 kHz (726.1)
+and 11, 861.4 (861.5); ss_cold 13, 750.0 (749.9) and 15, 840.2 (839.9); ss_hot 13, 748.7 (748.9) and 15, 841.9
+(841.7); ff_hot 0, 736.4 (736.7) and 5, 869.3 (872.0). At every corner corr_sig_edges 1 at both codes,
+corr_bad_edges_slow 0, corr_1011_edges_fast 0, corr_case_failures 0 and corr_unknowns 0 at both. The stops:
+osc_en fell 40.8 to 42.3 us after the last wake edge at the slowest codes (42.3 at tt, 30.7 clocks) and 34.8 to
+36.2 us at the fastest (35.4 at tt, 30.5 clocks), 7.2 to 10.7 us before each case's end.
+corr_events at tt: corr_event_failures 0, corr_unknowns 0; E4's edge came 0.21 us after osc_en's fall at the
+timeout and the latch ended stopped (the running end is shown by the Icarus bench only); the oscillator stopped
+35.6 us after bias_ok's return in E2 and 35.4 us after the last edge in E3 and S4.
+Processor time (/usr/bin/time around signoff sim; each run one ngspice process at a time, the search about 6 s
+of it; tt alone, ss_cold beside corr_events, ss_hot beside ff_hot, other work on the machine): corr 254 s at tt
+(255 s wall), 277 s at ss_cold, 266 s at ss_hot, 218 s at ff_hot; corr_events 326 s at tt (327 s wall). That is
+0.19 to 0.25 s a simulated microsecond; in all about 1,340 s a CI run (22 processor-minutes), against 107
+before.
 
 Failures, causes and fixes:
 1. The first timeout was a flop in the correlator's reset that cleared the latch: the stop it caused ended its
@@ -741,15 +769,23 @@ Failures, causes and fixes:
    reset synchroniser); clk_osc and wake_clr bounded with 3.67 and 4.83 ns to spare at slow.
 9. d_cosim's Icarus process runs once: a second analysis in the same ngspice run gives "This VVP simulation
    has already run and can not be reused" and a logic with no pins. So the code search is a deck of its own
-   and bench corr a command running three ngspice processes (the two timelines side by side).
+   and bench corr a command running two ngspice processes, one after the other; the code changes inside the
+   timeline by a write frame.
 10. The search's oscillator idle in the timeline's deck made every time point 2.5 times dearer (42 s against
    17 s for 100 us): it left that deck. reltol 3e-4 (or trtol 28 through xtrtol) cut the time by a third but
    moved the period by up to 3% from cycle to cycle, more than the classes' margin at the trim extremes
    (the tightest interval reads 18.92 of 19): reltol 1e-4 and steps of 20 ns at most stay, as in bench osc.
-11. Cost: about 0.17 s of processor time a microsecond with the oscillator running; a run (one corner, one
-   skew) took 800 s of processor time (two timelines of 2.4 ms, about 395 s each, side by side: 470 s wall)
-   against a target of 60 s. The cases are already cut to what each shows (E1, E2 and E5 send 20 chips).
-   Not met; the whole set at four corners and two skews is 8 runs, about 1.8 hours of processor time.
+11. Cost: about 0.17 s of processor time a microsecond with the oscillator running; the first bench (one
+   timeline of 2.4 ms at each trim extreme, both extremes side by side, with every case, at 4 corners and edge
+   errors of -1.5 and +1.5 us each) took 800 s of processor time a run (470 s wall), 107 processor-minutes a
+   CI run. Fix: one timeline a corner in which each code runs only the cases whose bounds it tests (the
+   slowest code with short low runs, the fastest with long ones: the pairing above), the edge error's sign
+   fixed by the code, the gaps just long enough for the timeout, and the event cases through d_cosim moved to
+   a bench of their own at typical (corr_events). A run now takes 218 to 277 s of processor time, above the
+   aim of about 170 s: three signatures of 300 us, each followed by a timeout of up to 44 us, are the floor of
+   this coverage. A larger step bound does not help: the run's tt deck stopped at 110 us (ngspice alone,
+   outside the configuration) took 20.2 s at steps of at most 20 ns and 27.9 s at 100 ns (fewer points,
+   10,246 against 12,489, each dearer).
 
 ## Test logic
 
