@@ -466,7 +466,13 @@ runs the servo's loop gain and phase margin, the threshold over 100 samples at s
 threshold: the production ramp without the tester's procedure), each of the 40 samples' production limits, and wake edges on a noisy slow ramp through the threshold (chatter). Planted faults, each a patch on a
 copy, must fail: the start-up's kick device off (row bias_startup), the detector's bias source drawn at half
 its ratio (row threshold_typical: the typical threshold leaves its band), the wake counter saturating one short of full
-(row logic_bench), and one half of M4 wired to M3's gate net (lvs). The test logic also runs through its
+(row logic_bench), the correlator's two-chip class one clock too wide (row corr_bench), the oscillator's
+trim MSB segment drawn at twice its weight (row osc_trim_freq), and one half of M4 wired to M3's gate net
+(lvs). The preamble correlator's mode runs in every burst (1011 never raises wake_valid), in the idle-current
+bench with the mode on, on lofter_osc alone at the four corners and over 40 samples at ss_cold and ss_hot
+(bench osc), with lofter_osc clocking the logic in d_cosim at each corner's trim extremes (bench corr) and
+through the event cases at tt (bench corr_events), in the correlator's Icarus bench, and on the model over
+1000 signatures and seeded traffic (section 6). The test logic also runs through its
 self-checking bench around the model, a reset test in Icarus and the kit's stock OpenROAD flow at slow and fast
 corners with a 5% derate. The figures and the run of each row are those of the table (section 4).
 
