@@ -1188,10 +1188,13 @@ classifies each interval as one, two or three chips.
 - Strong inputs: at -10 dBm the wake line's falling edge lags the envelope by up to 2.4 us and a high run
   comes out up to 1.8 us long (the design review's run, extracted core, ff_hot and ss_cold). A two-chip run
   then stays in its class while the clock is at most 8.9% fast (21.8 x f <= 19 clocks), and a three-chip run
-  while it is at most 10.0% fast; the oscillator's trimmed figures (its rows) show how far inside 10% it lands.
-- Start: osc_en rises on wake's first rising edge; the first clock edge comes within 2 us (lofter_osc's row),
-  the correlator leaves reset two clock edges later (at most 2.8 us on the slowest clock) and its synchroniser
-  two more, all within the lead-in's first chip.
+  while it is at most 10.0% fast. The trimmed oscillator lands -1.6% to -1.0% at the four corners and -5.1% to
+  +1.6% over the 40 samples at ss_cold and ss_hot (bench osc, single-bench runs; Oscillator, above): at most
+  1.6% fast, so strong inputs are inside the classes too.
+- Start: osc_en rises on wake's first rising edge; the first clock edge comes within 2 us (lofter_osc's row,
+  0.09 to 0.36 us over the corners), the correlator leaves reset two clock edges later and arms its edge
+  detector a third later (at most 6.9 us in all on the slowest clock, so the level wake already has is not
+  taken for an edge), all within the lead-in's first chip; its falling edge is the first reference.
 
 ## Model with the correlator (model/lofter_pre_model_tb.sv, bench "model")
 
