@@ -1193,8 +1193,10 @@ classifies each interval as one, two or three chips.
   1.6% fast, so strong inputs are inside the classes too.
 - Start: osc_en rises on wake's first rising edge; the first clock edge comes within 2 us (lofter_osc's row,
   0.09 to 0.36 us over the corners), the correlator leaves reset two clock edges later and arms its edge
-  detector a third later (at most 6.9 us in all on the slowest clock, so the level wake already has is not
-  taken for an edge), all within the lead-in's first chip; its falling edge is the first reference.
+  detector three clocks after that (so the level wake already has is not taken for an edge): 5 clocks, 6.3 us
+  at 800 kHz and 6.9 us at 720 kHz. The lead-in's first falling edge (8.5 us at the earliest) is then the
+  first reference; at the slowest clock with the latest start (2 + 6.9 us) it may come before the detector is
+  armed, and the lead-in's second rising edge is the first reference instead: W's 26 chips all follow it.
 
 ## Model with the correlator (model/lofter_pre_model_tb.sv, bench "model")
 
