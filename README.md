@@ -229,7 +229,10 @@ build/layout/ (Magic, batch); `make layout-png` redraws docs/lofter_front_layout
 While designing, one bench at one corner: `signoff sim signoff/lofter.toml BENCH --corner tt`
 (`--samples 0` skips the mismatch samples; `--at prf_dbm=-40` sets the input level of the burst;
 `--schematic` runs lofter_front on its schematic in place of its extracted layout). Crossings, outside CI:
-`signoff sim crossings/lofter-crossings.toml BENCH --corner x_ss_cold_rclow`.
+`signoff sim crossings/lofter-crossings.toml BENCH --corner x_ss_cold_rclow`. Recorded runs, outside CI:
+`make signature` runs the correlator's whole signature on the receiver with lofter_osc and the logic, carrier
+included, at tt and ss_cold (records/lofter-records.toml; over an hour and a half a run), recorded in the
+design notes.
 
 ## Documents
 
