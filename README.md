@@ -53,7 +53,7 @@ Benches: `benches/` (plain ngspice decks, each with a post script that turns its
 
 ## Results
 
-Figures from one run of `make test` by `.ci/run` on a clean clone of commit 4d5ba7a, on 2026-12-26. It runs the
+Figures from one run of `make test` by `.ci/run` on a clean clone of commit 24946ff, on 2026-12-26. It runs the
 measurement tests and four configurations side by side: `signoff run
 signoff/lofter.toml` (the receiver, with **lofter_front extracted** from its drawn layout, capacitance only,
 and every other block on its **schematic**; the model bench's rows are the **model**'s, the logic rows
@@ -67,10 +67,10 @@ table is that run's `build/signoff/NAME/spec/table.md` with the margin column th
 sigma and distance to its limits in sigma, as `make test` prints them. Rows read as the locked limits describe
 them; rows of the project's own are marked "own row". signoff's status reads "on the schematic" wherever any
 block of a run is on its schematic; in lofter.toml and lofter-cases.toml lofter_front is its extracted
-netlist. The whole `.ci/run` took 27.0 min of wall time on 8 cores (1,622 s, 212 min of processor time),
-within the 30-minute aim. The datasheet's electrical table (`docs/datasheet.md`, section 4) gives each row's
-min, typ and max over the corners from the same run. The commits after 4d5ba7a change documents and comments
-only.
+netlist; lofter_osc (the correlator's oscillator) is on its schematic. The whole `.ci/run` took 32.8 min of
+wall time on 8 cores (1,969 s, 255 min of processor time), **over the 30-minute aim** (signoff/pending; design
+notes, speed). The datasheet's electrical table (`docs/datasheet.md`, section 4) gives each row's min, typ and
+max over the corners from the same run. The commits after 24946ff change documents only.
 
 ### Receiver (signoff/lofter.toml): verdict SIGNOFF OPEN (not signed off)
 
@@ -92,12 +92,28 @@ only.
 | test logic self-checking bench, failures | at most 0 | 0 | 0 checks | checks | tt | 0 | 0 | met |
 | test logic reset test in Icarus, unknown outputs | at most 0 | 0 | 0 outputs | outputs | tt | 0 | 0 | met |
 | test logic routed on sky130_fd_sc_hd, router violations | at most 0 | 0 | 0 violations | violations | tt | 0 | 0 | met |
-| test logic worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.3197 | 3.32 ns | ns | tt | 3.3197 | 3.3197 | met |
-| test logic worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1234 | 0.1234 ns | ns | tt | 0.1234 | 0.1234 | met |
-| own row: detector swing at -43 dBm over the trip that the signal meets on a slow carrier ramp, on the extracted core (1.5 puts the typical part's threshold about 3 sigma of the threshold's spread below the -43 dBm row), typical | at least 1.5 | 1.2102 | -0.2898 ratio (-19.32% of 1.5) | ratio | tt | 1.2102 | 1.2102 | missed on the schematic |
+| test logic worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.6703 | 3.67 ns | ns | tt | 3.6703 | 3.6703 | met |
+| test logic worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0895 | 0.0895 ns | ns | tt | 0.0895 | 0.0895 | met |
+| own row: detector swing at -43 dBm over the trip that the signal meets on a slow carrier ramp, on the extracted core (1.5 puts the typical part's threshold about 3 sigma of the threshold's spread below the -43 dBm row), typical | at least 1.5 | 1.2103 | -0.2897 ratio (-19.31% of 1.5) | ratio | tt | 1.2103 | 1.2103 | missed on the schematic |
 | own row: rising wake edges in one crossing of the wake threshold up and back, on a slow force ramp (0.02 mV/us at the detector) with the receiver's noise (.noise, detector-referred) added, most over six crossings: exactly one | at most 1 | 1 | 0 edges (0% of 1) | edges | tt nseed=1 | 1 | 1 | met on the schematic |
 | own row: rising wake edges in one crossing of the wake threshold up and back, on a slow force ramp with the receiver's noise added, fewest over six crossings: every crossing wakes | at least 1 | 1 | 0 edges (0% of 1) | edges | tt nseed=1 | 1 | 1 | met on the schematic |
+| own row: lofter_osc on transistors clocking the correlator (d_cosim) at the corner's slowest trim code within 800 kHz +-10%, wake with each high run 1.5 us long and each low run 1.5 us short (the short low runs meet each class's lower bound on the slowest clock): wake_valid's rises on the signature (exactly one) | at least 1, at most 1 | 1 | 0 edges (0% of 1) | edges | tt | 1 | 1 | met on the schematic |
+| own row: as corr_sig_slow, wake_valid's rises on the signature with one chip of W inverted (after wake_clr) | at most 0 | 0 | 0 edges | edges | tt | 0 | 0 | met on the schematic |
+| own row: as corr_sig_slow, failed checks of its cases: the oscillator stopped in each case's last 4 us (every case starts from a stopped oscillator), trim[3:0] equal to the code written, wake_valid held after the stop until the host's wake_clr and cleared by it | at most 0 | 0 | 0 checks | checks | tt | 0 | 0 | met on the schematic |
+| own row: as corr_sig_slow, outputs (osc_en, wake_valid, trim) between the rails for 20 ns or more, at the pin or the bridge, in the run's part at the slowest code | at most 0 | 0 | 0 outputs | outputs | tt | 0 | 0 | met on the schematic |
+| own row: lofter_osc on transistors clocking the correlator (d_cosim) at the corner's fastest trim code within 800 kHz +-10% (written in the same run after the slowest code's cases), wake with each high run 1.5 us short and each low run 1.5 us long (the long low runs meet each class's upper bound on the fastest clock, a two-chip interval 18.92 of 19 clocks at 880 kHz): wake_valid's rises on the signature (exactly one) | at least 1, at most 1 | 1 | 0 edges (0% of 1) | edges | tt | 1 | 1 | met on the schematic |
+| own row: as corr_sig_fast, wake_valid's rises on a 1011 burst at 100 kb/s (after wake_clr) | at most 0 | 0 | 0 edges | edges | tt | 0 | 0 | met on the schematic |
+| own row: as corr_sig_fast, failed checks of its cases: the oscillator stopped in each case's last 4 us, trim[3:0] equal to the fastest code (its frame between the cases took effect), wake_valid held after the stop until the host's wake_clr and cleared by it | at most 0 | 0 | 0 checks | checks | tt | 0 | 0 | met on the schematic |
+| own row: as corr_sig_fast, outputs (osc_en, wake_valid, trim) between the rails for 20 ns or more, at the pin or the bridge, in the run's part at the fastest code | at most 0 | 0 | 0 outputs | outputs | tt | 0 | 0 | met on the schematic |
+| own row: lofter_osc on transistors clocking the correlator (d_cosim) at the fastest trim code within 800 kHz +-10%, wake with each interval 1.5 us off: failed checks of the event cases (pre_en written low, bias_ok falling and rst_n mid-signature, wake_clr held through a match, a wake edge at the predicted timeout, a clean signature after them, the oscillator stopped at the end of each case) | at most 0 | 0 | 0 checks | checks | tt | 0 | 0 | met on the schematic |
+| own row: as corr_events, outputs (osc_en, wake_valid, trim) between the rails for 20 ns or more, at the pin or the bridge | at most 0 | 0 | 0 outputs | outputs | tt | 0 | 0 | met on the schematic |
 | own row: the test counter returns the -40 dBm burst's rising-edge count at every corner (burst_corners samples wake at one instant a bit; an extra wake edge would pass it unseen) | at most 0 | 0 | 0 edges | edges | tt prf_dbm=-40 | 0 | 0 | met on the schematic |
+| own row: each interval between consecutive wake edges against the envelope's (a chip multiple), the largest difference, -40 dBm burst, every corner: within the correlator's timing budget of 1.5 us (design notes, the signature's timing budget) | at most 1.5 | 0.169 | 1.331 us (88.73% of 1.5) | us | ff_hot prf_dbm=-40 | 0.031 | 0.169 | met on the schematic |
+| own row: as wake_interval_error, -43 dBm burst at typical (the rising edge lags most near the threshold) | at most 1.5 | 1.018 | 0.482 us (32.13% of 1.5) | us | tt prf_dbm=-43 | 1.018 | 1.018 | met on the schematic |
+| own row: idle supply current of the receiver and its oscillator with the correlator's mode on (pre_en written 1) and nothing received, from a transient: the supply_current row's limit | at most 130 | 127.16 | 2.84 uA (2.185% of 130) | uA | tt | 127.16 | 127.16 | met on the schematic |
+| own row: rising edges of wake_valid through the -40 dBm 1011 burst with the correlator's mode on (1011 is not the signature), every corner | at most 0 | 0 | 0 edges | edges | tt prf_dbm=-40 | 0 | 0 | met on the schematic |
+| own row: as mode_1011_no_valid, the -43 dBm burst at typical | at most 0 | 0 | 0 edges | edges | tt prf_dbm=-43 | 0 | 0 | met on the schematic |
+| own row: the burst's first wake edge started lofter_osc (osc_en rose: the correlator's mode was on through the burst rows), -40 dBm, every corner | at least 1 | 1 | 0 flag (0% of 1) | flag | tt prf_dbm=-40 | 1 | 1 | met on the schematic |
 | own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated | at most 0 | 0 | 0 edges | edges | tt | 0 | 0 | met on the schematic |
 | own row: wake transitions on a 50 mV supply step up and down after start-up, input terminated, 40 mismatch samples at 1.62 V, slow, hot and cold (where the threshold is least) | at most 0 | 0 | 0 edges | edges | ss_cold sample 1 | 0 | 0 | met on the schematic |
 | own row: largest move of det_out - rep_out on a 50 mV supply step, at most three quarters of the least threshold that the spread row allows (5.25 mV) | at most 3.9 | 2.3335 | 1.567 mV (40.17% of 3.9) | mV | ss_hot | 2.0012 | 2.3335 | met on the schematic |
@@ -119,7 +135,19 @@ only.
 | own row: the production tester's start point for the threshold ramp, vgd read through atest (force channel, its PMU compensating its own calibrated load), against the true idle vgd; at most 0.1 X, X taken at its 10 mV design value | at most 1 | 0.879 | 0.121 mV (12.1% of 1) | mV | ss_cold | 0.5669 | 0.879 | met on the schematic |
 | own row: test logic through its d_cosim bridge, outputs between the rails after reset (smoke test) | at most 0 | 0 | 0 outputs | outputs | tt | 0 | 0 | met on the schematic |
 | own row: test logic through its d_cosim bridge, mux_en and mux_sel follow the written frame (smoke test, 1 = yes) | at least 1 | 1 | 0 flag (0% of 1) | flag | tt | 1 | 1 | met on the schematic |
+| own row: preamble correlator (lofter_corr) self-checking Icarus bench, failed checks: the signature raises wake_valid once, with one chip of W inverted, as 1011 bursts and as 50 kb/s Manchester never, on random 100 kb/s OOK within its bound, and the event cases (pre_en, bias_ok, wake_clr, a wake edge at the timeout, rst_n, osc_on), at 720 and 880 kHz with every wake interval 1.5 us long or short | at most 0 | 0 | 0 checks | checks | tt | 0 | 0 | met |
+| own row: preamble correlator Icarus bench, outputs (osc_en, wake_valid) seen unknown from the first reset on | at most 0 | 0 | 0 outputs | outputs | tt | 0 | 0 | met |
 | own row: the model's static wake threshold from the block figures that the model bench measures (slow ramp on the model), no higher than the -43 dBm burst level, typical | at most -43 | -44.089 | 1.089 dBm | dBm | tt | -44.089 | -44.089 | met on the schematic |
+| own row: the model with the correlator (model bench): 1000 signatures (lead-in 1010 and the sync word) at -43 dBm with the bit run's noise, each into three correlators on oscillator models 10% slow, nominal and 10% fast; the signatures detected on the worst clock, all 1000 (stretch) | at least 1000 | 1000 | 0 signatures (0% of 1000) | signatures | tt | 1000 | 1000 | met on the schematic (stretch) |
+| own row: the model with the correlator: rises of wake_valid other than one detection a signature, over the 1000 signatures at -43 dBm on all three clocks | at most 0 | 0 | 0 rises | rises | tt | 0 | 0 | met on the schematic |
+| own row: the model with the correlator: false alarms (rises of wake_valid, the worst of the three clocks) on 80000 chip positions of random 100 kb/s OOK at -40 dBm with noise, 80 bursts of 1000 chips (0.0022 h of a channel at 10% occupancy); the design's rate, 2^-27 a position, expects 6.0e-4 in the record and any count over 0 with probability 6.0e-4, so the bound is 0 | at most 0 | 0 | 0 alarms | alarms | tt | 0 | 0 | met on the schematic |
+| own row: the model with the correlator: false alarms (the worst of the three clocks) on 40960 chip positions of 50 kb/s Manchester payloads at -40 dBm with noise, 160 packets of 128 random bits (0.0011 h at 10% occupancy); the design's rate is 0 without chip errors (the word holds runs of three chips), so the bound is 0 | at most 0 | 0 | 0 alarms | alarms | tt | 0 | 0 | met on the schematic |
+| own row: the false-alarm rate's known answer: a second correlator holding the product word's last 8 chips on the random OOK record (nominal clock); its count against 2^-9 a chip position times the share of places where the correlator holds a reference at the word's start (the runs before it within 3 chips: (7/8)^3), within 4 sigma of a Poisson count (about 105 expected) | at least -4, at most 4 | 0.423 | 3.577 sigma (89.42% of 4) | sigma | tt | 0.423 | 0.423 | met on the schematic |
+| own row: lofter_osc trimmed by the tester (code nearest 800 kHz at 1.8 V, 27 C), its frequency at the corner's own supply and temperature against 800 kHz (the correlator's timing budget, +-10%) | at least -10, at most 10 | -1.618 | 8.382 % | % | tt | -1.618 | -0.953 | met on the schematic |
+| own row: as osc_trim_freq, each of 40 fixed-seed mismatch samples at 1.62 V, slow, hot and cold (each sample trimmed at 1.8 V, 27 C, then used at the corner) | at least -10, at most 10 | -5.117 | 4.883 % | % | ss_hot sample 27 | -5.117 | 1.585 | met on the schematic |
+| own row: lofter_osc's first rising clk_osc edge after osc_en rises (the signature's lead-in covers the start) | at most 2 | 0.3631 | 1.637 us (81.84% of 2) | us | ss_cold | 0.0886 | 0.3631 | met on the schematic |
+| own row: lofter_osc's mean supply current while running at its trimmed code, its output stage included | at most 3 | 2.0101 | 0.9899 uA (33% of 3) | uA | ff_hot | 1.1894 | 2.0101 | met on the schematic |
+| own row: lofter_osc stops only at the end of a high phase or in a low phase: no short clk_osc pulse, no rising edge while osc_en is low, clk_osc low once stopped (osc_en falls late in a low phase, then again after a restart) | at most 0 | 0 | 0 flag | flag | tt | 0 | 0 | met on the schematic |
 | own row: the production test's gate-referred lower limit (9.54 mV of atest ramp) over each part's own ratio of gate- to detector-referred threshold, 40 mismatch samples at 1.62 V, slow, hot and cold: no part under the spread row's 5.25 mV passes | at least 5.25 | 5.8669 | 0.6169 mV (11.75% of 5.25) | mV | ss_hot sample 11 | 5.8669 | 6.1259 | met on the schematic |
 | own row: the production test's gate-referred upper limit (25.45 mV of atest ramp) over each part's own ratio, 40 mismatch samples at 1.62 V, slow, hot and cold: no part over the spread row's 19 mV passes | at most 19 | 16.342 | 2.658 mV (13.99% of 19) | mV | ss_cold sample 23 | 15.651 | 16.342 | met on the schematic |
 | own row: wake threshold over 100 fixed-seed mismatch samples at 1.62 V, slow, hot and cold: its mean less and plus three sigma inside the spread row's 5.25 to 19 mV (the low-voltage yield; bench threshold, the same figure as quiet's without the tester's procedure: its first 40 samples are the same parts as the locked 40-sample rows') | at least 5.25, at most 19 | 5.9764 | 0.7264 mV (13.84% of 5.25) | mV | ss_cold, 3sigma of 100 samples | 5.9764 | 15.051 | met on the schematic |
@@ -130,6 +158,8 @@ Yield rows (mean and sigma over the samples, distance to each limit in sigma):
 - mux_read_mismatch at tt: mean 0.2121, sigma 0.02942 over 5 samples; 26.78 sigma below 1
 - no_false_wake at ss_cold: all 40 samples at 0 (no spread)
 - no_false_wake at ss_hot: all 40 samples at 0 (no spread)
+- osc_trim_freq_mismatch at ss_cold: mean -1.647, sigma 1.712 over 40 samples; 4.878 sigma above -10; 6.802 sigma below 10
+- osc_trim_freq_mismatch at ss_hot: mean -1.562, sigma 1.801 over 40 samples; 4.686 sigma above -10; 6.421 sigma below 10
 - prod_limit_high at ss_cold: mean 15.98, sigma 0.1403 over 40 samples; 21.53 sigma below 19
 - prod_limit_high at ss_hot: mean 15.81, sigma 0.09504 over 40 samples; 33.61 sigma below 19
 - prod_limit_low at ss_cold: mean 5.99, sigma 0.05258 over 40 samples; 14.07 sigma above 5.25
@@ -170,6 +200,7 @@ M3's gate net (lvs).
 |---|---|---|---|---|---|---|---|---|
 | own row (design review R3, listed case): 1011 burst at -43 dBm recovered with the test mux reading bb out onto atest and its 10 pF tester load, typical | at most 0 | 0 | 0 bits | bits | tt prf_dbm=-43 | 0 | 0 | met on the schematic |
 | own row (design review R3, listed case): the test counter returns the -43 dBm burst's rising-edge count with the test mux reading bb out onto atest, typical | at most 0 | 0 | 0 edges | edges | tt prf_dbm=-43 | 0 | 0 | met on the schematic |
+| own row: rising edges of wake_valid through the listed case's burst, with the correlator's mode on (1011 is not the signature), typical | at most 0 | 0 | 0 edges | edges | tt prf_dbm=-43 | 0 | 0 | met on the schematic |
 | own row (design review B2): largest move of det_out - rep_out on a 50 mV supply step, at most three quarters of the least threshold that the spread row allows (5.25 mV), at the two crossings where it once missed | at most 3.9 | 2.898 | 1.002 mV (25.69% of 3.9) | mV | x_ss_hot_highv | 1.6835 | 2.898 | met on the schematic |
 | own row (design review B2): wake transitions on a 50 mV supply step up and down after start-up, input terminated, 40 mismatch samples at the crossing slow, cold, 1.62 V, resistors and capacitors low | at most 0 | 0 | 0 edges | edges | x_ss_cold_rclow sample 1 | 0 | 0 | met on the schematic |
 
@@ -177,8 +208,8 @@ M3's gate net (lvs).
 
 | Row | Limit | Worst | Margin | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| own row: detector swing det_out - rep_out of the extracted lofter_front at -40 dBm through the board's L-match, biased by the lofter_bias schematic that the bench includes, at least 1.3 times the 10.4 mV trip | at least 13.5 | 22.408 | 8.908 mV (65.99% of 13.5) | mV | ff_hot prf_dbm=-40 | 22.408 | 23.51 | met |
-| own row: detector swing of the extracted lofter_front at -40 dBm over the wake trip (10.7 mV at ss_hot), 4 fixed-seed mismatch samples at ss_hot (40 in a recorded run outside CI), at least 1.26 (1 dB) | at least 1.26 | 1.8261 | 0.5661 ratio (44.93% of 1.26) | ratio | ss_hot prf_dbm=-40 sample 2 | 1.8261 | 2.0261 | met |
+| own row: detector swing det_out - rep_out of the extracted lofter_front at -40 dBm through the board's L-match, biased by the lofter_bias schematic that the bench includes, at least 1.3 times the 10.4 mV trip | at least 13.5 | 22.408 | 8.908 mV (65.99% of 13.5) | mV | ff_hot prf_dbm=-40 | 22.408 | 23.508 | met |
+| own row: detector swing of the extracted lofter_front at -40 dBm over the wake trip (10.7 mV at ss_hot), 4 fixed-seed mismatch samples at ss_hot (40 in a recorded run outside CI), at least 1.26 (1 dB) | at least 1.26 | 1.8276 | 0.5676 ratio (45.05% of 1.26) | ratio | ss_hot prf_dbm=-40 sample 2 | 1.8276 | 2.025 | met |
 
 front_swing_mismatch over 40 samples at ss_hot, a recorded run outside CI (`signoff sim
 signoff/lofter-front.toml front_swing --corner ss_hot --samples 40 --at prf_dbm=-40`, commit b281819, whose
@@ -224,7 +255,7 @@ own).
 
 Both build what they need first (`make rtl`, `make layout`). `make layout` draws lofter_front into
 build/layout/ (Magic, batch); `make layout-png` redraws docs/lofter_front_layout.png from it. A whole
-`make test` takes about 27 minutes of wall time on 8 cores (design notes, speed).
+`make test` takes about 33 minutes of wall time on 8 cores (design notes, speed).
 
 While designing, one bench at one corner: `signoff sim signoff/lofter.toml BENCH --corner tt`
 (`--samples 0` skips the mismatch samples; `--at prf_dbm=-40` sets the input level of the burst;

@@ -1198,6 +1198,25 @@ classifies each interval as one, two or three chips.
   first reference; at the slowest clock with the latest start (2 + 6.9 us) it may come before the detector is
   armed, and the lead-in's second rising edge is the first reference instead: W's 26 chips all follow it.
 
+**Runs of the mode on the receiver.**
+1. Every burst of CI runs with the mode on (burst_body.inc: the tester's frame writes pre_en and trim 9,
+   lofter_osc beside the receiver, the host's wake_clr and wake_valid load). Whole CI run of 24946ff: at -40 dBm
+   at every corner and at -43 dBm at tt, 1011 never raised wake_valid (rows mode_1011_no_valid and
+   mode_1011_no_valid_typical) and its first wake edge started the oscillator (mode_osc_started); every locked
+   row held, with the detector swings within 0.04% of the run before the mode (23.687 against 23.688 mV at tt,
+   -40 dBm; 20.189 against 20.197 mV at ss_hot). Wake's interval error: 0.03 to 0.17 us at -40 dBm, 1.02 us at
+   -43 dBm, tt (rows wake_interval_error, wake_interval_error_typical).
+2. Idle with the mode on (bench idd_pre, the tester writes pre_en and stops its clock, nothing received):
+   127.16 uA at tt, as with the mode off (row supply_current_mode_on); the oscillator stays off with no wake edge.
+3. **Recorded run outside CI: the whole signature on transistors** (`make signature`: benches/signature.sp in
+   records/lofter-records.toml, lofter_front extracted, the other blocks and lofter_osc on their schematics,
+   the logic in d_cosim; -40 dBm; run on commit a524fc7's deck, which the final deck differs from only by KLU as
+   the linear solver; 2026-12-26):
+   - tt, trim 9: wake_valid rose once (valid_edges 1), 3.99 us after the signature's last falling edge of the
+     envelope; wake's interval error 0.151 us over the signature's 20 edges; the oscillator started on the
+     lead-in's first edge. About 2 h 20 min of wall time beside the whole CI run and other runs (niced during CI).
+   - ss_cold, trim 14: @SSCOLD@
+
 ## Model with the correlator (model/lofter_pre_model_tb.sv, bench "model")
 
 Every figure here comes from the real-number model (its parameters from the model bench's block runs at tt)
@@ -1284,6 +1303,20 @@ driving the correlator's RTL in Icarus; none is from transistors.
    (osc_on_at_start).
 
 ## Speed (wall time of one run at one corner, this machine, other runs beside it)
+
+Whole CI run of 24946ff on a clean clone (`.ci/run`, 8 cores, 2026-12-26, the correlator's mode built): green
+(rc 0), **1,969 s (32.8 min), 255 min of processor time: over the 30-minute aim** (signoff/pending, ci_time).
+Against the run of 4d5ba7a: +43 min of processor time. From each deck's start to its last file (seconds from
+the run's start): the six bursts 5 to 1,551 (1,388 s a run, the mode on, KLU), burst_bbsel 5 to 1,380, sens
+1,284 to 1,686, chatter 1,318 to 1,521, corr 1,380 to 1,732 (259 s a run), corr_events 1,521 to 1,851, quiet
+5 to 1,787, osc 1,777 to 1,817 (84 runs, 2.8 s), threshold 1,815 to 1,938 (200 runs). The spec stage took
+1,935 s, its faults 30 s. Where the time went: lofter_osc and the logic's eight new bridge buffers in every
+burst (+12% a burst with KLU, which took back most of the +43% they cost without it), bench corr (4 x 259 s)
+and corr_events (329 s), bench osc (84 runs), and the logic's added buffers in quiet's 84 runs (about +8%).
+Not yet tried, in order of gain: a lighter lofter_osc netlist (its transistor count and high-impedance nodes
+set bench corr's 0.2 s of processor time per simulated microsecond, and its share of each burst); lofter_osc
+and its buffers only in the bursts that read the mode (the -40 dBm rows), with the mode shown off in the
+others; the listed case (burst_bbsel) without the mode.
 
 The correlator's mode in the bursts (2026-12-26). The burst deck with lofter_osc beside the receiver, the
 logic's eight new bridge buffers and the host's load (commit of the mode) took 1,214 s alone at tt, -40 dBm,

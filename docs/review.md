@@ -77,8 +77,8 @@ results tables copy its tables), lofter_front **extracted** and every other bloc
 | B5 | the typical part's sensitivity margin is about 1.8 sigma of the threshold's spread | own row sensitivity_margin at 1.5 (was 1.26); three recorded attempts at the swing (design notes, front end, item 15: the metal4-metal5 MIM for C_c, drawn clean and no gain; the servo's sense at a quarter of R_L; R_L's upper half and R_s out of the RF island) | open: 1.2102 (swing 12.42 mV over a trip of 10.26 mV, wake threshold -43.88 dBm, 0.88 dB below the -43 dBm row), in signoff/pending. The servo of B7 costs 4% of the swing; the extracted swing is 0.67 of the schematic's. The -40 dBm burst's swing at ss_hot over the 3-sigma-high threshold there (15.05 mV; 1.34 times): README, printed figures |
 | B6 | -50 dBm is out of reach in the specification's mode | analysis and three recorded attempts in the design notes (front end, item 16): the stage at the whole 130 uA budget, half the detector's gate load, both | out of reach: at most 0.66 of the trip on the schematic; burst_stretch stays printed as missed (3 bit errors) and named in signoff/pending |
 | B7 | the common-gate stage's DC level spreads with mismatch and loses its headroom at 1.62 V | a servo holds R_L's drop (five-transistor amplifier on R_L's middle point, reference from ib_det, C_pb its dominant pole; design notes, front end, item 13); bench servo_loop (own rows servo_phase_margin, servo_loop_gain); bench op_audit (signoff/lofter-op.toml, schematic, where device paths exist) over 40 samples at ss_hot and ss_cold; own row front_swing_mismatch (4 samples at ss_hot in CI) | closed: least saturation margin 87.3 mV over the 80 samples (the baseband tail at ss_cold; M2 at least 196 mV at ss_hot, was -158 mV); servo phase margin 74.2 to 80.0 degrees, loop gain 38.3 to 43.8 dB; swing over trip at -40 dBm at ss_hot 1.83 to 2.03 over the 4 samples in CI, and 1.687 to 2.155 (mean 1.894, sigma 0.104: the least 4.1 sigma above 1.26) over 40 samples in a recorded run outside CI (design notes, front end, item 13) |
-| P1 | a fixed-phase sampler cannot span an untrimmed RC clock | lofter_corr counts clk_osc clocks between wake edges and classes each interval as one, two or three chips (4-11, 12-19, 20-28 clocks; restart otherwise); lofter_osc trimmed by a 4-bit code through the test register, the tester counting clk_osc against 2048 tclk periods; the timing budget (one clock, wake's interval error within 1.5 us, 10% trimmed) and the lead-in in the design notes (Manchester preamble correlator); own rows wake_interval_error (-40 dBm, every corner) and wake_interval_error_typical on the burst bench; bench corr at each corner's slowest and fastest code within 10%, skew -1.5 and +1.5 us | @P1@ |
-| P2 | a clock that runs only on request, with asynchronous controls, sticks | the correlator held in asynchronous reset while osc_en is low and released two clk_osc edges later; lofter_osc stops only in its low phase; wake_valid cleared by the wake_clr level with no clock; osc_en gated by pre_en and bias_ok; the timeout's clear a half-period pulse outside the correlator's reset; event cases in the Icarus bench (row corr_bench, corr_reset) and through d_cosim with lofter_osc on transistors (bench corr, rows corr_events_*) | @P2@ |
-| P3 | "random traffic never matches" cannot hold for a 16-chip pattern | a false-alarm budget (one an hour at 10% occupancy) and a 26-chip sync word with a run of three ones and one of three zeros: 0.27 an hour by the formula's bound and 0.10 with the correlator's restarts for random OOK, none for valid 50 kb/s Manchester payloads (design notes); the model's seeded records of both kinds and a short word's measured rate against the corrected formula (rows model_false_alarms_ook, model_false_alarms_manchester, model_rate_check) | @P3@ |
-| P4 | transistor-level preamble runs would break CI's time | in CI: the existing bursts with the mode on (1011 never raises wake_valid), lofter_osc on transistors with the correlator in d_cosim on a carrier-free wake (bench corr), 1000 signatures on the model; the whole signature on transistors a recorded make target outside CI (`make signature`, tt and ss_cold) | @P4@ |
+| P1 | a fixed-phase sampler cannot span an untrimmed RC clock | lofter_corr counts clk_osc clocks between wake edges and classes each interval as one, two or three chips (4-11, 12-19, 20-28 clocks; restart otherwise); lofter_osc trimmed by a 4-bit code through the test register, the tester counting clk_osc against 2048 tclk periods; the timing budget (one clock, wake's interval error within 1.5 us, 10% trimmed) and the lead-in in the design notes (Manchester preamble correlator); own rows wake_interval_error (-40 dBm, every corner) and wake_interval_error_typical on the burst bench; bench corr at each corner's slowest code (the edge error +1.5 us: low runs short) and fastest code (-1.5 us: low runs long) within 10% | closed: whole CI run of 24946ff: wake's interval error 0.03 to 0.17 us at -40 dBm over the corners and 1.02 us at -43 dBm, tt (limit 1.5); bench corr at every corner with the slowest and fastest codes within 10% (tt 727 and 861 kHz, ss_cold 750 and 840, ss_hot 749 and 842, ff_hot 736 and 869 kHz) and the 1.5 us edge error paired to meet each class bound: the signature raised wake_valid once at each, the inverted signature and 1011 never; the trimmed oscillator -1.6% to -1.0% at the corners, -5.1% to +1.6% over 40 samples at ss_cold and ss_hot |
+| P2 | a clock that runs only on request, with asynchronous controls, sticks | the correlator held in asynchronous reset while osc_en is low and released two clk_osc edges later; lofter_osc stops only in its low phase; wake_valid cleared by the wake_clr level with no clock; osc_en gated by pre_en and bias_ok; the timeout's clear a half-period pulse outside the correlator's reset; event cases in the Icarus bench (row corr_bench, corr_reset) and through d_cosim with lofter_osc on transistors (bench corr_events at tt, rows corr_events and corr_events_unknowns) | closed: whole CI run of 24946ff: corr_bench 0 failures of 4.5 million checks and corr_reset 0 unknowns in Icarus (108 signatures, every event case at 720 and 880 kHz, a wake edge at the timeout ending both running and stopped); corr_events through d_cosim with lofter_osc on transistors at tt: 0 failures, 0 unknowns; osc_stop_runt 0 at every corner; the planted fault corr_class_off_by_one caught by corr_bench |
+| P3 | "random traffic never matches" cannot hold for a 16-chip pattern | a false-alarm budget (one an hour at 10% occupancy) and a 26-chip sync word with a run of three ones and one of three zeros: 0.27 an hour by the formula's bound and 0.10 with the correlator's restarts for random OOK, none for valid 50 kb/s Manchester payloads (design notes); the model's seeded records of both kinds and a short word's measured rate against the corrected formula (rows model_false_alarms_ook, model_false_alarms_manchester, model_rate_check) | closed: the budget and the word in the design notes (0.10 an hour for random OOK with the restarts, 0.27 by the formula's bound; none for Manchester payloads); whole CI run of 24946ff, model: 0 false alarms on 80,000 chip positions of random OOK and 40,960 of Manchester payloads on each of three clocks, 1000 of 1000 signatures detected at -43 dBm, and the short word's count 109 against 104.7 expected (z 0.42; -3.78 against the bare formula, which the correction replaced) |
+| P4 | transistor-level preamble runs would break CI's time | in CI: the existing bursts with the mode on (1011 never raises wake_valid), lofter_osc on transistors with the correlator in d_cosim on a carrier-free wake (bench corr), 1000 signatures on the model; the whole signature on transistors a recorded make target outside CI (`make signature`, tt and ss_cold) | open: the mode's checks run as planned (whole CI run of 24946ff: every burst with the mode on, bench corr 259 s a corner, 1000 signatures on the model) and the recorded whole signature on transistors raised wake_valid once at tt (design notes, Manchester preamble correlator, runs of the mode); but the whole CI took 32.8 min, over the 30-minute aim (signoff/pending, ci_time) |
 | P5 | 85% of the schematic's swing is not reachable by a redraw, nor 3.5 sigma by sigma cuts alone | absolute targets (sensitivity_margin 1.5; threshold_3sigma at 3 sigma with the distance printed); X held near 10.0 mV at tt | open for the swing (B5); the spread reached 3.48 and 3.70 sigma with X at 10.05 mV at tt (the typical row's middle), without the raise of X that P5 proposed, which the missed sensitivity row does not allow |
