@@ -351,8 +351,9 @@ count: f = count x f_tclk / 2048. The frequency rises monotonically with the cod
 codes finds the code nearest 800 kHz in four or five measurements. The tester trims at 1.8 V and room
 temperature; the oscillator bench does the same on each corner's process and each sample's mismatch, then
 runs the part at the corner's supply and temperature (rows osc_trim_freq and osc_trim_freq_mismatch): the
-trimmed frequency then includes the drift to the corner. The part keeps its code in the test register, so the
-host's boot writes it with pre_en.
+trimmed frequency then includes the drift to the corner. The IP holds no memory of the code: the test register
+clears with rst_n, so the host keeps the code found at test (in its own non-volatile memory) and writes it with
+pre_en after each reset.
 
 **Figures** (schematic; whole CI run of commit 24946ff, benches osc and corr; the table of section 4 holds the
 rows): the tester's code 9 at tt, 14 at ss_cold and ss_hot, 2 at ff_hot; trimmed error -1.62% (tt), -1.07%
