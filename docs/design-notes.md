@@ -1215,7 +1215,10 @@ classifies each interval as one, two or three chips.
    - tt, trim 9: wake_valid rose once (valid_edges 1), 3.99 us after the signature's last falling edge of the
      envelope; wake's interval error 0.151 us over the signature's 20 edges; the oscillator started on the
      lead-in's first edge. About 2 h 20 min of wall time beside the whole CI run and other runs (niced during CI).
-   - ss_cold, trim 14: @SSCOLD@
+   - ss_cold, trim 14: wake_valid rose once, 3.57 us after the signature's end; wake's interval error 0.057 us;
+     the oscillator started on the lead-in's first edge. About 2 h 37 min of wall time, as the tt run.
+   Both runs: `make signature`; results in build/records/signature_tt/ and build/records/signature_ss_cold/
+   (not committed).
 
 ## Model with the correlator (model/lofter_pre_model_tb.sv, bench "model")
 
