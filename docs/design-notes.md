@@ -1206,6 +1206,13 @@ classifies each interval as one, two or three chips.
    row held, with the detector swings within 0.04% of the run before the mode (23.687 against 23.688 mV at tt,
    -40 dBm; 20.189 against 20.197 mV at ss_hot). Wake's interval error: 0.03 to 0.17 us at -40 dBm, 1.02 us at
    -43 dBm, tt (rows wake_interval_error, wake_interval_error_typical).
+   With the mode off: the same decks of that run (tt, -40 and -43 dBm) with the tester's write frame at 0x4008
+   (pre_en 0, the frame of the runs before the mode; the PWL from `python3 benches/gen_tester.py burst
+   --write-word 0x4008`), scratch copies of the run folders outside the configuration, read by
+   benches/post_burst.py: 1011 received and the count 2 at both levels, the oscillator never started, swing
+   23.689 and 12.580 mV (23.687 and 12.575 with the mode on), wake's interval error 0.151 and 1.015 us. So the
+   locked burst rows at tt hold with the mode off too; at the other corners the mode-off bursts were not run
+   after the mode was built (the last run with them is the whole CI run of 4d5ba7a, before it).
 2. Idle with the mode on (bench idd_pre, the tester writes pre_en and stops its clock, nothing received):
    127.16 uA at tt, as with the mode off (row supply_current_mode_on); the oscillator stays off with no wake edge.
 3. **Recorded run outside CI: the whole signature on transistors** (`make signature`: benches/signature.sp in
