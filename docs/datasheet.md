@@ -555,7 +555,9 @@ Not verified by construction of the checks:
   with lofter_osc on transistors on a carrier-free wake (bench corr) and the receiver's bursts with the mode on,
   not the whole signature with its carrier: that is a recorded run outside CI (`make signature`, tt and
   ss_cold; Lofter design notes). Through d_cosim the event cases run at tt only, and a wake edge at the timeout
-  ended with the oscillator stopped there; the other outcome (running on) is shown in Icarus only. The
+  ended with the oscillator stopped there; the other outcome (running on) is shown in Icarus only. CI's bursts
+  run with the mode on; with it off they were rerun at tt only (-40 and -43 dBm, the same bits, count and swing;
+  Lofter design notes), the other corners last in the run before the mode. The
   false-alarm rates are computed and checked on the model's records (0.0022 and 0.0011 hours of a 10%-occupied
   channel), which cannot show the product word's own rate; a short word's measured count checks the formula.
 - **CI time**: the whole CI run of 24946ff took 32.8 min on 8 cores, over the 30-minute aim (signoff/pending).
