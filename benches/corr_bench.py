@@ -27,7 +27,6 @@ logic is not built, a code cannot be found within +-10%, or a table cannot be re
 """
 import os
 import re
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -35,13 +34,11 @@ ROOT = os.path.normpath(os.path.join(HERE, ".."))
 sys.path.insert(0, HERE)
 import gen_corr  # noqa: E402
 import post_corr  # noqa: E402
+import ngrun  # noqa: E402
 from wrdata import MeasureError, figure, read_pairs  # noqa: E402
 
-NGSPICE = os.environ.get("NGSPICE", "ngspice")
 VVP_FILE = os.path.join(ROOT, "build", "rtl", "lofter_test_cosim.vvp")
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|singular matrix|timestep too small|"
-                        r"cannot|could not|unknown (subckt|model|parameter)|has already run", re.IGNORECASE)
 
 
 def read_text(path):
@@ -93,34 +90,6 @@ def compose(name, header, netlist, subs=None):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body])
 
 
-def start(folder, name, deck):
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    log = open(os.path.join(folder, name + ".log"), "w")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        proc = subprocess.Popen([NGSPICE, "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
-    except OSError as e:
-        log.close()
-        raise MeasureError(f"cannot run {NGSPICE}: {e.strerror}") from e
-    return proc, log
-
-
-def finish(folder, name, proc, log, table):
-    code = proc.wait()
-    log.close()
-    text = read_text(os.path.join(folder, name + ".log"))
-    bad = [ln for ln in text.split("\n") if ERROR_LINE.search(ln)]
-    if code != 0:
-        raise MeasureError(f"{name}: ngspice exited {code} (see {os.path.join(folder, name)}.log)")
-    if bad:
-        raise MeasureError(f"{name}: ngspice reported: {bad[0].strip()[:160]}")
-    if not os.path.isfile(os.path.join(folder, table)):
-        raise MeasureError(f"{name}: ngspice wrote no {table}")
-
-
 def codes_from(path):
     names = ["code_slow", "code_fast"] + [f"fc_{k}" for k in range(16)]
     pairs = read_pairs(path, names)
@@ -137,8 +106,8 @@ def codes_from(path):
 
 
 def run(folder, name, deck, table):
-    proc, log = start(folder, name, deck)
-    finish(folder, name, proc, log, table)
+    proc, log = ngrun.start(folder, name, deck)
+    ngrun.finish(folder, name, proc, log, [table])
 
 
 def bench(folder, header, netlist, events=False):

@@ -69,13 +69,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ngrun  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
 from post_bb_ac import gain_and_pole, transfer  # noqa: E402
 import post_cmp_hyst  # noqa: E402
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(BENCHES, ".."))
-NGSPICE = os.environ.get("NGSPICE", "ngspice")
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 
@@ -140,45 +140,13 @@ def compose(text, deck_dir, header, netlist, subs=None):
                       f".include {header}", f".include {netlist}", out])
 
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|singular matrix|timestep too small|"
-                        r"cannot|could not|unknown (subckt|model|parameter)", re.IGNORECASE)
-
-
-def start_ngspice(folder, name, deck):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    log = open(os.path.join(folder, name + ".log"), "w")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        proc = subprocess.Popen([NGSPICE, "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
-    except OSError as e:
-        raise MeasureError(f"cannot run {NGSPICE}: {e.strerror}") from e
-    return proc, log
-
-
-def finish_ngspice(folder, name, proc, log, tables):
-    code = proc.wait()
-    log.close()
-    with open(os.path.join(folder, name + ".log")) as f:
-        text = f.read()
-    bad = [ln for ln in text.split("\n") if ERROR_LINE.search(ln)]
-    if code != 0:
-        raise MeasureError(f"{name}: ngspice exited {code} (see {name}.log)")
-    if bad:
-        raise MeasureError(f"{name}: ngspice reported: {bad[0].strip()[:160]}")
-    for t in tables:
-        if not os.path.isfile(os.path.join(folder, t)):
-            raise MeasureError(f"{name}: ngspice wrote no {t}")
-
-
 def run_decks(folder, runs):
     """Run [(name, deck text, [tables])] side by side, one ngspice each; raise on the first failure."""
-    started = [(name, tables) + start_ngspice(folder, name, deck) for name, deck, tables in runs]
+    started = [(name, tables) + ngrun.start(folder, name, deck) for name, deck, tables in runs]
     errors = []
     for name, tables, proc, log in started:
         try:
-            finish_ngspice(folder, name, proc, log, tables)
+            ngrun.finish(folder, name, proc, log, tables)
         except MeasureError as e:
             errors.append(str(e))
     if errors:

@@ -1,6 +1,7 @@
 """Tests of benches/post_corr.py (the figures of benches corr and corr_events) and of benches/corr_bench.py's
 own steps (codes, deck composition), on waveforms built here from the timelines of benches/gen_corr.py."""
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -10,6 +11,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import corr_bench  # noqa: E402
 import gen_corr  # noqa: E402
+import ngrun  # noqa: E402
 import post_corr  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
@@ -447,8 +449,25 @@ class BenchSteps(unittest.TestCase):
     def test_ngspice_error_lines(self):
         for line in ("This VVP simulation has already run and can not be reused", "Error: RHS invalid",
                      "doAnalyses: TRAN:  Timestep too small"):
-            self.assertTrue(corr_bench.ERROR_LINE.search(line), line)
-        self.assertFalse(corr_bench.ERROR_LINE.search("No. of Data Rows : 44026"))
+            self.assertTrue(ngrun.ERROR_LINE.search(line), line)
+        self.assertFalse(ngrun.ERROR_LINE.search("No. of Data Rows : 44026"))
+
+    def test_ngrun_finish_fails(self):
+        # a run that exits non-zero, one whose log holds an error line, one that wrote no table: each fails
+        cases = [("exit 3", [], "exit"), ("echo 'Error: RHS invalid'", [], "reported"),
+                 ("true", ["t.txt"], "wrote no")]
+        for cmd, tables, word in cases:
+            with tempfile.TemporaryDirectory() as d:
+                log = open(os.path.join(d, "r.log"), "w")
+                proc = subprocess.Popen(["sh", "-c", cmd], stdout=log, stderr=subprocess.STDOUT)
+                with self.assertRaises(MeasureError) as e:
+                    ngrun.finish(d, "r", proc, log, tables)
+                self.assertIn(word, str(e.exception))
+        with tempfile.TemporaryDirectory() as d:
+            open(os.path.join(d, "t.txt"), "w").close()
+            log = open(os.path.join(d, "r.log"), "w")
+            proc = subprocess.Popen(["sh", "-c", "echo 'No. of Data Rows : 44026'"], stdout=log)
+            ngrun.finish(d, "r", proc, log, ["t.txt"])
 
     def test_usage(self):
         self.assertEqual(corr_bench.main(["nonsense"]), 1)
