@@ -70,7 +70,7 @@ block of a run is on its schematic; in lofter.toml and lofter-cases.toml lofter_
 netlist; lofter_osc (the correlator's oscillator) is on its schematic. The whole `.ci/run` took 32.8 min of
 wall time on 8 cores (1,969 s, 255 min of processor time), **over the 30-minute aim** (signoff/pending; design
 notes, speed). The datasheet's electrical table (`docs/datasheet.md`, section 4) gives each row's min, typ and
-max over the corners from the same run. The commits after 24946ff change documents only.
+max over the corners from the same run. The commits after 24946ff change documents, and once the code that runs the model and corr benches' ngspice decks (one shared module in place of two copies; both benches then gave the same figures at tt in single-bench runs).
 
 ### Receiver (signoff/lofter.toml): verdict SIGNOFF OPEN (not signed off)
 
