@@ -20,7 +20,8 @@
 *             former sizing) and falls again 66 to 68 mV lower. On a 10 us ramp the RC comes last: 15.8 us
 *             after the ramp's start at tt, 13.0 to 18.7 us over the corners (bench startup). On a slow ramp the
 *             supply comes last: bias_ok rises inside the ramp, at the trip, below the 1.62 V operating range
-*             (200 us ramp, bench ramp).
+*             (200 us ramp, bench ramp). The delay runs only when the bias core starts from off: after a dip
+*             below the trip that leaves the core running, bias_ok rises again at the trip with no delay.
 * The sourced currents are the core's current mirrored (16 um of PMOS width per uA at L 8), so they move with
 * the corner as a constant-gm core's current does: -25% at ss_cold, -2% at ss_hot, +37% at ff_hot (bench
 * startup). That is what holds gm, and so 1/gm, in the receivers. They moved 1.7 to 2.9% from 1.62 to 1.98 V

@@ -58,7 +58,7 @@ generators, 414.8 x 108.1 um) and the receiver is judged on its extracted netlis
 | vss | ground | 0 V | |
 | rf_in | RF input | DC 0 V | source of the common-gate M1; its DC return (the stage's 90 uA at typical) is the match's shunt coil to ground, so the coil must be DC-coupled to vss; about 490 ohm resistive at the carrier (typical, schematic) |
 | wake | digital output | 0 / vdd | high while the detected carrier is above the threshold; held low while bias_ok is low; benches load it with 10 pF in parallel with 1 Mohm |
-| bias_ok | digital output | 0 / vdd | high once the bias core is up, an RC and Schmitt delay has passed and vdd is above the supply detector's trip (section 3); read by the test logic, which returns it in every frame |
+| bias_ok | digital output | 0 / vdd | high once the bias core is up, an RC and Schmitt delay has passed and vdd is above the supply detector's trip (section 3). The delay runs only when the bias core starts from off: after a dip below the trip that leaves the core running, bias_ok rises again at the trip with no delay. Early in a slow supply ramp, far below the operating range, it can also pulse high before the supply detector holds it low. Read by the test logic, which returns it in every frame |
 | atest | analog I/O | 0 to vdd | test mux common node: released (every switch off) while mux_en is low; a read channel drives it through a PMOS follower (1.1 to 1.7 V); the force channel connects it to vgd, which idles at vg_det (1.375 to 1.475 V over the corners, lofter_bias's schematic figures); benches load it with the tester's 10 pF in parallel with 10 Mohm |
 | rst_n | digital input | 0 / vdd | asynchronous reset of the test logic, low active; clears every flop, so every output is 0 during and after reset; hold it low through the supply ramp, release it with tclk and tcs_n still |
 | tclk | digital input | 0 / vdd | test clock, at most 10 MHz, low and stopped outside test |
@@ -94,8 +94,10 @@ Power-up: bias_ok rises once the core is up and its delay has passed (on a 10 us
 start at tt, 13.0 to 18.6 us over the corners, bench startup in the whole CI run of 24946ff, lofter_front
 extracted) and vdd is above the supply detector's trip, which lies at 1.465 to 1.502 V over the corners on a
 200 us ramp (row supply_ok_level, same run), with 66 to 68 mV of hysteresis (single-bench runs of bench ramp,
-Lofter design notes, bias, item 15). wake stays low until bias_ok rises. A burst is best sent after bias_ok is
-high; the benches send their first frame at 20 us, 1.4 us after bias_ok at its latest corner.
+Lofter design notes, bias, item 15). wake stays low until bias_ok rises. A brown-out (the supply below the trip
+and back, with the bias core still running) lies outside the operating range and fails: wake can pulse once
+with no carrier as the supply returns, at typical and at the slow corners. A burst is best sent after bias_ok
+is high; the benches send their first frame at 20 us, 1.4 us after bias_ok at its latest corner.
 
 ## 4. Electrical characteristics
 
@@ -548,8 +550,8 @@ Not verified by construction of the checks:
   samples carries about 7% of standard error. The schematic writes the multi-finger devices as their fingers,
   as the extraction draws them.
 - **Not simulated at all**: interferers and blocking (no out-of-band rejection is characterised), the antenna's
-  impedance other than 50 ohm, supply ramps other than 10 and 200 us, supply steps other than 50 mV, ESD and
-  the pad itself (200 fF estimated), ageing.
+  impedance other than 50 ohm, supply ramps other than 10 and 200 us, supply steps other than 50 mV (a brown-out
+  below the trip and back fails, section 3), ESD and the pad itself (200 fF estimated), ageing.
 - **Supply current** is held at typical only; the idle current leaves out the test logic's standard cells.
 - **The preamble correlator's mode**: lofter_osc is on its schematic (no layout yet). CI runs the correlator
   with lofter_osc on transistors on a carrier-free wake (bench corr) and the receiver's bursts with the mode on,
